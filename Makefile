@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAMP := build/deps.stamp
 
-.PHONY: all test unit signoff loadpull clean
+.PHONY: all test unit signoff clean
 
 # WHOLE AMPLIFIER AT TT
 all: $(STAMP)
@@ -29,3 +29,5 @@ $(STAMP): requirements.txt
 
 clean:
 	rm -rf build
+
+include $(wildcard mk/*.mk)
