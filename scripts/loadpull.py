@@ -17,9 +17,9 @@ KIT_INIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.te
 FREQ = 2.5e9
 PERIOD = 1 / FREQ
 OMEGA = 2 * np.pi * FREQ
-VCAS = 1.93                             # bias cell at tt
 QUIESCENT = 5e-3                        # per side
 ROUTE_CAP = 60e-15                      # core-to-balun route, as in the top level
+CORE = os.path.join(ROOT, "spice", "khumbu_pa_core.spice")
 SUPPLY_R = 0.5
 SUPPLY_L = 0.5e-9
 
@@ -35,9 +35,11 @@ RESISTANCE = [60, 70, 80, 90, 100, 115, 130, 150, 170, 200, 230, 260]
 REACTANCE = [-60, -45, -30, -15, 0, 15, 30, 45, 60, 75, 90, 105, 120]
 HARMONIC_Q = 2                          # differential tank, sets the third-harmonic termination
 
+# vcas is the bias cell's at each corner (idle bench)
 CORNERS = {
-    "tt": dict(fet="tt", res="nom", cap="nom", rescap="typical", temp=27, vdd_pa=3.3),
-    "ss_hot": dict(fet="ss", res="high", cap="high", rescap="high", temp=85, vdd_pa=3.0),
+    "tt": dict(fet="tt", res="nom", cap="nom", rescap="typical", temp=27, vdd_pa=3.3, vcas=1.93),
+    "ss_hot": dict(fet="ss", res="high", cap="high", rescap="high", temp=85, vdd_pa=3.0, vcas=1.93),
+    "ss_hot_lowrc": dict(fet="ss", res="low", cap="low", rescap="low", temp=85, vdd_pa=3.0, vcas=1.93),
 }
 
 COLUMNS = ["corner", "r_ohm", "x_ohm", "op1db_dbm", "eta_pct", "op1db_balun_dbm",
@@ -91,14 +93,14 @@ lsup sup1 vdd_pa {SUPPLY_L}
 """
 
 
-def fixture(build, gate):
+def fixture(build, gate, corner):
     return f"""
-.include {ROOT}/spice/khumbu_pa_core.spice
+.include {CORE}
 .include {build}/feed.spice
 xcore gp gn dpc dnc vcas gb rep 0 khumbu_pa_core
 vmp dpc dp 0
 vmn dnc dn 0
-""" + feed() + f"""vcas vcas 0 {VCAS}
+""" + feed() + f"""vcas vcas 0 {CORNERS[corner]['vcas']}
 vrep rep 0 0.9
 vgb gb 0 {gate}
 """
@@ -117,7 +119,7 @@ def run(deck, path):
 # BIAS AND FIXTURE
 
 def gate_bias(build, corner):
-    deck = header(corner) + fixture(build, 0.6) + f"""
+    deck = header(corner) + fixture(build, 0.6, corner) + f"""
 bgp gp 0 v=v(gb)
 bgn gn 0 v=v(gb)
 .control
@@ -184,7 +186,7 @@ def drive_source():
 def row_deck(build, corner, gate, resistance, loads):
     pwl, stop = drive_source()
     first = loads[0][1]
-    lines = [header(corner) + fixture(build, gate),
+    lines = [header(corner) + fixture(build, gate, corner),
              f"vamp amp 0 pwl({pwl})",
              f"bgp gp 0 v=v(gb)+v(amp)*sin({OMEGA}*time)",
              f"bgn gn 0 v=v(gb)-v(amp)*sin({OMEGA}*time)",
@@ -309,7 +311,8 @@ def plot(path, rows, optimum):
     import matplotlib.pyplot as plt
 
     corners = list(CORNERS)
-    figure, axes = plt.subplots(1, len(corners), figsize=(8, 3.4), sharey=True)
+    figure, axes = plt.subplots(1, len(corners), figsize=(4 * len(corners), 3.4), sharey=True, squeeze=False)
+    axes = axes[0]
     for axis, corner in zip(axes, corners):
         grid_op = np.full((len(REACTANCE), len(RESISTANCE)), np.nan)
         grid_eta = np.full_like(grid_op, np.nan)
@@ -336,9 +339,17 @@ def main():
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--build", default=os.path.join(ROOT, "build", "loadpull"))
     parser.add_argument("--out", default=os.path.join(ROOT, "doc", "loadpull"))
+    parser.add_argument("--core", default=CORE,
+                        help="netlist of khumbu_pa_core: the schematic, or an extraction with its drain capacitance")
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
     parser.add_argument("--margin", type=float, default=0.1,
                         help="balun-port OP1dB given up at ss_hot for efficiency, dB")
     args = parser.parse_args()
+    global CORE, CORNERS
+    CORE = os.path.abspath(args.core)
+    CORNERS = {name: CORNERS[name] for name in args.corners}
+    if "ss_hot" not in CORNERS:
+        sys.exit("loadpull: the optimum is picked at ss_hot, so --corners must name it")
     os.makedirs(args.build, exist_ok=True)
     os.makedirs(args.out, exist_ok=True)
     # ngspice reads .spiceinit from its working folder. The kit's init selects the hsa behaviour
@@ -362,8 +373,10 @@ def main():
             rows += job.result()
 
     optimum = pick_optimum(rows, "ss_hot", args.margin)
-    settings = (f"{FREQ / 1e9:g} GHz, vcas {VCAS} V, {QUIESCENT * 1e3:g} mA a side quiescent, "
-                f"tt 27 C {CORNERS['tt']['vdd_pa']} V, ss_hot 85 C {CORNERS['ss_hot']['vdd_pa']} V res and cap high, "
+    conditions = ", ".join(f"{name} {c['fet']} {c['temp']} C {c['vdd_pa']} V res and cap {c['rescap']} "
+                           f"vcas {c['vcas']} V" for name, c in CORNERS.items())
+    settings = (f"{FREQ / 1e9:g} GHz, core {os.path.relpath(CORE, ROOT)}, {QUIESCENT * 1e3:g} mA a side quiescent, "
+                f"{conditions}, "
                 f"supply {SUPPLY_R} ohm {SUPPLY_L * 1e9:g} nH, route {ROUTE_CAP * 1e15:g} fF a side, "
                 f"harmonics on a differential tank of Q {HARMONIC_Q} and the real drain feed, "
                 f"{SETTLE}+{MEASURE} periods a drive step")
