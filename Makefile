@@ -16,10 +16,10 @@ unit: $(STAMP)
 	$(PYTHON) -m pytest -q tests --junitxml=build/pytest.xml
 
 signoff: $(STAMP)
-	@set -e; for config in $(CONFIGS); do \
+	@status=0; for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
-		$(SIGNOFF) run $$config; \
-	done
+		$(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 # PYTHON PACKAGES
 $(STAMP): requirements.txt
