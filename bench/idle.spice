@@ -30,8 +30,13 @@ xdut rf_inp rf_inn rf_out en iref vdd vdd_pa 0 khumbu
 set num_threads=1
 save vdds vpas en i(vdds) i(vpas)
 save xdut.xamp.vrail_d xdut.xamp.gp xdut.xamp.gn xdut.xamp.gsense xdut.xamp.rep xdut.xamp.vref xdut.xamp.xcore.sp xdut.xamp.xcore.sn
-save @m.xdut.xamp.xcore.xmp.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xamp.xcore.xmn.msky130_fd_pr__nfet_01v8_lvt[id]
-save @m.xdut.xamp.xcore.xmr.msky130_fd_pr__nfet_01v8_lvt[id]
+
+* DEVICE CURRENTS
+* The core is renumbered once extracted, so each power device is read in its
+* feed inductor and the replica at rep: the mirror switch less the replica-drain
+* resistor, both in schematic blocks.
+save l.xdut.xout.lfp#branch l.xdut.xout.lfn#branch
+save @m.xdut.xamp.xbias.xs1.msky130_fd_pr__pfet_01v8_lvt[id] @r.xdut.xamp.xreg.xrr.rsky130_fd_pr__res_generic_po[i]
 tran 0.5n 3.2u 0 1n
 
 * FINAL VALUES, LAST 0.5 US
@@ -40,9 +45,9 @@ let idd = -i(vdds)
 let pdc = v(vdds)*idd + v(vpas)*ipa
 let gmean = (v(xdut.xamp.gp) + v(xdut.xamp.gn))/2
 let goff = v(xdut.xamp.gsense) - gmean
-let ip = @m.xdut.xamp.xcore.xmp.msky130_fd_pr__nfet_01v8_lvt[id]
-let in = @m.xdut.xamp.xcore.xmn.msky130_fd_pr__nfet_01v8_lvt[id]
-let ir = @m.xdut.xamp.xcore.xmr.msky130_fd_pr__nfet_01v8_lvt[id]
+let ip = l.xdut.xout.lfp#branch
+let in = l.xdut.xout.lfn#branch
+let ir = @m.xdut.xamp.xbias.xs1.msky130_fd_pr__pfet_01v8_lvt[id] - @r.xdut.xamp.xreg.xrr.rsky130_fd_pr__res_generic_po[i]
 meas tran ipa_fin avg ipa from=2.7u to=3.2u > /dev/null
 meas tran pdc_fin avg pdc from=2.7u to=3.2u > /dev/null
 meas tran vrail_fin avg v(xdut.xamp.vrail_d) from=2.7u to=3.2u > /dev/null

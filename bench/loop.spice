@@ -58,18 +58,27 @@ cout rf_out 0 30f
 
 .control
 set num_threads=1
-save vrail_d rep rep_ota vref vcas_b i(vinj)
-save @m.xcore.xmp.msky130_fd_pr__nfet_01v8_lvt[id] @m.xcore.xmn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xcore.xmr.msky130_fd_pr__nfet_01v8_lvt[id]
+save vrail_d rep rep_ota vref vcas_b i(vinj) xreg.ta xreg.tb
 
 * OPERATING POINT
+* Power devices are read in their feed inductors and the replica at rep, so
+* that nothing probes inside the core.
 op
 let vrail_v = v(vrail_d)
 let rep_v = v(rep)
 let vref_v = v(vref)
 let vcas_v = v(vcas_b)
-let iq_ma = (@m.xcore.xmp.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xcore.xmn.msky130_fd_pr__nfet_01v8_lvt[id])/2*1e3
-let irep_ma = @m.xcore.xmr.msky130_fd_pr__nfet_01v8_lvt[id]*1e3
+let iq_ma = (@l.xout.lfp[i] + @l.xout.lfn[i])/2*1e3
+let irep_ma = (@m.xbias.xs1.msky130_fd_pr__pfet_01v8_lvt[id] - @r.xreg.xrr.rsky130_fd_pr__res_generic_po[i])*1e3
 print vrail_v rep_v vref_v vcas_v iq_ma irep_ma
+
+* OTA AND MIRROR HEADROOM
+* Margins are Vds over Vdsat: the lower OTA tail, and the replica mirror's
+* output cascode, which must keep over 0.1 V so that rep can rise 0.1 V above vref.
+let tail_v = min(v(xreg.ta), v(xreg.tb))
+let tail_margin_v = min(@m.xreg.xta.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xreg.xta.msky130_fd_pr__nfet_01v8_lvt[vdsat], @m.xreg.xtb.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xreg.xtb.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let mirror_margin_v = abs(@m.xbias.xm1c.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbias.xm1c.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+print tail_v tail_margin_v mirror_margin_v
 
 * VOLTAGE INJECTION
 ac dec 40 1k 1g

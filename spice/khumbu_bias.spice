@@ -38,6 +38,8 @@ xcf vref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20                               
 * VCAS GENERATOR
 * A 1.5 V drain step on the follower moves vref by 40 mV, so it shares the
 * cascodes' vdd_pa. The generator itself is cascoded so vcas moves 5 mV/V.
+* vx sits on a diode rather than a poly resistor, because I R from the fixed
+* reference follows the poly corner and would take vref with it.
 xnc nc nc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16            ; 20 uA
 xnk nk nc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 nf=3 ad=0.58 as=1.74 pd=4.58 ps=13.74           ; 30 uA
 xnkc pb vdd nk vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 nf=3 ad=0.58 as=1.74 pd=4.58 ps=13.74          ; holds the sink drain near 0.5 V
@@ -47,6 +49,6 @@ xpr pa pb vss sky130_fd_pr__res_high_po w=0.35 l=19                             
 xpo ps1 pa vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xpoc vcas pb ps1 vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xvd vcas vcas vx vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58     ; cascode density, so vcas is one cascode Vgs over vx
-xvr vx vss vss sky130_fd_pr__res_high_po w=0.35 l=28                                                 ; 30 kohm sets the LVT drain near 0.85 V
+xvz vx vx vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16               ; 10 uA a square sits near the zero-TC point, 0.82-0.89 V over corners
 xcv vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                    ; 1.8 pF next to the generator
 .ends
