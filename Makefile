@@ -5,6 +5,8 @@ STAMP := build/deps.stamp
 
 .PHONY: all test unit signoff loadpull clean
 
+include mk/layout.mk
+
 # WHOLE AMPLIFIER AT TT
 all: $(STAMP)
 	$(SIGNOFF) sim signoff/khumbu.toml chain --corner tt
@@ -15,7 +17,7 @@ test: unit signoff
 unit: $(STAMP)
 	$(PYTHON) -m pytest -q tests --junitxml=build/pytest.xml
 
-signoff: $(STAMP)
+signoff: $(STAMP) layout
 	@set -e; for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config; \

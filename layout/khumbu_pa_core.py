@@ -9,7 +9,8 @@ import klayout.db as db
 # Strap widths follow the DC limits of the kit's technology LEF (sky130_fd_sc_hd__nom.tlef, Iavg_max at
 # Tj = 90 C): met1 and met2 2.8 mA/um, met3 and met4 6.8 mA/um, met5 10.17 mA/um, and per cut mcon 0.36 mA,
 # via 0.29 mA, via2 and via3 0.48 mA, via4 2.49 mA. A side carries 40 mA average (75 mA peak) at Psat.
-# A finger strap holds two fingers (0.32 mA in an LVT strap of 0.26 um, 0.8 mA in a cascode strap of 0.4 um),
+# A finger strap holds two fingers: 0.32 mA in an LVT strap of 0.26 um, 0.8 mA in a cascode strap of 0.34 um
+# on met1 and 0.4 um on met2,
 # and every bar that collects a side is sized for the whole 40 mA flowing along it.
 #
 # Gate resistance from the drawn geometry, with the kit's typical poly (rp1 = 48.2 ohm/sq) and poly
@@ -36,7 +37,7 @@ RP1, RCP1 = 48.2, 145.28
 # FLOOR PLAN, N SIDE (the p side is its mirror about x = 0)
 LVT = dict(width=4.0, length=0.15, strip=0.28, gap=0.27)
 CASCODE = dict(width=10.0, length=0.5, strip=0.30, fingers=100)
-SEGMENTS = [42, 42, 42, 42, 42, 40]  # power fingers between the five replica units of a side
+SEGMENTS = [42, 42, 42, 40, 42, 42]  # power fingers between the five replica units of a side
 ROW_START = 25.2                  # first LVT diffusion, clear of the MIM at the centre
 CASCODE_Y = 12.4
 VSS_BAR = (-10.6, -3.3)
@@ -123,13 +124,18 @@ def power_segment(fingers, gate, source, drain):
 
 
 # STRIPS
-def strip_contacts(cell, x, y0, device, metal_half):
+def strip_contacts(cell, x, y0, device, metal_half, down):
+    """Contacts up to met1 along the strip, and to met2 only on the half nearer the strap's exit.
+
+    Keeping the source and drain straps on met2 apart along the fingers halves their coupling.
+    """
     top = y0 + device["width"]
     cuts(cell, "licon", x - 0.085, y0 + 0.06, x + 0.085, top - 0.06)
     rect(cell, "li", x - 0.085, y0 + 0.07, x + 0.085, top - 0.07)
     cuts(cell, "mcon", x - 0.085, y0 + 0.19, x + 0.085, top - 0.19)
     rect(cell, "met1", x - metal_half, y0 + 0.1, x + metal_half, top - 0.1)
-    return cuts(cell, "via1", x - 0.075, y0 + 0.2, x + 0.075, top - 0.2)
+    low, high = (y0 + 0.2, y0 + 0.45 * device["width"]) if down else (top - 0.45 * device["width"], top - 0.2)
+    return cuts(cell, "via1", x - 0.075, low, x + 0.075, high), low - 0.1, high + 0.1
 
 
 # GATE ENDS
@@ -206,16 +212,17 @@ def lvt_array(cell):
 
     vias = 0
     for x, net in strips:
-        vias += strip_contacts(cell, x, 0, LVT, 0.13)
+        count, low, high = strip_contacts(cell, x, 0, LVT, 0.13, net != "s")
+        vias += count
         if net == "vss":
-            rect(cell, "met2", x - 0.13, VSS_BAR[1], x + 0.13, top - 0.1)
+            rect(cell, "met2", x - 0.13, VSS_BAR[1], x + 0.13, high)
         elif net == "s":
-            rect(cell, "met2", x - 0.13, 0.1, x + 0.13, SP_BAR[0])
+            rect(cell, "met2", x - 0.13, low, x + 0.13, SP_BAR[0])
 
     # a unit's two source strips share one strap, since two so close would crowd the wide vss bar
     for (x, net), (following, other) in zip(strips, strips[1:]):
         if net == other == "vss" and following - x < 0.5:
-            rect(cell, "met2", x - 0.13, VSS_BAR[1], following + 0.13, top - 0.1)
+            rect(cell, "met2", x - 0.13, VSS_BAR[1], following + 0.13, high)
 
     # replica drains: both strips of a unit on one pad, up to the rep bus on met4
     rep_strips = [x for x, net in strips if net == "rep"]
@@ -287,11 +294,12 @@ def cascode_array(cell, center):
         rect(cell, "poly", x - 0.25, y0 - 0.78, x + 0.25, top + 0.78)
     vias = 0
     for x, net in strips:
-        vias += strip_contacts(cell, x, y0, CASCODE, 0.2)
+        count, low, high = strip_contacts(cell, x, y0, CASCODE, 0.17, net == "s")
+        vias += count
         if net == "s":
-            rect(cell, "met2", x - 0.2, SP_BAR[1], x + 0.2, top - 0.1)
+            rect(cell, "met2", x - 0.2, SP_BAR[1], x + 0.2, high)
         else:
-            rect(cell, "met2", x - 0.2, y0 + 0.1, x + 0.2, DP_BAR[0])
+            rect(cell, "met2", x - 0.2, low, x + 0.2, DP_BAR[0])
     for edge, sign in ((y0, -1), (top, 1)):
         ladder(cell, gates, edge, sign, 2)
         span(cell, "npc", start - 0.1, end + 0.1, band(edge, sign, 0.09, 0.80))
