@@ -6,19 +6,20 @@ from pathlib import Path
 
 import klayout.db as db
 
-# Strap widths follow the DC limits of the kit's technology LEF (sky130_fd_sc_hd__nom.tlef, Iavg_max at
-# Tj = 90 C): met1 and met2 2.8 mA/um, met3 and met4 6.8 mA/um, met5 10.17 mA/um, and per cut mcon 0.36 mA,
-# via 0.29 mA, via2 and via3 0.48 mA, via4 2.49 mA. A side carries 40 mA average (75 mA peak) at Psat.
-# A finger strap holds two fingers: 0.32 mA in an LVT strap of 0.26 um, 0.8 mA in a cascode strap of 0.34 um
-# on met1 and 0.4 um on met2,
-# and every bar that collects a side is sized for the whole 40 mA flowing along it.
+# Strap widths follow the DC limits in the kit's technology LEF of the sky130_fd_sc_hd library
+# (DCCURRENTDENSITY AVERAGE, Iavg_max at Tj = 90 C): met1 and met2 2.8 mA/um, met3 and met4 6.8 mA/um,
+# met5 10.17 mA/um, and per cut mcon 0.36 mA, via 0.29 mA, via2 and via3 0.48 mA, via4 2.49 mA.
+# A side carries 40 mA average (75 mA peak) at Psat. A finger strap holds two fingers: 0.32 mA in an LVT
+# strap of 0.26 um, 0.8 mA in a cascode strap of 0.34 um on met1 and 0.4 um on met2. Every bar that
+# collects a side (vss, sp, dp) is sized for the whole 40 mA flowing along it.
 #
 # Gate resistance from the drawn geometry, with the kit's typical poly (rp1 = 48.2 ohm/sq) and poly
 # contact (rcp1 = 145.28 ohm) from its r+c parameters; both gate ends are contacted, so a finger body
 # counts R/12 and each end its neck and contacts in parallel with the other end:
 #   LVT finger 4 / 0.15 um: body 107 ohm, end 35 ohm neck + 2 contacts -> 161 ohm; 250 a side: 0.64 ohm
 #   cascode finger 10 / 0.5 um: body 80 ohm, end 11 ohm neck + 4 contacts -> 104 ohm; 100 a side: 1.04 ohm
-# The met3 gate bars add about 0.05 ohm a side. The script prints the same figures from its own numbers.
+# The gp mesh on met3 and its trunk add 0.09 ohm, so a power gate holds about 0.73 ohm a side. The vcas bars,
+# fed from the MIM end only, add 0.37 ohm to the cascode gates. The script prints these from its own numbers.
 
 LAYER = {
     "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "npc": (95, 20),
@@ -32,7 +33,7 @@ CUT = {"licon": (0.17, 0.17), "mcon": (0.17, 0.19), "via1": (0.15, 0.17), "via2"
 METALS = ["li", "met1", "met2", "met3", "met4", "met5"]
 CUTS = ["mcon", "via1", "via2", "via3", "via4"]
 MARGIN = {"mcon": 0.06, "via1": 0.085, "via2": 0.085, "via3": 0.09, "via4": 0.31}
-RP1, RCP1 = 48.2, 145.28
+RP1, RCP1, RM3 = 48.2, 145.28, 0.047
 
 # FLOOR PLAN, N SIDE (the p side is its mirror about x = 0)
 LVT = dict(width=4.0, length=0.15, strip=0.28, gap=0.27)
@@ -41,6 +42,7 @@ SEGMENTS = [42, 42, 42, 40, 42, 42]  # power fingers between the five replica un
 ROW_START = 25.2                  # first LVT diffusion, clear of the MIM at the centre
 CASCODE_Y = 12.4
 VSS_BAR = (-10.6, -3.3)
+GATE_PLANE, TRUNK = -5.0, 16.0       # bottom of the gp plane, width of the gp trunk
 SP_BAR = (5.8, 10.0)
 DP_BAR = (23.5, 30.0)
 REP_LINE, GSENSE_LINE, BOTTOM = (-12.2, -11.2), (-13.8, -12.8), -14.0
@@ -265,17 +267,25 @@ def lvt_array(cell):
     return strips, gates, spans, holes, vias, power, [gate[0] for gate in replicas], units
 
 
-def lvt_wiring(cell, spans, holes):
+def lvt_wiring(cell, spans, holes, units):
+    """The gp mesh on met3: a plane under the array, a bar over it, straps across the fingers, a trunk down."""
     x0, x1, top = spans[0][0], spans[-1][1], LVT["width"]
     outer = x1 + 2.0
-    gate_bar(cell, GATE_STRAP[0], outer + 1.0, -2.7, -0.15, holes[-1])
+    gate_bar(cell, GATE_STRAP[0], outer + 1.0, GATE_PLANE, -0.15, holes[-1])
     gate_bar(cell, GATE_STRAP[0], outer + 1.0, top + 0.15, top + 2.7, holes[1])
-    rect(cell, "met3", GATE_STRAP[0], -2.7, GATE_STRAP[1], top + 2.7)
-    rect(cell, "met3", outer, -2.7, outer + 1.0, top + 2.7)
+    rect(cell, "met3", GATE_STRAP[0], GATE_PLANE, GATE_STRAP[1], top + 2.7)
+    rect(cell, "met3", outer, GATE_PLANE, outer + 1.0, top + 2.7)
+    for island, (start, end) in enumerate(spans):
+        if island not in units:
+            middle = round((start + end) / 2 / 0.005) * 0.005
+            rect(cell, "met3", middle - 1.0, -0.15, middle + 1.0, top + 0.15)
     rect(cell, "met4", outer, -1.655, outer + 0.8, top + 1.655)
     middle = round((x0 + x1) / 2 / 0.005) * 0.005
-    rect(cell, "met3", middle - 4.0, BOTTOM, middle + 4.0, -2.7)
-    return middle
+    rect(cell, "met3", middle - TRUNK / 2, BOTTOM, middle + TRUNK / 2, GATE_PLANE)
+
+    # a centre-fed mesh of length L counts R/12, the trunk its own squares
+    height = -0.15 - GATE_PLANE + 2.55
+    return middle, RM3 * (outer - GATE_STRAP[0]) / height / 12 + RM3 * (GATE_PLANE - BOTTOM) / TRUNK
 
 
 # CASCODE ARRAY
@@ -360,7 +370,7 @@ def substrate(cell, lvt_spans, cascode_span):
 # HALF
 half = layout.create_cell("khumbu_pa_half")
 strips, gates, spans, holes, lvt_vias, power, replicas, units = lvt_array(half)
-middle = lvt_wiring(half, spans, holes)
+middle, rgate_mesh = lvt_wiring(half, spans, holes, units)
 cascode_strips, cascode_gates, cascode_span, cascode_vias = cascode_array(half, middle)
 edge = substrate(half, spans, cascode_span)
 rect(half, "met2", spans[0][0] - 0.2, SP_BAR[0], spans[-1][1] + 0.2, SP_BAR[1])
@@ -411,6 +421,8 @@ print(f"LVT {fingers} + {len(replicas)} replica fingers a side, {len(gates) - fi
       f"replica centroid {centroid * 1000:+.0f} nm from the power device's")
 print(f"gate resistance: LVT finger {rgate_lvt:.0f} ohm, side {rgate_lvt / fingers:.2f} ohm; "
       f"cascode finger {rgate_cascode:.0f} ohm, side {rgate_cascode / CASCODE['fingers']:.2f} ohm")
+rvcas_bars = RM3 * (cascode_span[1] - cascode_span[0] + 4.0) / (2 * 1.8) / 3
+print(f"gp mesh and trunk {rgate_mesh:.2f} ohm a side, vcas bars {rvcas_bars:.2f} ohm a side")
 print(f"via1 a strap: LVT {lvt_vias // len(strips)}, cascode {cascode_vias // len(cascode_strips)}")
 
 gds = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/khumbu_pa_core.gds")
