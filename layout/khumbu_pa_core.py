@@ -374,7 +374,7 @@ middle, rgate_mesh = lvt_wiring(half, spans, holes, units)
 cascode_strips, cascode_gates, cascode_span, cascode_vias = cascode_array(half, middle)
 edge = substrate(half, spans, cascode_span)
 rect(half, "met2", spans[0][0] - 0.2, SP_BAR[0], spans[-1][1] + 0.2, SP_BAR[1])
-stack(half, spans[0][0] - 0.2, SP_BAR[0] + 1.3, spans[-1][1] + 0.2, SP_BAR[1], "met2", "met3")
+stack(half, spans[0][0] - 0.2, SP_BAR[0] + 1.3, spans[-1][1] + 0.2, SP_BAR[1], "met2", "met4")
 rect(half, "met4", REP_TRUNK[0], REP_LINE[0], REP_TRUNK[1], 2.8)
 rect(half, "met4", GSENSE_TRUNK[0], GSENSE_LINE[0], GSENSE_TRUNK[1], -0.855)
 
