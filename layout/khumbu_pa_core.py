@@ -18,7 +18,7 @@ import klayout.db as db
 # counts R/12 and each end its neck and contacts in parallel with the other end:
 #   LVT finger 4 / 0.15 um: body 107 ohm, end 35 ohm neck + 2 contacts -> 161 ohm; 250 a side: 0.64 ohm
 #   cascode finger 10 / 0.5 um: body 80 ohm, end 11 ohm neck + 4 contacts -> 104 ohm; 100 a side: 1.04 ohm
-# The gp mesh on met3 and its trunk add 0.09 ohm, so a power gate holds about 0.73 ohm a side. The vcas bars,
+# The gp mesh on met3 and its trunk add 0.13 ohm, so a power gate holds about 0.77 ohm a side. The vcas bars,
 # fed from the MIM end only, add 0.37 ohm to the cascode gates. The script prints these from its own numbers.
 
 LAYER = {
@@ -42,7 +42,7 @@ SEGMENTS = [42, 42, 42, 40, 42, 42]  # power fingers between the five replica un
 ROW_START = 25.2                  # first LVT diffusion, clear of the MIM at the centre
 CASCODE_Y = 12.4
 VSS_BAR = (-10.6, -3.3)
-GATE_PLANE, TRUNK = -5.0, 16.0       # bottom of the gp plane, width of the gp trunk
+GATE_PLANE, TRUNK = -2.7, 16.0       # bottom of the gp plane, width of the gp trunk
 SP_BAR = (5.8, 10.0)
 DP_BAR = (23.5, 30.0)
 REP_LINE, GSENSE_LINE, BOTTOM = (-12.2, -11.2), (-13.8, -12.8), -14.0
