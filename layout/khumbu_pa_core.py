@@ -212,10 +212,10 @@ def lvt_array(cell):
     for x, net, *_ in gates:
         rect(cell, "poly", x - 0.075, -reach[net], x + 0.075, top + reach[net])
 
-    vias = 0
+    vias, reach_of = 0, {}
     for x, net in strips:
         count, low, high = strip_contacts(cell, x, 0, LVT, 0.13, net != "s")
-        vias += count
+        vias, reach_of[x] = vias + count, high
         if net == "vss":
             rect(cell, "met2", x - 0.13, VSS_BAR[1], x + 0.13, high)
         elif net == "s":
@@ -224,7 +224,7 @@ def lvt_array(cell):
     # a unit's two source strips share one strap, since two so close would crowd the wide vss bar
     for (x, net), (following, other) in zip(strips, strips[1:]):
         if net == other == "vss" and following - x < 0.5:
-            rect(cell, "met2", x - 0.13, VSS_BAR[1], following + 0.13, high)
+            rect(cell, "met2", x - 0.13, VSS_BAR[1], following + 0.13, reach_of[x])
 
     # replica drains: both strips of a unit on one pad, up to the rep bus on met4
     rep_strips = [x for x, net in strips if net == "rep"]
