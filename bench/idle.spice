@@ -53,6 +53,9 @@ meas tran pdc_fin avg pdc from=2.7u to=3.2u > /dev/null
 meas tran vrail_fin avg v(xdut.xamp.vrail_d) from=2.7u to=3.2u > /dev/null
 meas tran goff_fin avg goff from=2.7u to=3.2u > /dev/null
 meas tran vref_fin avg v(xdut.xamp.vref) from=2.7u to=3.2u > /dev/null
+let drain_mean = (v(xdut.xamp.xcore.sp) + v(xdut.xamp.xcore.sn))/2
+meas tran rep_fin avg v(xdut.xamp.rep) from=2.7u to=3.2u > /dev/null
+meas tran drain_fin avg drain_mean from=2.7u to=3.2u > /dev/null
 meas tran ip_fin avg ip from=2.7u to=3.2u > /dev/null
 meas tran in_fin avg in from=2.7u to=3.2u > /dev/null
 meas tran ir_fin avg ir from=2.7u to=3.2u > /dev/null
@@ -85,9 +88,14 @@ let spike_ratio = ipa_peak/ipa_fin
 let gate_offset_mv = goff_fin*1e3
 let vrail_v = vrail_fin
 let vref_v = vref_fin
+* The replica drain stands off vref by the OTA offset and off the power drains
+* by that and the follower's error; both reach the ratio through DIBL.
+let ota_offset_mv = (rep_fin - vref_fin)*1e3
+let drain_offset_mv = (rep_fin - drain_fin)*1e3
 let iq_ma = (ip_fin + in_fin)/2*1e3
 let irep_ma = ir_fin*1e3
 print settle_us pdc_mw ratio_error_pct rail_peak_mv gate_peak_v spike_ratio gate_offset_mv vrail_v vref_v iq_ma irep_ma
+print ota_offset_mv drain_offset_mv
 
 * EN HELD LOW
 alterparam en_on=0

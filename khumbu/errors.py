@@ -28,3 +28,7 @@ class OfdmError(MeasurementError):
 
 class CornerError(MeasurementError):
     """No worst corner can be picked."""
+
+
+class MismatchError(MeasurementError):
+    """Mismatch samples cannot be split into their causes."""

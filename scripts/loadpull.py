@@ -37,9 +37,9 @@ HARMONIC_Q = 2                          # differential tank, sets the third-harm
 
 # vcas is the bias cell's at each corner (idle bench)
 CORNERS = {
-    "tt": dict(fet="tt", res="nom", cap="nom", rescap="typical", temp=27, vdd_pa=3.3, vcas=1.93),
-    "ss_hot": dict(fet="ss", res="high", cap="high", rescap="high", temp=85, vdd_pa=3.0, vcas=1.93),
-    "ss_hot_lowrc": dict(fet="ss", res="low", cap="low", rescap="low", temp=85, vdd_pa=3.0, vcas=1.93),
+    "tt": dict(fet="tt", res="nom", cap="nom", rescap="typical", temp=27, vdd_pa=3.3, vcas=1.947),
+    "ss_hot": dict(fet="ss", res="high", cap="high", rescap="high", temp=85, vdd_pa=3.0, vcas=1.939),
+    "ss_hot_lowrc": dict(fet="ss", res="low", cap="low", rescap="low", temp=85, vdd_pa=3.0, vcas=1.940),
 }
 
 COLUMNS = ["corner", "r_ohm", "x_ohm", "op1db_dbm", "eta_pct", "op1db_balun_dbm",
