@@ -13,13 +13,18 @@ import klayout.db as db
 # strap of 0.26 um, 0.8 mA in a cascode strap of 0.34 um on met1 and 0.4 um on met2. Every bar that
 # collects a side (vss, sp, dp) is sized for the whole 40 mA flowing along it.
 #
-# Gate resistance from the drawn geometry, with the kit's typical poly (rp1 = 48.2 ohm/sq) and poly
-# contact (rcp1 = 145.28 ohm) from its r+c parameters; both gate ends are contacted, so a finger body
-# counts R/12 and each end its neck and contacts in parallel with the other end:
-#   LVT finger 4 / 0.15 um: body 107 ohm, end 35 ohm neck + 2 contacts -> 161 ohm; 250 a side: 0.64 ohm
+# Gate resistance from the drawn geometry, with the kit's typical poly (rp1 = 48.2 ohm/sq), poly contact
+# (rcp1 = 145.28 ohm), vias (rcvia = 4.5 ohm, rcvia2 = 3.41 ohm) and metals from its r+c parameters. Both gate
+# ends are contacted and the current divides between them so as to spend the least power; with equal ends a
+# finger body counts R/12 and each end its neck and contacts in parallel with the other end:
+#   LVT finger 4 / 0.15 um: body 107 ohm, end 35 ohm neck + 2 contacts -> 161 ohm; with its share of the
+#   bottom via pairs and of the top risers 182 ohm; 250 a side: 0.73 ohm
 #   cascode finger 10 / 0.5 um: body 80 ohm, end 11 ohm neck + 4 contacts -> 104 ohm; 100 a side: 1.04 ohm
-# The gp mesh on met3 and its trunk add 0.13 ohm, so a power gate holds about 0.77 ohm a side. The vcas bars,
-# fed from the MIM end only, add 0.37 ohm to the cascode gates. The script prints these from its own numbers.
+# The gp bar and its trunk add 0.23 ohm, so a power gate holds about 0.95 ohm a side. The vcas bars, fed
+# from the MIM end only, add 0.37 ohm to the cascode gates. The script prints these from its own numbers.
+#
+# Above the LVT array gp is only the met1 gate bus and narrow met3 risers over vss strips, fed from the bar
+# below, because a met3 bar there overlapped the sp straps and the sp bar (about 40 fF of gp-sp a side).
 
 LAYER = {
     "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "npc": (95, 20),
@@ -33,7 +38,7 @@ CUT = {"licon": (0.17, 0.17), "mcon": (0.17, 0.19), "via1": (0.15, 0.17), "via2"
 METALS = ["li", "met1", "met2", "met3", "met4", "met5"]
 CUTS = ["mcon", "via1", "via2", "via3", "via4"]
 MARGIN = {"mcon": 0.06, "via1": 0.085, "via2": 0.085, "via3": 0.09, "via4": 0.31}
-RP1, RCP1, RM3 = 48.2, 145.28, 0.047
+RP1, RCP1, RM1, RM3, RVIA1, RVIA2 = 48.2, 145.28, 0.125, 0.047, 4.5, 3.41
 
 # FLOOR PLAN, N SIDE (the p side is its mirror about x = 0)
 LVT = dict(width=4.0, length=0.15, strip=0.28, gap=0.27)
@@ -42,12 +47,13 @@ SEGMENTS = [42, 42, 42, 40, 42, 42]  # power fingers between the five replica un
 ROW_START = 25.2                  # first LVT diffusion, clear of the MIM at the centre
 CASCODE_Y = 12.4
 VSS_BAR = (-10.6, -3.3)
-GATE_PLANE, TRUNK = -2.7, 16.0       # bottom of the gp plane, width of the gp trunk
+GATE_PLANE, TRUNK = -2.7, 13.0       # bottom of the gp bar, width of the gp trunk, its edges clear of the risers
+FEED_EVERY, RISER = 8, 0.4           # a riser on every eighth vss strip, its width
 SP_BAR = (5.8, 10.0)
 DP_BAR = (23.5, 30.0)
 REP_LINE, GSENSE_LINE, BOTTOM = (-12.2, -11.2), (-13.8, -12.8), -14.0
 MIM = (-20.0, -9.4, 20.0, 30.6)   # capm, 40 x 40 um
-REP_TRUNK, GATE_STRAP, GSENSE_TRUNK, TAP_COLUMN = (21.0, 21.8), (21.6, 22.6), (22.6, 23.4), (23.5, 24.1)
+REP_TRUNK, GSENSE_TRUNK, TAP_COLUMN = (21.0, 21.8), (22.6, 23.4), (23.5, 24.1)
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -162,6 +168,14 @@ def gate_via(cell, x, edge, sign):
     cut(cell, "via2", x, y)
 
 
+def feed_via(cell, x, edge):
+    """Top gate bus up to a riser: a met2 pad between two drain straps, two cuts of each via."""
+    y = edge + 0.12
+    rect(cell, "met2", x - 0.14, y, x + 0.14, y + 0.88)
+    cuts(cell, "via1", x - 0.075, y + 0.055, x + 0.075, y + 0.595)
+    cuts(cell, "via2", x - 0.1, y + 0.085, x + 0.1, y + 0.795)
+
+
 def dummy_tie(cell, gate, strip, edge, sign):
     """A dummy's gate on the net of the strip beside it, through li."""
     span(cell, "poly", gate - 0.135, gate + 0.135, band(edge, sign, 0.11, 0.44))
@@ -252,10 +266,15 @@ def lvt_array(cell):
         span(cell, "npc", x0 - 0.1, x1 + 0.1, band(edge, sign, 0.09, 1.67))
         span(cell, "met1", x0 - 0.1, x1 + 0.1, band(edge, sign, 0.12, 0.77))
         # gate vias sit on the strips whose straps leave the other way
-        other = "s" if sign < 0 else "vss"
-        for x, net in strips:
-            if net == other and not any(spans[island][0] < x < spans[island][1] for island in units):
+        if sign < 0:
+            feeds = [x for x, net in strips if net == "s" and not any(spans[i][0] < x < spans[i][1] for i in units)]
+            for x in feeds:
                 gate_via(cell, x, edge, sign)
+        else:
+            risers = [x for x, net in strips if net == "vss" and not any(spans[i][0] < x < spans[i][1] for i in units)]
+            risers = risers[1::FEED_EVERY]
+            for x in risers:
+                feed_via(cell, x, edge)
         for x, net, left, right, island in gates:
             if net == "dummy":
                 beside = right if any(g[0] > x and g[4] == island for g in replicas) else left
@@ -264,28 +283,24 @@ def lvt_array(cell):
         start = GSENSE_TRUNK[0] if sign < 0 else replicas[0][0] - 0.6
         span(cell, "met4", start, x1 + 2.8, band(edge, sign, 0.855, 1.655))
     power = [gate[0] for gate in gates if gate[1] == "g"]
-    return strips, gates, spans, holes, vias, power, [gate[0] for gate in replicas], units
+    return strips, gates, spans, holes, vias, power, [gate[0] for gate in replicas], units, len(feeds), risers
 
 
-def lvt_wiring(cell, spans, holes, units):
-    """The gp mesh on met3: a plane under the array, a bar over it, straps across the fingers, a trunk down."""
+def lvt_wiring(cell, spans, holes, risers):
+    """The gp feed on met3: a bar under the array, a riser to the top gate bus on every feed, a trunk down."""
     x0, x1, top = spans[0][0], spans[-1][1], LVT["width"]
-    outer = x1 + 2.0
-    gate_bar(cell, GATE_STRAP[0], outer + 1.0, GATE_PLANE, -0.15, holes[-1])
-    gate_bar(cell, GATE_STRAP[0], outer + 1.0, top + 0.15, top + 2.7, holes[1])
-    rect(cell, "met3", GATE_STRAP[0], GATE_PLANE, GATE_STRAP[1], top + 2.7)
-    rect(cell, "met3", outer, GATE_PLANE, outer + 1.0, top + 2.7)
-    for island, (start, end) in enumerate(spans):
-        if island not in units:
-            middle = round((start + end) / 2 / 0.005) * 0.005
-            rect(cell, "met3", middle - 1.0, -0.15, middle + 1.0, top + 0.15)
-    rect(cell, "met4", outer, -1.655, outer + 0.8, top + 1.655)
+    gate_bar(cell, x0 - 0.2, x1 + 0.2, GATE_PLANE, -0.15, holes[-1])
+    for x in risers:
+        rect(cell, "met3", x - RISER / 2, -0.15, x + RISER / 2, top + 0.95)
+    rect(cell, "met4", x1 + 2.0, -1.655, x1 + 2.8, top + 1.655)
     middle = round((x0 + x1) / 2 / 0.005) * 0.005
     rect(cell, "met3", middle - TRUNK / 2, BOTTOM, middle + TRUNK / 2, GATE_PLANE)
 
-    # a centre-fed mesh of length L counts R/12, the trunk its own squares
-    height = -0.15 - GATE_PLANE + 2.55
-    return middle, RM3 * (outer - GATE_STRAP[0]) / height / 12 + RM3 * (GATE_PLANE - BOTTOM) / TRUNK
+    # a centre-fed bar of length L counts R/12, the trunk its own squares
+    bar = RM3 * (x1 - x0 + 0.4) / (-0.15 - GATE_PLANE) / 12 + RM3 * (GATE_PLANE - BOTTOM) / TRUNK
+    pitch = (risers[-1] - risers[0]) / (len(risers) - 1)
+    riser = RVIA1 / 2 + RVIA2 / 2 + RM3 * (top + 1.1) / RISER + RM1 * pitch / 0.65 / 12
+    return middle, bar, riser / len(risers)
 
 
 # CASCODE ARRAY
@@ -369,8 +384,8 @@ def substrate(cell, lvt_spans, cascode_span):
 
 # HALF
 half = layout.create_cell("khumbu_pa_half")
-strips, gates, spans, holes, lvt_vias, power, replicas, units = lvt_array(half)
-middle, rgate_mesh = lvt_wiring(half, spans, holes, units)
+strips, gates, spans, holes, lvt_vias, power, replicas, units, bottom_feeds, risers = lvt_array(half)
+middle, rgate_bar, rgate_top = lvt_wiring(half, spans, holes, risers)
 cascode_strips, cascode_gates, cascode_span, cascode_vias = cascode_array(half, middle)
 edge = substrate(half, spans, cascode_span)
 rect(half, "met2", spans[0][0] - 0.2, SP_BAR[0], spans[-1][1] + 0.2, SP_BAR[1])
@@ -412,9 +427,20 @@ for name, metal, x, y in [("gp", "met3", -middle, BOTTOM + 0.5), ("gn", "met3", 
 
 # FIGURES
 box = core.dbbox()
-rgate_lvt = RP1 * LVT["width"] / LVT["length"] / 12 + (RP1 * 0.11 / LVT["length"] + RCP1 / 2) / 2
-rgate_cascode = RP1 * CASCODE["width"] / CASCODE["length"] / 12 + (RP1 * 0.11 / CASCODE["length"] + RCP1 / 4) / 2
+
+
+def both_ends(body, bottom, top):
+    """A finger fed at both ends; its current divides so as to spend the least power."""
+    share = (2 * top + body) / (2 * (bottom + top + body))
+    return bottom * share ** 2 + top * (1 - share) ** 2 + body * (share ** 2 - share + 1 / 3)
+
+
 fingers = sum(SEGMENTS)
+lvt_end = RP1 * 0.11 / LVT["length"] + RCP1 / 2
+rgate_lvt = both_ends(RP1 * LVT["width"] / LVT["length"], lvt_end + fingers * (RVIA1 + RVIA2) / bottom_feeds,
+                      lvt_end + fingers * rgate_top)
+cascode_end = RP1 * 0.11 / CASCODE["length"] + RCP1 / 4
+rgate_cascode = both_ends(RP1 * CASCODE["width"] / CASCODE["length"], cascode_end, cascode_end)
 centroid = sum(power) / len(power) - sum(replicas) / len(replicas)
 print(f"core {box.width():.2f} x {box.height():.2f} um = {box.width() * box.height():.0f} um2")
 print(f"LVT {fingers} + {len(replicas)} replica fingers a side, {len(gates) - fingers - len(replicas)} dummies, "
@@ -422,7 +448,8 @@ print(f"LVT {fingers} + {len(replicas)} replica fingers a side, {len(gates) - fi
 print(f"gate resistance: LVT finger {rgate_lvt:.0f} ohm, side {rgate_lvt / fingers:.2f} ohm; "
       f"cascode finger {rgate_cascode:.0f} ohm, side {rgate_cascode / CASCODE['fingers']:.2f} ohm")
 rvcas_bars = RM3 * (cascode_span[1] - cascode_span[0] + 4.0) / (2 * 1.8) / 3
-print(f"gp mesh and trunk {rgate_mesh:.2f} ohm a side, vcas bars {rvcas_bars:.2f} ohm a side")
+print(f"gp bar and trunk {rgate_bar:.2f} ohm, power gate {rgate_lvt / fingers + rgate_bar:.2f} ohm a side "
+      f"({len(risers)} risers); vcas bars {rvcas_bars:.2f} ohm a side")
 print(f"via1 a strap: LVT {lvt_vias // len(strips)}, cascode {cascode_vias // len(cascode_strips)}")
 
 gds = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/khumbu_pa_core.gds")
