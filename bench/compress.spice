@@ -47,7 +47,8 @@ let driver_vdsat_v = @m.xdut.xamp.xdrv.xmp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 print driver_vdsat_v
 
 save v(srcp) v(srcn) v(rf_inp) v(rf_inn) v(rf_out) v(vdd_src) v(vdd_pa_src) i(vvdd) i(vvdd_pa)
-+ v(xdut.xamp.vrail_d) v(xdut.xamp.xdrv.gp) v(xdut.xamp.gp) v(xdut.xamp.gn) v(xdut.dp) v(xdut.xamp.vcas_c) v(xdut.xamp.xcore.sp)
++ v(xdut.xamp.vrail_d) v(xdut.xamp.xdrv.gp) v(xdut.xamp.gp) v(xdut.xamp.gn) v(xdut.xamp.gp_g) v(xdut.xamp.gn_g)
++ v(xdut.dp) v(xdut.xamp.vcas_g) v(xdut.xamp.xcore.sp) @r.xdut.xamp.rgp[i]
 tran 5p 332n 0 10p
 let esp = v(srcp)
 let esn = v(srcn)
@@ -56,15 +57,20 @@ let vinn = v(rf_inn)
 let vout = v(rf_out)
 let pdc = -v(vdd_src)*i(vvdd) - v(vdd_pa_src)*i(vvdd_pa)
 let vrail = v(xdut.xamp.vrail_d)
+
+* POWER GATE, CURRENT THROUGH ITS SERIES RESISTANCE
+let vgate = v(xdut.xamp.gp_g)
+let igate = @r.xdut.xamp.rgp[i]
+
 let amp_driver_vgs = v(xdut.xamp.xdrv.gp)
-let amp_gate = v(xdut.xamp.gp)
+let amp_gate = v(xdut.xamp.gp_g)
 let amp_drain = v(xdut.dp)
-let peak_lvt_gate = max(v(xdut.xamp.gp), v(xdut.xamp.gn))
-let peak_cascode_dg = v(xdut.dp) - v(xdut.xamp.vcas_c)
+let peak_lvt_gate = max(v(xdut.xamp.gp_g), v(xdut.xamp.gn_g))
+let peak_cascode_dg = v(xdut.dp) - v(xdut.xamp.vcas_g)
 let peak_lvt_drain = v(xdut.xamp.xcore.sp)
 let trough_driver_drain = min(v(xdut.xamp.gp), v(xdut.xamp.gn))
 set wr_singlescale
 set wr_vecnames
-wrdata compress.dat esp esn vinp vinn vout pdc vrail amp_driver_vgs amp_gate amp_drain peak_lvt_gate peak_cascode_dg peak_lvt_drain trough_driver_drain
+wrdata compress.dat esp esn vinp vinn vout pdc vrail vgate igate amp_driver_vgs amp_gate amp_drain peak_lvt_gate peak_cascode_dg peak_lvt_drain trough_driver_drain
 .endc
 .end

@@ -28,3 +28,7 @@ class OfdmError(MeasurementError):
 
 class CornerError(MeasurementError):
     """No worst corner can be picked."""
+
+
+class LinearityError(MeasurementError):
+    """A gain table cannot give a phase change or an EVM."""

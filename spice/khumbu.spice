@@ -12,7 +12,7 @@ cout rf_out vss 30f
 xbias iref en vdd vdd_pa vss rep vbd vcas_b vref ibias khumbu_bias
 xreg en rep vref ibias vdd vss vrail_r khumbu_regulator
 xdrv rf_inp rf_inn gp gn vrail_d vbd gsense vss khumbu_driver
-xcore gp gn dp dn vcas_c gsense rep vss_c khumbu_pa_core
+xcore gp_g gn_g dp dn vcas_g gsense rep vss_c khumbu_pa_core
 
 * RAIL ROUTE
 rrail vrail_r vrail_m 0.4                       ; 300 um of 10 um metal 3
@@ -27,6 +27,13 @@ cvcas vcas_c vss 40f
 * CORE GROUND RETURN
 rvss vss_c vss_m 0.05                           ; 100 um of 30 um metal 4
 lvss vss_m vss 0.1n
+
+* GATE RESISTANCE
+* Drawn poly gate resistance of the core, which the models and the
+* capacitance-only extraction leave out (both-end contacts, high poly).
+rgp gp gp_g 0.8                                 ; 250 fingers of 4 um
+rgn gn gn_g 0.8
+rgcas vcas_c vcas_g 0.75                        ; two cascodes of 100 fingers of 10 um
 
 * SIGNAL ROUTES
 cgp gp vss 25f                                  ; 100 um driver to core

@@ -24,10 +24,10 @@ xcnp outp gn sky130_fd_pr__cap_mim_m3_1 w=5 l=5           ; 53 fF, where the who
 xcnn outn gp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * CENTRE-TAPPED LOAD
-lla outp ct1 1.64n                                         ; with k 0.4, 2.3 nH a side resonates the power-stage gates
-rla ct1 vrail 3.2
-llb ct2 outn 1.64n                                         ; dotted at the tap, so differential current aids
-rlb vrail ct2 3.2
+lla outp ct1 1.32n                                         ; with k 0.4, 1.85 nH a side resonates the power-stage gates and the compensation varactor
+rla ct1 vrail 2.59
+llb ct2 outn 1.32n                                         ; dotted at the tap, so differential current aids
+rlb vrail ct2 2.59
 kl lla llb 0.4
 xcr vrail snub sky130_fd_pr__cap_mim_m3_1 w=50 l=50       ; 5 pF at the centre tap
 xrsnub snub vss sky130_fd_pr__res_generic_po w=6 l=1.2    ; 10 ohm damps the common-mode gate resonance near 5 GHz
@@ -36,4 +36,16 @@ xrsnub snub vss sky130_fd_pr__res_generic_po w=6 l=1.2    ; 10 ohm damps the com
 xrgp outp gsense vss sky130_fd_pr__res_high_po w=0.35 l=19 ; 20 kohm
 xrgn outn gsense vss sky130_fd_pr__res_high_po w=0.35 l=19
 xcs gsense vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16       ; 0.5 pF, pole near 30 MHz
+
+* AM-PM COMPENSATION
+* The power gates lose capacitance as the drive rises and lead the phase. The
+* anti-parallel pair gains capacitance with the differential swing and cancels it.
+* Its nodes sit at vss through the poly feeds, so the pair has no body bias and
+* its onset does not follow the gate DC, which rises at the cold corners.
+xkp outp va sky130_fd_pr__cap_mim_m3_1 w=40 l=40          ; 3.2 pF blocks, ten times the pair
+xkn outn vb sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xvp va vb va vss sky130_fd_pr__nfet_01v8_lvt w=130 l=0.5 nf=52 ad=18.85 as=19.58 pd=145.1 ps=150.7   ; 2.5 um fingers contacted at both ends
+xvn vb va vb vss sky130_fd_pr__nfet_01v8_lvt w=130 l=0.5 nf=52 ad=18.85 as=19.58 pd=145.1 ps=150.7
+xrva va vss vss sky130_fd_pr__res_high_po w=0.35 l=19     ; 20 kohm, 64 ns with the block
+xrvb vb vss vss sky130_fd_pr__res_high_po w=0.35 l=19
 .ends

@@ -42,41 +42,70 @@ A3 = 3.0
 INPUT_OHMS = 100.0  # each side, so two thirds of the EMF reaches the pin
 DRIVE_PHASE = 0.3
 
+# Power gate: a fixed fraction of the input, loaded by a capacitance that falls
+# with drive and a parallel resistance
+GATE_GAIN = 0.3
+GATE_FF = 1400.0  # at step 0
+GATE_FF_STEP = -4.0  # fF a step
+GATE_OHMS = 600.0
 
-def stepped_drive(drive_dbm, t0_ns=20.0, step_ns=8.0, f0=2.5e9, seed=0):
-    """Waveforms of a cubic amplifier driven in steps of available power."""
+
+def gate_ff(steps):
+    return GATE_FF + GATE_FF_STEP * np.asarray(steps)
+
+
+def stepped_drive(drive_dbm, t0_ns=20.0, step_ns=8.0, f0=2.5e9, seed=0, phase_deg=None):
+    """Waveforms of a cubic amplifier driven in steps of available power.
+
+    phase_deg, one value a step, shifts the output phase (AM-PM).
+    """
     drive_dbm = np.asarray(drive_dbm, dtype=float)
     rng = np.random.default_rng(seed)
     time = jittered_time((t0_ns + drive_dbm.size * step_ns) * 1e-9, f0, 25, rng)
     step = np.clip(np.floor((time * 1e9 - t0_ns) / step_ns), 0, drive_dbm.size - 1).astype(int)
+    shift = np.zeros(drive_dbm.size) if phase_deg is None else np.radians(phase_deg)
 
     emf = np.sqrt(800.0 * 1e-3 * 10 ** (drive_dbm / 10))  # |E_diff|^2 / 800 ohm
-    carrier = np.cos(2 * np.pi * f0 * time + DRIVE_PHASE)
-    ripple = np.cos(4 * np.pi * f0 * time + 0.2)
+    omega = 2 * np.pi * f0
+    carrier = np.cos(omega * time + DRIVE_PHASE)
+    ripple = np.cos(2 * omega * time + 0.2)
     esp = 0.5 * emf[step] * carrier
     esn = -esp
     divider = INPUT_OHMS / (INPUT_OHMS + 50.0)
     vinp, vinn = divider * esp, divider * esn
     vd = vinp - vinn
-    vout = A1 * vd - A3 * vd ** 3
+    shifted = divider * emf[step] * np.cos(omega * time + DRIVE_PHASE + shift[step])
+    vout = A1 * shifted - A3 * shifted ** 3
+
+    # Gate current worked analytically, C dv/dt + v/R
+    gate_ac = GATE_GAIN * vd
+    gate_slope = -GATE_GAIN * divider * emf[step] * omega * np.sin(omega * time + DRIVE_PHASE)
     vectors = {
         "esp": esp, "esn": esn, "vinp": vinp, "vinn": vinn, "vout": vout,
         "pdc": 0.15 + 0.02 * step + 0.05 * ripple,
+        "vgate": 0.6 + gate_ac,
+        "igate": 1e-15 * gate_ff(step) * gate_slope + gate_ac / GATE_OHMS,
         "vrail": 1.8 - 1e-3 * step + 3e-3 * ripple,
         "amp_drv": 0.25 * vd + 0.1,
         "peak_drain": 3.3 + 0.5 * vout,
+        "peak_cascode_dg": 2.0 + 0.5 * vout,
+        "peak_lvt_gate": 0.6 + gate_ac,
+        "peak_lvt_drain": 0.8 + 0.1 * np.abs(vd),
         "trough_gate": 0.7 - 0.3 * vd,
     }
     return time, vectors
 
 
-def stepped_drive_expected(drive_dbm):
-    """Per-step powers of stepped_drive worked from the circuit by hand."""
+def stepped_drive_expected(drive_dbm, phase_deg=None):
+    """Per-step powers and gains of stepped_drive worked from the circuit by hand."""
     drive_dbm = np.asarray(drive_dbm, dtype=float)
     emf = np.sqrt(800.0 * 1e-3 * 10 ** (drive_dbm / 10))
     vd = emf * INPUT_OHMS / (INPUT_OHMS + 50.0)
     vout = A1 * vd - 0.75 * A3 * vd ** 3
+    shift = np.zeros(drive_dbm.size) if phase_deg is None else np.radians(phase_deg)
     return {
+        "emf": emf,
+        "gain": vout / emf * np.exp(1j * shift),
         "pin_dbm": drive_dbm,
         "pout_dbm": 10 * np.log10(vout ** 2 / 100.0 / 1e-3),
         "delivered_w": emf ** 2 / 900.0,  # two sides of 100 ohm behind 50 ohm

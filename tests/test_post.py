@@ -7,13 +7,15 @@ import numpy as np
 import pytest
 
 from khumbu.compress import compression
+from khumbu.linearity import table_evm_db
 from khumbu.spiceio import read_figures
 from khumbu.stability import b1, rollett_k
-from synth import (ROOT, modal_sparams, single_ended, stepped_drive, stepped_drive_expected,
-                   write_sparams, write_wrdata)
+from synth import (GATE_OHMS, ROOT, gate_ff, modal_sparams, single_ended, stepped_drive,
+                   stepped_drive_expected, write_sparams, write_wrdata)
 
 COMPRESS_ARGS = ["--data", "compress.dat", "--t0-ns", "20", "--step-ns", "8",
-                 "--steps", "39", "--f0", "2.5e9", "--settle-ns", "4"]
+                 "--steps", "39", "--f0", "2.5e9", "--settle-ns", "4",
+                 "--ofdm-seed", "1", "--average-dbm", "5"]
 SPARAM_ARGS = ["--diff", "sparam_diff.dat", "--cm", "sparam_cm.dat",
                "--band", "2.496e9", "2.69e9", "--span", "0.1e9", "10e9"]
 DRIVE = -13.0 + 0.5 * np.arange(39)  # available dBm, 1-dB point at step 28
@@ -54,7 +56,10 @@ def compress_folder(tmp_path_factory):
 def test_compress_figures(compress_folder):
     figures = figures_of(run_post("compress", COMPRESS_ARGS, compress_folder))
     assert list(figures) == ["op1db_dbm", "pae_pct", "psat_dbm", "gain_ss_db", "ip1db_dbm",
-                             "rail_drift_mv", "drv_amp_mv", "peak_drain_v", "trough_gate_v"]
+                             "am_pm_deg", "am_pm_max_deg", "table_evm_db",
+                             "gate_c_ss_ff", "gate_r_ss_ohm", "gate_c_op1db_ff", "gate_r_op1db_ohm",
+                             "rail_drift_mv", "drv_amp_mv", "peak_drain_v", "peak_cascode_dg_v",
+                             "peak_lvt_gate_v", "peak_lvt_drain_v", "trough_gate_v"]
 
     hand = stepped_drive_expected(DRIVE)
     expected = compression(hand["pin_dbm"], hand["pout_dbm"], hand["pdc_w"], hand["delivered_w"])
@@ -69,6 +74,18 @@ def test_compress_figures(compress_folder):
     # already lost 0.044 to 0.055 dB over the first three steps
     assert figures["gain_ss_db"] == pytest.approx(23.572 - 0.050, abs=0.002)
 
+    # The cubic has no AM-PM, so the table EVM is its AM-AM alone
+    assert figures["am_pm_deg"] == pytest.approx(0.0, abs=0.02)
+    evm = table_evm_db(hand["emf"], hand["gain"], 10 ** 0.5 * 1e-3, 50.0, seed=1)
+    assert figures["table_evm_db"] == pytest.approx(evm, abs=0.05)
+
+    # Gate admittance read back: 1400 fF falling 4 fF a step, across 600 ohm. The
+    # conductance is a tenth of the susceptance, so it carries ten times the error
+    assert figures["gate_c_ss_ff"] == pytest.approx(gate_ff(1), rel=1e-3)
+    assert figures["gate_c_op1db_ff"] == pytest.approx(gate_ff(28), rel=1e-3)
+    assert figures["gate_r_ss_ohm"] == pytest.approx(GATE_OHMS, rel=5e-3)
+    assert figures["gate_r_op1db_ohm"] == pytest.approx(GATE_OHMS, rel=5e-3)
+
     # The rail falls 1 mV a step and the probe is a quarter of the differential input
     assert figures["rail_drift_mv"] == pytest.approx(-28.0, abs=0.01)
     assert figures["drv_amp_mv"] == pytest.approx(250.0 * hand["vd"][28], rel=1e-3)
@@ -80,6 +97,36 @@ def test_compress_figures(compress_folder):
     assert figures["trough_gate_v"] == pytest.approx(np.min(vectors["trough_gate"][inside]), rel=1e-6)
     assert figures["trough_gate_v"] == pytest.approx(0.7 - 0.3 * hand["vd"][28], abs=0.01)
     assert figures["trough_gate_v"] > np.min(vectors["trough_gate"]) + 0.05
+
+
+def test_compress_am_pm(tmp_path):
+    # Output phase steps by +0.5 deg a step from step 10, so step 28 leads by 9 deg
+    phase = 0.5 * np.clip(np.arange(39) - 9, 0, None)
+    time, vectors = stepped_drive(DRIVE, phase_deg=phase)
+    write_wrdata(tmp_path / "compress.dat", ("time", time), vectors)
+    figures = figures_of(run_post("compress", COMPRESS_ARGS, tmp_path))
+    assert figures["am_pm_deg"] == pytest.approx(9.5, abs=0.02)
+    assert figures["am_pm_max_deg"] == pytest.approx(9.5, abs=0.02)
+
+    hand = stepped_drive_expected(DRIVE, phase_deg=phase)
+    evm = table_evm_db(hand["emf"], hand["gain"], 10 ** 0.5 * 1e-3, 50.0, seed=1)
+    assert figures["table_evm_db"] == pytest.approx(evm, abs=0.05)
+
+    # A lag reads negative
+    time, vectors = stepped_drive(DRIVE, phase_deg=-phase)
+    write_wrdata(tmp_path / "compress.dat", ("time", time), vectors)
+    assert figures_of(run_post("compress", COMPRESS_ARGS, tmp_path))["am_pm_deg"] == pytest.approx(-9.5, abs=0.02)
+
+
+@pytest.mark.parametrize("name, peak", [("peak_cascode_dg", 5.52), ("peak_lvt_gate", 1.81),
+                                        ("peak_lvt_drain", 1.85)])
+def test_compress_rating_fails(tmp_path, name, peak):
+    # One sample past the rating anywhere in the record stops every figure
+    time, vectors = stepped_drive(DRIVE)
+    vectors[name] = vectors[name].copy()
+    vectors[name][len(time) // 3] = peak
+    write_wrdata(tmp_path / "compress.dat", ("time", time), vectors)
+    assert_failed(run_post("compress", COMPRESS_ARGS, tmp_path), f"{name}_v is {peak:g} V, past its")
 
 
 def test_compress_short_sweep_fails(tmp_path):
@@ -100,6 +147,9 @@ def test_compress_rising_gain_fails(tmp_path):
 @pytest.mark.parametrize("change, arguments, reason", [
     ("none", ["--steps", "40"], "not inside the record"),
     ("drop pdc", [], "missing vectors pdc"),
+    ("drop igate", [], "missing vectors igate"),
+    ("drop peak_lvt_drain", [], "missing vectors peak_lvt_drain"),
+    ("none", ["--average-dbm", "nan"], "finite"),
     ("truncate", [], "no line end"),
     ("none", ["--data", "absent.dat"], "file not found"),
     ("none", ["--settle-ns", "9"], "--settle-ns"),
@@ -107,13 +157,18 @@ def test_compress_rising_gain_fails(tmp_path):
 ])
 def test_compress_faults(compress_folder, tmp_path, change, arguments, reason):
     source = (compress_folder / "compress.dat").read_text()
-    if change == "drop pdc":
+    if change.startswith("drop "):
         time, vectors = stepped_drive(DRIVE)
-        del vectors["pdc"]
+        del vectors[change.split()[1]]
         write_wrdata(tmp_path / "compress.dat", ("time", time), vectors)
     else:
         (tmp_path / "compress.dat").write_text(source[:-30] if change == "truncate" else source)
     assert_failed(run_post("compress", COMPRESS_ARGS + arguments, tmp_path), reason)
+
+
+def test_compress_needs_ofdm_seed(compress_folder):
+    arguments = [word for word in COMPRESS_ARGS if word not in ("--ofdm-seed", "1")]
+    assert_failed(run_post("compress", arguments, compress_folder), "--ofdm-seed")
 
 
 def test_compress_needs_signoff_dir():

@@ -4,15 +4,20 @@ import sys
 import numpy as np
 
 from khumbu.compress import compression
-from khumbu.errors import ToneError
+from khumbu.errors import LinearityError, ToneError
+from khumbu.linearity import am_pm_deg, phase_change_deg, table_evm_db
 from khumbu.post.common import PostError, data_path, parser, run
 from khumbu.spiceio import read_wrdata, scale_name
 from khumbu.tone import dbm, tone_phasor, window_mean
 
 SOURCE_OHMS = 50.0  # each side
 LOAD_OHMS = 50.0
-REQUIRED = ("esp", "esn", "vinp", "vinn", "vout", "pdc")
+REQUIRED = ("esp", "esn", "vinp", "vinn", "vout", "pdc", "vgate", "igate",
+            "peak_cascode_dg", "peak_lvt_gate", "peak_lvt_drain")
 EXTRA = re.compile(r"(amp|peak|trough)_([A-Za-z0-9_]+)")
+
+# Device ratings at the peak of the swing, in V
+RATINGS = {"cascode_dg": 5.5, "lvt_gate": 1.8, "lvt_drain": 1.8}
 
 
 def _arguments(argv):
@@ -23,9 +28,12 @@ def _arguments(argv):
     options.add_argument("--steps", type=int, required=True)
     options.add_argument("--f0", type=float, required=True)
     options.add_argument("--settle-ns", type=float, default=4.0)
+    options.add_argument("--ofdm-seed", type=int, required=True)
+    options.add_argument("--average-dbm", type=float, required=True)
+    options.add_argument("--table", help="also write the per-step table to this CSV file")
     args = options.parse_args(argv)
 
-    if not all(np.isfinite([args.t0_ns, args.step_ns, args.f0, args.settle_ns])):
+    if not all(np.isfinite([args.t0_ns, args.step_ns, args.f0, args.settle_ns, args.average_dbm])):
         raise PostError("arguments must be finite numbers")
     if args.t0_ns < 0 or args.step_ns <= 0 or args.f0 <= 0:
         raise PostError("--t0-ns must not be negative, --step-ns and --f0 must be positive")
@@ -75,26 +83,62 @@ def measure(argv):
         except ToneError as error:
             raise PostError(f"{name} in step {step}: {error}") from error
 
-    # PER STEP POWERS
+    # DEVICE RATINGS
+    # Judged on the whole record, so that no figure is printed for a circuit
+    # that overstresses a device anywhere in the sweep.
+    for name, rating in RATINGS.items():
+        peak = float(np.max(data[f"peak_{name}"]))
+        if peak > rating:
+            raise PostError(f"peak_{name}_v is {peak:.4g} V, past its {rating:g} V rating")
+
+    # PER STEP POWERS AND PHASORS
     available = np.empty(args.steps)
     delivered = np.empty(args.steps)
     output = np.empty(args.steps)
     supply = np.empty(args.steps)
+    drive = np.empty(args.steps)
+    gain = np.empty(args.steps, dtype=complex)
+    gate = np.empty(args.steps, dtype=complex)
     for step in range(args.steps):
         source_p, source_n = phasor("esp", step), phasor("esn", step)
         pin_p, pin_n = phasor("vinp", step), phasor("vinn", step)
+        vout = phasor("vout", step)
         available[step] = abs(source_p - source_n) ** 2 / (8.0 * 2.0 * SOURCE_OHMS)
         delivered[step] = sum(0.5 * (pin * np.conj((source - pin) / SOURCE_OHMS)).real
                               for source, pin in ((source_p, pin_p), (source_n, pin_n)))
-        output[step] = abs(phasor("vout", step)) ** 2 / (2.0 * LOAD_OHMS)
+        output[step] = abs(vout) ** 2 / (2.0 * LOAD_OHMS)
         supply[step] = mean("pdc", step)
         if available[step] <= 0 or output[step] <= 0:
             raise PostError(f"step {step}: no drive or no output tone at {args.f0:.6g} Hz")
+        drive[step] = abs(source_p - source_n)
+        gain[step] = vout / (source_p - source_n)
+        vgate = phasor("vgate", step)
+        if vgate == 0:
+            raise PostError(f"step {step}: no tone on the power gate")
+        gate[step] = phasor("igate", step) / vgate
 
     result = compression(dbm(available), dbm(output), supply, delivered)
     figures = [("op1db_dbm", result.op1db_dbm), ("pae_pct", result.pae_pct),
                ("psat_dbm", result.psat_dbm), ("gain_ss_db", result.gain_ss_db),
                ("ip1db_dbm", result.ip1db_dbm)]
+
+    # AM-PM AND TABLE EVM
+    try:
+        phase = phase_change_deg(gain)
+        figures.append(("am_pm_deg", am_pm_deg(gain, result.step)))
+        figures.append(("am_pm_max_deg", float(np.max(np.abs(phase[:result.step + 1])))))
+        average_w = 1e-3 * 10.0 ** (args.average_dbm / 10.0)
+        figures.append(("table_evm_db", table_evm_db(drive, gain, average_w, LOAD_OHMS,
+                                                     args.ofdm_seed)))
+    except LinearityError as error:
+        raise PostError(str(error)) from error
+
+    # POWER-GATE ADMITTANCE
+    omega = 2.0 * np.pi * args.f0
+    small = gate[:3].mean()
+    for label, admittance in (("ss", small), ("op1db", gate[result.step])):
+        figures.append((f"gate_c_{label}_ff", 1e15 * admittance.imag / omega))
+        figures.append((f"gate_r_{label}_ohm", 1.0 / admittance.real if admittance.real else np.inf))
 
     # OPTIONAL PROBES
     if "vrail" in data:
@@ -111,7 +155,23 @@ def measure(argv):
     inside = (time >= start) & (time <= stop)
     for name in troughs:
         figures.append((f"trough_{name}_v", float(np.min(data[f"trough_{name}"][inside]))))
+
+    if args.table:
+        _write_table(data_path(args.table), available, output, phase, gate, omega)
     return figures
+
+
+def _write_table(path, available, output, phase, gate, omega):
+    lines = ["step,available_dbm,output_dbm,phase_deg,gate_c_ff,gate_r_ohm"]
+    for step, values in enumerate(zip(dbm(available), dbm(output), phase, gate)):
+        pin, pout, degrees, admittance = values
+        resistance = 1.0 / admittance.real if admittance.real else float("inf")
+        lines.append(f"{step},{pin:.3f},{pout:.3f},{degrees:.3f},"
+                     f"{1e15 * admittance.imag / omega:.2f},{resistance:.2f}")
+    try:
+        path.write_text("\n".join(lines) + "\n")
+    except OSError as error:
+        raise PostError(f"{path}: cannot be written ({error})") from error
 
 
 if __name__ == "__main__":

@@ -1,0 +1,89 @@
+AM-PM from the power gates
+==========================
+
+The first whole circuit turned 15-19 deg of AM-PM by the OP1dB step of the
+compress bench at every corner, and its own AM-AM and AM-PM table gave an EVM
+of -24.6 dB at ss_hot on the OFDM record at +5 dBm average output.
+
+Cause
+-----
+With the drawn gate resistance in the top cell, compress read the first-harmonic
+admittance of the power gates through that resistor (schematic):
+
+======== ============ ============ ============ ============
+Corner   C small sig. C at OP1dB   R small sig. R at OP1dB
+======== ============ ============ ============ ============
+tt       1444 fF      1322 fF      630 ohm      852 ohm
+ss_hot   1416 fF      1306 fF      517 ohm      756 ohm
+======== ============ ============ ============ ============
+
+The gate capacitance falls by about 120 fF a side by OP1dB and the gate loss
+falls too. The driver's channel current and the gate voltage place the
+interstage at +19 deg (inductive) at small signal, and it moves to +40 deg at
+OP1dB at tt, while the driver's own channel current lags by 8.6 deg. The
+interstage admittance change equals the gate's, so the lead is the power gate
+and not the driver or the input network (under 0.1 deg). Three checks
+ruled out the other candidates at tt:
+
+- A stiff rail (1 uF on the rail, diagnostic only) removed the 31 mV rail
+  drift but left the phase against output power unchanged.
+- Retuning the interstage alone (load 1.64 to 2.0 nH) moved OP1dB by up to
+  1.2 dB and made the table EVM worse, -24.2 to -25.1 dB.
+- The coupling of the centre-tapped load (k 0.2 to 0.8) moved the common-mode
+  second harmonic at the gates and changed AM-PM by at most 1.5 deg.
+
+Compensation sized for a rising gate capacitance would add to the error.
+
+Fix
+---
+An anti-parallel pair of LVT NMOS capacitors (2 x w=130 l=0.5) is placed
+across the driver outputs, whose capacitance rises with the differential swing.
+It is AC-coupled by 3.2 pF MIM capacitors and held at vss by 20 kohm poly
+feeds, so the pair has no body bias and its onset does not follow the gate DC.
+The gate DC rises from 0.64 V at ss_hot to 0.71 V at ss_cold. The load
+inductors drop to 1.32 nH to take up the pair's own capacitance.
+
+Attempts, compress at tt, ss_hot and ss_cold (schematic), load retuned each time:
+
+================================================ ============ ============ ============
+Attempt                                          tt           ss_hot       ss_cold
+================================================ ============ ============ ============
+none, gate resistance in place                   -26.1 dB     -24.8 dB     -26.5 dB
+pair across outp and outn, body at vss, w=100    -32.1 dB     -34.9 dB     -27.5 dB
+same with nfet_05v0_nvt l=0.9, or LVT l=1        -32.3 dB     not run         -27.4 dB
+AC-coupled pair at vss, w=130, 1.32 nH (in)      -32.4 dB     -31.7 dB     -31.0 dB
+================================================ ============ ============ ============
+
+The direct pair sits on the gate DC, so its onset follows the LVT threshold
+with body effect and it gave ss_cold a fifth of its effect at ss_hot. Larger
+pairs reach -30.8 dB at ss_cold but take ss_hot OP1dB to 13.8 dB, because the
+pair's own loss in inversion compresses the interstage.
+
+am_pm_deg is signed (a lead is positive) and taken at the first step
+compressed by 1 dB or more. The target is judged on its magnitude, and
+am_pm_max_deg gives the largest magnitude up to that step.
+
+Results of the final circuit (compress, chain and sparam at each corner, schematic;
+deg, deg, dB, dBm, %, dB, dB):
+
+============= ======== ======== ======== ======== ======== ======== ========
+Corner        AM-PM    max |.|  EVM      OP1dB    PAE      chain    S21 min
+============= ======== ======== ======== ======== ======== ======== ========
+tt                -7.5      7.5    -32.4     17.9     30.3     20.7     20.5
+ss_hot            -1.8      4.6    -31.7     16.2     26.8     19.7     18.7
+ss_cold           -6.3      7.0    -31.0     18.0     34.4     24.2     24.0
+ss_hot_lowrc      -0.2      4.9    -32.2     14.1     18.9     18.1     17.8
+ff_cold           -8.9      8.9    -35.1     18.6     29.7     21.4     21.6
+============= ======== ======== ======== ======== ======== ======== ========
+
+Open items:
+
+- ff_cold turns -8.9 deg by its OP1dB step against 8 deg, because the pair
+  overcompensates where the LVT threshold is low and the swing largest.
+- ss_cold stands at the -31 dB EVM target with no margin (-30.997 dB).
+- The driver drain trough at OP1dB is now 0.072 V at tt and 0.077 V at
+  ff_cold, at or under the driver Vdsat (0.107 and 0.077 V), because the
+  compensated interstage carries more gate swing at the 1-dB point.
+- The cascode drain-to-gate peak at ff_cold is 5.497 V, under the 5.5 V
+  rating with no margin. It is set at the top of the sweep by the drain
+  waveform, which the output network and not the interstage shapes.
