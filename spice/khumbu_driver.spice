@@ -42,7 +42,7 @@ xcs gsense vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16       ; 0.5 pF, pole near 30
 * anti-parallel pair gains capacitance with the differential swing and cancels it.
 * Its nodes sit at vss through the poly feeds, so the pair has no body bias and
 * its onset does not follow the gate DC, which rises at the cold corners.
-xkp outp va sky130_fd_pr__cap_mim_m3_1 w=40 l=40          ; 3.2 pF blocks, ten times the pair
+xkp outp va sky130_fd_pr__cap_mim_m3_1 w=40 l=40          ; 3.2 pF blocks, five to ten times the pair
 xkn outn vb sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xvp va vb va vss sky130_fd_pr__nfet_01v8_lvt w=130 l=0.5 nf=52 ad=18.85 as=19.58 pd=145.1 ps=150.7   ; 2.5 um fingers contacted at both ends
 xvn vb va vb vss sky130_fd_pr__nfet_01v8_lvt w=130 l=0.5 nf=52 ad=18.85 as=19.58 pd=145.1 ps=150.7
