@@ -32,3 +32,7 @@ class CornerError(MeasurementError):
 
 class MismatchError(MeasurementError):
     """Mismatch samples cannot be split into their causes."""
+
+
+class LinearityError(MeasurementError):
+    """A gain table cannot give a phase change or an EVM."""

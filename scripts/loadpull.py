@@ -335,6 +335,7 @@ def plot(path, rows, optimum):
 
 
 def main():
+    global CORE, CORNERS
     parser = argparse.ArgumentParser(description="Load-pull of khumbu_pa_core at 2.5 GHz.")
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--build", default=os.path.join(ROOT, "build", "loadpull"))
@@ -345,7 +346,6 @@ def main():
     parser.add_argument("--margin", type=float, default=0.1,
                         help="balun-port OP1dB given up at ss_hot for efficiency, dB")
     args = parser.parse_args()
-    global CORE, CORNERS
     CORE = os.path.abspath(args.core)
     CORNERS = {name: CORNERS[name] for name in args.corners}
     if "ss_hot" not in CORNERS:
