@@ -26,7 +26,7 @@ rout rf_out 0 50
 xbias iref en vdd vdd_pa 0 rep vbd vcas_b vref ibias khumbu_bias
 xreg en rep_ota vref ibias vdd 0 vrail_r khumbu_regulator
 xdrv rf_inp rf_inn gp gn vrail_d vbd gsense 0 khumbu_driver
-xcore gp gn dp dn vcas_c gsense rep vss_c khumbu_pa_core
+xcore gp_g gn_g dp dn vcas_g gsense rep vss_c khumbu_pa_core
 xout dp dn vdd_pa 0 rf_out khumbu_output
 
 * LOOP PROBE
@@ -44,6 +44,9 @@ lvcas vcas_m vcas_c 0.5n
 cvcas vcas_c 0 40f
 rvss vss_c vss_m 0.05
 lvss vss_m 0 0.1n
+rgp gp gp_g 1.0
+rgn gn gn_g 1.0
+rgcas vcas_c vcas_g 0.7
 cgp gp 0 25f
 cgn gn 0 25f
 cdp dp 0 60f

@@ -29,11 +29,13 @@ rvss vss_c vss_m 0.05                           ; 100 um of 30 um metal 4
 lvss vss_m vss 0.1n
 
 * GATE RESISTANCE
-* Drawn poly gate resistance of the core, which the models and the
-* capacitance-only extraction leave out (both-end contacts, high poly).
-rgp gp gp_g 0.8                                 ; 250 fingers of 4 um
-rgn gn gn_g 0.8
-rgcas vcas_c vcas_g 0.75                        ; two cascodes of 100 fingers of 10 um
+* Poly gate resistance of the drawn core, which the models and the
+* capacitance-only extraction leave out. Worked by layout/khumbu_pa_core.py
+* from its fingers, contacts, vias and bars: 0.95 ohm a side at typical poly,
+* about 1.1 ohm at high.
+rgp gp gp_g 1.0                                 ; 250 fingers of 4 um, both ends contacted
+rgn gn gn_g 1.0
+rgcas vcas_c vcas_g 0.7                         ; 1.4 ohm a side, two sides in parallel
 
 * SIGNAL ROUTES
 cgp gp vss 25f                                  ; 100 um driver to core

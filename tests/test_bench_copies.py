@@ -41,7 +41,7 @@ def test_sparam_feed_follows_output_cell(cell, copy):
 
 # LOOP BENCH WIRING
 
-ROUTES = ["rrail", "lrail", "crail", "rvcas", "lvcas", "cvcas", "rvss", "lvss",
+ROUTES = ["rrail", "lrail", "crail", "rvcas", "lvcas", "cvcas", "rvss", "lvss", "rgp", "rgn", "rgcas",
           "cgp", "cgn", "cgs", "crep", "cvref", "cvbd", "cin1", "cin2"]
 
 
