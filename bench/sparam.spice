@@ -49,8 +49,12 @@ lfp2 vdd_pa2 fp2 3n
 rfp2 fp2 dp2 5.89
 lfn2 vdd_pa2 fn2 3n
 rfn2 fn2 dn2 5.89
-xsp2 dp2 0 sky130_fd_pr__cap_mim_m3_1 w=14.2 l=14.2
-xsn2 dn2 0 sky130_fd_pr__cap_mim_m3_1 w=14.2 l=14.2
+lhp2 dp2 hp12 3.27n
+rhp2 hp12 hp22 6.42
+xsp2 hp22 0 sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4
+lhn2 dn2 hn12 3.27n
+rhn2 hn12 hn22 6.42
+xsn2 hn22 0 sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4
 xcd2 vdd_pa2 0 sky130_fd_pr__cap_mim_m3_1 w=140 l=140
 cdp2 dp2 0 60f
 cdn2 dn2 0 60f

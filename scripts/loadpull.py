@@ -74,7 +74,7 @@ def header(corner):
 def feed_cell(build):
     """Copy the DRAIN FEED section of khumbu_output into a cell of its own."""
     text = open(os.path.join(ROOT, "spice", "khumbu_output.spice")).read()
-    match = re.search(r"^\* DRAIN FEED\n(.*?)(?:\n\s*\n|\n\*|\n\.ends)", text, re.S | re.M)
+    match = re.search(r"^\* DRAIN FEED[^\n]*\n(.*?)(?:\n\s*\n|\n\*|\n\.ends)", text, re.S | re.M)
     if not match:
         sys.exit("loadpull: no DRAIN FEED section in spice/khumbu_output.spice")
     path = os.path.join(build, "feed.spice")

@@ -1,11 +1,15 @@
 .subckt khumbu_output dp dn vdd_pa vss rf_out
-* DRAIN FEED
+* DRAIN FEED AND SECOND-HARMONIC TRAPS
 lfp vdd_pa fp 3n                                           ; 47 ohm, trades feed loss against the 5 GHz common-mode short
 rfp fp dp 5.89                                             ; Q 8 at 2.5 GHz
 lfn vdd_pa fn 3n
 rfn fn dn 5.89
-xsp dp vss sky130_fd_pr__cap_mim_m3_1 w=14.2 l=14.2       ; 0.41 pF, leaves the drain just inductive enough for a balanced lattice
-xsn dn vss sky130_fd_pr__cap_mim_m3_1 w=14.2 l=14.2
+lhp dp hp1 3.27n                                           ; series resonant at 5 GHz, shorts the common-mode second harmonic that lifted the Psat peak past the cascode rating
+rhp hp1 hp2 6.42                                           ; Q 8 at 2.5 GHz
+xsp hp2 vss sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4      ; 0.31 pF, seen as 0.41 pF at 2.5 GHz, leaves the drain just inductive enough for a balanced lattice
+lhn dn hn1 3.27n
+rhn hn1 hn2 6.42
+xsn hn2 vss sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4
 xcd vdd_pa vss sky130_fd_pr__cap_mim_m3_1 w=140 l=140     ; 39 pF, resonates the 0.5 nH supply lead near 1.1 GHz, below the band
 
 * DC BLOCKS

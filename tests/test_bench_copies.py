@@ -27,8 +27,8 @@ def section(path, subckt):
 
 # SPARAM DRAIN-PORT INSTANCE
 
-FEED = {"lfp": "lfp2", "rfp": "rfp2", "lfn": "lfn2", "rfn": "rfn2",
-        "xsp": "xsp2", "xsn": "xsn2", "xcd": "xcd2"}
+FEED = {"lfp": "lfp2", "rfp": "rfp2", "lfn": "lfn2", "rfn": "rfn2", "lhp": "lhp2", "rhp": "rhp2",
+        "lhn": "lhn2", "rhn": "rhn2", "xsp": "xsp2", "xsn": "xsn2", "xcd": "xcd2"}
 
 
 @pytest.mark.parametrize("cell, copy", FEED.items())
