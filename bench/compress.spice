@@ -1,76 +1,4 @@
 compress: stepped-drive compression at 2.5 GHz from a settled bias
 .include spice/khumbu.spice
-
-* SUPPLIES
-vvdd vdd_src 0 {vdd}
-rvdd vdd_src vdd_l 0.5
-lvdd vdd_l vdd 0.5n
-vvdd_pa vdd_pa_src 0 {vdd_pa}
-rvdd_pa vdd_pa_src vdd_pa_l 0.5
-lvdd_pa vdd_pa_l vdd_pa 0.5n
-
-* REFERENCE AND ENABLE
-iiref iref 0 20u
-riref iref 0 10meg
-ven en_in 0 {vdd}
-xbuf en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
-
-* STEPPED SOURCE
-* One dB a step from -30 dBm available at 20 ns, 8 ns a step. Steps fall on zero
-* crossings of the carrier, so the drive has no jumps. The PWL gate holds the
-* drive at zero in the operating point, where behavioural sources see no time.
-.param f0 = 2.5e9
-.param t0 = 20n
-.param tstep = 8n
-.param e_first = {sqrt(8*100*1e-6)/2}
-von on 0 pwl(0 0 {t0} 0 {t0 + 1p} 1)
-bsp srcp 0 v = {e_first} * v(on) * pow(10, min(max(floor((time - t0)/tstep), 0), 38)/20) * sin(2*pi*f0*time)
-bsn srcn 0 v = {-e_first} * v(on) * pow(10, min(max(floor((time - t0)/tstep), 0), 38)/20) * sin(2*pi*f0*time)
-rsp srcp rf_inp 50
-rsn srcn rf_inn 50
-
-* LOAD
-rload rf_out 0 50
-
-xdut rf_inp rf_inn rf_out en iref vdd vdd_pa 0 khumbu
-
-* The enabled loop has a second, dead operating point, so the solver starts
-* from the live one.
-.nodeset v(xdut.xamp.vrail_r)=0.63 v(xdut.xamp.rep)=0.85 v(xdut.xamp.vref)=0.85 v(xdut.xamp.vcas_b)=1.93
-
-.control
-set num_threads=1
-
-* DRIVER SATURATION VOLTAGE AT THE BIAS POINT
-op
-let driver_vdsat_v = @m.xdut.xamp.xdrv.xmp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-print driver_vdsat_v
-
-save v(srcp) v(srcn) v(rf_inp) v(rf_inn) v(rf_out) v(vdd_src) v(vdd_pa_src) i(vvdd) i(vvdd_pa)
-+ v(xdut.xamp.vrail_d) v(xdut.xamp.xdrv.gp) v(xdut.xamp.gp) v(xdut.xamp.gn) v(xdut.xamp.gp_g) v(xdut.xamp.gn_g)
-+ v(xdut.dp) v(xdut.xamp.vcas_g) v(xdut.xamp.xcore.sp) @r.xdut.xamp.rgp[i]
-tran 5p 332n 0 10p
-let esp = v(srcp)
-let esn = v(srcn)
-let vinp = v(rf_inp)
-let vinn = v(rf_inn)
-let vout = v(rf_out)
-let pdc = -v(vdd_src)*i(vvdd) - v(vdd_pa_src)*i(vvdd_pa)
-let vrail = v(xdut.xamp.vrail_d)
-
-* POWER GATE, CURRENT THROUGH ITS SERIES RESISTANCE
-let vgate = v(xdut.xamp.gp_g)
-let igate = @r.xdut.xamp.rgp[i]
-
-let amp_driver_vgs = v(xdut.xamp.xdrv.gp)
-let amp_gate = v(xdut.xamp.gp_g)
-let amp_drain = v(xdut.dp)
-let peak_lvt_gate = max(v(xdut.xamp.gp_g), v(xdut.xamp.gn_g))
-let peak_cascode_dg = v(xdut.dp) - v(xdut.xamp.vcas_g)
-let peak_lvt_drain = v(xdut.xamp.xcore.sp)
-let trough_driver_drain = min(v(xdut.xamp.gp), v(xdut.xamp.gn))
-set wr_singlescale
-set wr_vecnames
-wrdata compress.dat esp esn vinp vinn vout pdc vrail vgate igate amp_driver_vgs amp_gate amp_drain peak_lvt_gate peak_cascode_dg peak_lvt_drain trough_driver_drain
-.endc
+.include bench/compress.inc
 .end
