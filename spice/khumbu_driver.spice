@@ -2,14 +2,14 @@
 * INPUT MATCH
 xcip inp ap sky130_fd_pr__cap_mim_m3_1 w=44 l=44          ; 4 pF DC block
 xcin inn an sky130_fd_pr__cap_mim_m3_1 w=44 l=44
-xcsp ap vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25          ; 1.27 pF shunt and the series L step 50 ohm down to the shunt resistor
-xcsn an vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-lip ap ap1 1.7n
-rip ap1 gp 3.34                                            ; Q 8 at 2.5 GHz
-lin an an1 1.7n
-rin an1 gn 3.34
-xrsp gp gcm sky130_fd_pr__res_generic_po w=5 l=1.6        ; 15 ohm shunt takes the chain gain down to about 22 dB
-xrsn gn gcm sky130_fd_pr__res_generic_po w=5 l=1.6
+xcsp ap vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17          ; 0.59 pF shunt and the series L step 50 ohm down to the shunt resistor
+xcsn an vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+lip ap ap1 1.9n
+rip ap1 gp 3.73                                            ; Q 8 at 2.5 GHz
+lin an an1 1.9n
+rin an1 gn 3.73
+xrsp gp gcm sky130_fd_pr__res_generic_po w=5 l=3          ; 29 ohm shunt sets S21 near 22 dB at tt with the drawn core
+xrsn gn gcm sky130_fd_pr__res_generic_po w=5 l=3
 
 * GATE BIAS
 xrb vbd gcm vss sky130_fd_pr__res_high_po w=0.35 l=1.6     ; 2 kohm feed, no DC current, short enough to settle before the rail rises
@@ -24,10 +24,10 @@ xcnp outp gn sky130_fd_pr__cap_mim_m3_1 w=5 l=5           ; 53 fF, where the who
 xcnn outn gp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * CENTRE-TAPPED LOAD
-lla outp ct1 1.32n                                         ; with k 0.4, 1.85 nH a side resonates the power-stage gates and the compensation varactor
-rla ct1 vrail 2.59
-llb ct2 outn 1.32n                                         ; dotted at the tap, so differential current aids
-rlb vrail ct2 2.59
+lla outp ct1 1.1n                                          ; with k 0.4, 1.54 nH a side resonates the extracted power gates and the compensation pair
+rla ct1 vrail 2.16
+llb ct2 outn 1.1n                                         ; dotted at the tap, so differential current aids
+rlb vrail ct2 2.16
 kl lla llb 0.4
 xcr vrail snub sky130_fd_pr__cap_mim_m3_1 w=50 l=50       ; 5 pF at the centre tap
 xrsnub snub vss sky130_fd_pr__res_generic_po w=6 l=1.2    ; 10 ohm damps the common-mode gate resonance near 5 GHz
