@@ -87,3 +87,63 @@ Open items:
 - The cascode drain-to-gate peak at ff_cold is 5.497 V, under the 5.5 V
   rating with no margin. It is set at the top of the sweep by the drain
   waveform, which the output network and not the interstage shapes.
+
+Retune for the drawn core
+-------------------------
+The extraction of the drawn core adds about 300 fF a side to the power
+gates, so with 1.32 nH the interstage peaked near 2.40 GHz and S21 at the
+upper band edge fell to 14.8 dB at ss_hot (sparam, extracted core). We cut
+the load to 1.1 nH (k 0.4), which centres the tank near 2.6 GHz at tt. The
+extra capacitance also lowers the tank's impedance at resonance, so the peak
+S21 fell by about 1 dB. We took it back at the input rather than from the
+driver bias. The gate shunt resistors are raised from 15 to 29 ohm and the
+L-section is retuned to 0.59 pF and 1.9 nH, which keeps the differential S11
+under -18 dB in the band.
+
+Attempts, compress (extracted core), varactor pair of 2 x w=130 unless noted:
+
+============================================ ============ ============ ============
+Attempt                                      tt           ss_hot       ss_cold
+============================================ ============ ============ ============
+1.32 nH, as before                           -30.6 dB     -31.8 dB     -28.2 dB
+1.1 nH                                       -29.8 dB     -28.3 dB     -27.6 dB
+1.2 nH (S21 at ss_hot falls to 15.9 dB)      not run      not run      -27.9 dB
+pair w=100 with 1.15 nH                      not run      not run      -27.4 dB
+pair w=160 with 1.05 nH                      not run      not run      -27.3 dB
+single-ended nfet_01v8 at vbd, w=260 a side  -24.8 dB     not run      not run
+1.1 nH, 29 ohm shunt (in)                    -29.3 dB     -28.1 dB     -27.9 dB
+============================================ ============ ============ ============
+
+The EVM target is not met at four of the five corners. Between small signal
+and OP1dB the gate capacitance now falls by 110 to 150 fF a side, roughly as
+the square of the drive, from about 10 dB below OP1dB. The zero-bias pair
+only conducts once its swing nears the LVT threshold, in the last 4 to 5 dB. The
+phase therefore leads by 8.5 to 11 deg in the middle of the sweep, where most
+of the OFDM record's peaks lie, before the pair pulls it to a lag. Resizing
+the pair moves only the late lag. A wider pair does not shift the lead, and
+at ss_cold it pulls OP1dB down to 10.9 dBm. When the tank sat below 2.5 GHz
+(1.32 nH), the same loss of capacitance pulled the tank onto the carrier,
+which flattened AM-AM and hid part of the lead. A compensator that can follow
+the gate must grow as the square of the swing from small drive, so it needs a
+bias just under its threshold that tracks the LVT corners. The single-ended
+attempt above had such a bias, but it pumped the common mode and compressed
+early, so it was dropped.
+
+Results of the retuned circuit (compress, chain and sparam at each corner,
+extracted core; deg, deg, dB, dBm, %, mV, dB, dB):
+
+============= ======== ======== ======== ======== ======== ======== ======== ========
+Corner        AM-PM    max |.|  EVM      OP1dB    PAE      drift    chain    S21 min
+============= ======== ======== ======== ======== ======== ======== ======== ========
+tt                -0.8      8.6    -29.3     17.9     32.8      -45     22.3     22.3
+ss_hot             5.2     10.4    -28.1     15.8     26.6      -57     20.8     20.1
+ss_cold            4.7     10.8    -27.9     16.6     30.5      -57     25.2     25.4
+ss_hot_lowrc       1.6      9.9    -27.0     16.5     29.1      -37     19.8     19.7
+ff_cold           -7.7      7.7    -31.2     19.3     36.1      -37     23.5     23.7
+============= ======== ======== ======== ======== ======== ======== ======== ========
+
+Every locked row holds, with K and B1 met in both modes at every corner.
+The rail drift at OP1dB is now 37 to 57 mV. It stays far from 5 mV because
+the driver still carries the lead of the interstage. The cascode drain-to-gate
+peak is 4.95 V at ff_cold, and the driver drain trough at OP1dB is 0.089 V at
+tt against a Vdsat of 0.107 V.
