@@ -143,7 +143,7 @@ ff_cold           -7.7      7.7    -31.2     19.3     36.1      -37     23.5    
 ============= ======== ======== ======== ======== ======== ======== ======== ========
 
 Every locked row holds, with K and B1 met in both modes at every corner.
-The rail drift at OP1dB is now 37 to 57 mV. It stays far from 5 mV because
-the driver still carries the lead of the interstage. The cascode drain-to-gate
+The rail drift at OP1dB is now 37 to 57 mV, down from 44 to 77 mV before the
+retune but still far from the 5 mV aim. The cascode drain-to-gate
 peak is 4.95 V at ff_cold, and the driver drain trough at OP1dB is 0.089 V at
 tt against a Vdsat of 0.107 V.
