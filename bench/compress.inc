@@ -68,7 +68,8 @@ let peak_lvt_gate = max(v(xdut.xamp.gp_g), v(xdut.xamp.gn_g))
 let peak_cascode_dg = v(xdut.dp) - v(xdut.xamp.vcas_g)
 let peak_lvt_drain = v(xdut.xamp.xcore.sp)
 let trough_driver_drain = min(v(xdut.xamp.gp), v(xdut.xamp.gn))
+let trough_lvt_drain = v(xdut.xamp.xcore.sp)
 set wr_singlescale
 set wr_vecnames
-wrdata compress.dat esp esn vinp vinn vout pdc vrail vgate igate amp_driver_vgs amp_gate amp_drain peak_lvt_gate peak_cascode_dg peak_lvt_drain trough_driver_drain
+wrdata compress.dat esp esn vinp vinn vout pdc vrail vgate igate amp_driver_vgs amp_gate amp_drain peak_lvt_gate peak_cascode_dg peak_lvt_drain trough_driver_drain trough_lvt_drain
 .endc

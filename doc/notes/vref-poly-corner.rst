@@ -105,10 +105,10 @@ error. The LVT drain's least value in the OP1dB step of compress is
 0.13-0.21 V at the five corners (0.135 V before at ss_hot_lowrc, at 2.4 dB
 less power).
 
-With vref held, the cascode drain-to-gate peak at Psat rises where the low
-RC corner used to pull vref down: 5.64 V at ff_cold (5.50 V before) and
-5.53 V at ss_cold_high, against the 5.5 V rating. A smaller diode current
-density that lowers vref everywhere trades it for OP1dB at ss_hot_lowrc
-(5.49 V and 14.25 dBm with a 24 um diode), so we left the bias at the
-zero-TC point and list the peak as open for the power stage and output
-network. High MIM gives 5.23 V at ff, -40 C, 3.6 V.
+With vref held, the cascode drain-to-gate peak at Psat rose where the low RC
+corner used to pull vref down: 5.64 V at ff_cold (5.50 V before) and 5.53 V
+at ss_cold_high, against the 5.5 V rating. A smaller diode current density
+that lowers vref everywhere trades it for OP1dB at ss_hot_lowrc (5.49 V and
+14.25 dBm with a 24 um diode), so we left the bias at the zero-TC point. The
+peak was then taken down at the drains instead, by the second-harmonic traps
+in khumbu_output (4.95 V at ff_cold in the compress bench, extracted core).
