@@ -24,10 +24,10 @@ xcnp outp gn sky130_fd_pr__cap_mim_m3_1 w=5 l=5           ; 53 fF, where the who
 xcnn outn gp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * CENTRE-TAPPED LOAD
-lla outp ct1 1.1n                                          ; with k 0.4, 1.54 nH a side resonates the extracted power gates and the compensation pair
-rla ct1 vrail 2.16
-llb ct2 outn 1.1n                                         ; dotted at the tap, so differential current aids
-rlb vrail ct2 2.16
+lla outp ct1 1.05n                                         ; with k 0.4, 1.47 nH a side resonates the extracted power gates and the varactors
+rla ct1 vrail 2.06
+llb ct2 outn 1.05n                                        ; dotted at the tap, so differential current aids
+rlb vrail ct2 2.06
 kl lla llb 0.4
 xcr vrail snub sky130_fd_pr__cap_mim_m3_1 w=50 l=50       ; 5 pF at the centre tap
 xrsnub snub vss sky130_fd_pr__res_generic_po w=6 l=1.2    ; 10 ohm damps the common-mode gate resonance near 5 GHz
@@ -38,14 +38,28 @@ xrgn outn gsense vss sky130_fd_pr__res_high_po w=0.35 l=19
 xcs gsense vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16       ; 0.5 pF, pole near 30 MHz
 
 * AM-PM COMPENSATION
-* The power gates lose capacitance as the drive rises and lead the phase. The
-* anti-parallel pair gains capacitance with the differential swing and cancels it.
-* Its nodes sit at vss through the poly feeds, so the pair has no body bias and
-* its onset does not follow the gate DC, which rises at the cold corners.
-xkp outp va sky130_fd_pr__cap_mim_m3_1 w=40 l=40          ; 3.2 pF blocks, five to ten times the pair
-xkn outn vb sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xvp va vb va vss sky130_fd_pr__nfet_01v8_lvt w=130 l=0.5 nf=52 ad=18.85 as=19.58 pd=145.1 ps=150.7   ; 2.5 um fingers contacted at both ends
-xvn vb va vb vss sky130_fd_pr__nfet_01v8_lvt w=130 l=0.5 nf=52 ad=18.85 as=19.58 pd=145.1 ps=150.7
-xrva va vss vss sky130_fd_pr__res_high_po w=0.35 l=19     ; 20 kohm, 64 ns with the block
-xrvb vb vss vss sky130_fd_pr__res_high_po w=0.35 l=19
+* The power gates lose capacitance with the square of the drive. Each varactor
+* has its gate on one output and its channel coupled to the other, and its
+* channel DC is 0.7 of vrail, so it idles just under threshold and the bias
+* follows the LVT corners with the rail.
+xkp outn ca sky130_fd_pr__cap_mim_m3_1 w=40 l=40          ; 3.2 pF blocks
+xkn outp cb sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xvp ca outp ca vss sky130_fd_pr__nfet_01v8_lvt w=130 l=0.5 nf=52 ad=18.85 as=19.58 pd=145.1 ps=150.7   ; l=0.5 for a sharp C-V foot, width for 250 fF of rise by OP1dB
+xvn cb outn cb vss sky130_fd_pr__nfet_01v8_lvt w=130 l=0.5 nf=52 ad=18.85 as=19.58 pd=145.1 ps=150.7
+xrca ca vch vss sky130_fd_pr__res_high_po w=0.35 l=19     ; 20 kohm feeds
+xrcb cb vch vss sky130_fd_pr__res_high_po w=0.35 l=19
+
+* VARACTOR CHANNEL BIAS
+* Ten equal segments, so the ratio holds over the poly corners. 3 uA from the rail
+xrd1 vrail vd1 vss sky130_fd_pr__res_high_po w=0.35 l=19
+xrd2 vd1 vd2 vss sky130_fd_pr__res_high_po w=0.35 l=19
+xrd3 vd2 vch vss sky130_fd_pr__res_high_po w=0.35 l=19
+xrd4 vch vd4 vss sky130_fd_pr__res_high_po w=0.35 l=19
+xrd5 vd4 vd5 vss sky130_fd_pr__res_high_po w=0.35 l=19
+xrd6 vd5 vd6 vss sky130_fd_pr__res_high_po w=0.35 l=19
+xrd7 vd6 vd7 vss sky130_fd_pr__res_high_po w=0.35 l=19
+xrd8 vd7 vd8 vss sky130_fd_pr__res_high_po w=0.35 l=19
+xrd9 vd8 vd9 vss sky130_fd_pr__res_high_po w=0.35 l=19
+xrd10 vd9 vss vss sky130_fd_pr__res_high_po w=0.35 l=19
+xcch vch vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30         ; 1.8 pF holds the tap against the feeds' second harmonic
 .ends

@@ -114,36 +114,74 @@ single-ended nfet_01v8 at vbd, w=260 a side  -24.8 dB     not run      not run
 1.1 nH, 29 ohm shunt (in)                    -29.3 dB     -28.1 dB     -27.9 dB
 ============================================ ============ ============ ============
 
-The EVM target is not met at four of the five corners. Between small signal
-and OP1dB the gate capacitance now falls by 110 to 150 fF a side, roughly as
-the square of the drive, from about 10 dB below OP1dB. The zero-bias pair
-only conducts once its swing nears the LVT threshold, in the last 4 to 5 dB. The
-phase therefore leads by 8.5 to 11 deg in the middle of the sweep, where most
-of the OFDM record's peaks lie, before the pair pulls it to a lag. Resizing
-the pair moves only the late lag. A wider pair does not shift the lead, and
-at ss_cold it pulls OP1dB down to 10.9 dBm. When the tank sat below 2.5 GHz
-(1.32 nH), the same loss of capacitance pulled the tank onto the carrier,
-which flattened AM-AM and hid part of the lead. A compensator that can follow
-the gate must grow as the square of the swing from small drive, so it needs a
-bias just under its threshold that tracks the LVT corners. The single-ended
-attempt above had such a bias, but it pumped the common mode and compressed
-early, so it was dropped.
+With the zero-bias pair the EVM target was not met at four of the five
+corners. Between small signal and OP1dB the gate capacitance falls by 110 to
+150 fF a side, roughly as the square of the drive, from about 10 dB below
+OP1dB. The zero-bias pair only conducts once its swing nears the LVT
+threshold, in the last 4 to 5 dB, so the phase led by 8.5 to 11 deg in the
+middle of the sweep, where most of the OFDM record's peaks lie. A wider pair
+does not shift the lead. When the tank sat below 2.5 GHz (1.32 nH), the same
+loss of capacitance pulled the tank onto the carrier, which flattened AM-AM
+and hid part of the lead. The single-ended nfet_01v8 attempt above pumped the
+common mode and compressed early.
 
-Results of the retuned circuit (compress, chain and sparam at each corner,
+Biased varactors
+----------------
+The pair is replaced by two LVT varactors (w=130 l=0.5) with the gate on one
+driver output and the channel coupled by 3.2 pF to the other, so they draw no
+common-mode current. The channel DC is 0.7 of vrail, taken from a divider of
+ten equal high-resistance poly segments, so each varactor idles just under
+its threshold and the bias follows the LVT corners with the rail. The load
+inductors drop to 1.05 nH.
+
+A stand-alone testbench of the varactors between ideal drives gave the rise
+in first-harmonic capacitance a side from 40 to 400 mV of single-ended swing.
+A channel at 0.57 of vrail gave 115 fF at ss_hot against 259 fF at ss_cold
+(w=100), because the C-V foot is softer when hot. Deeper biases even this out
+(0.8 of vrail gives 185 and 227 fF) but start later. Short devices (l=0.15)
+rise by under 40 fF, as overlap capacitance dominates.
+
+Attempts, compress (extracted core), table EVM and largest AM-PM magnitude:
+
+================================= ============== ============== ============== ============== ==============
+Varactors, channel DC, load       tt             ss_hot         ss_cold        ss_hot_lowrc   ff_cold
+================================= ============== ============== ============== ============== ==============
+w=100 l=0.15, 0.2, 1.1 nH         -24.4 / 18.5   not run        -24.9 / 14.9   not run        -27.5 / 15.6
+w=100 l=0.5, 0.57, 1.05 nH        -30.4 / 8.0    -26.5 / 14.4   -35.3 / 3.8    not run        not run
+w=110 l=0.5, 0.8, 1.1 nH          -30.7 / 10.2   -29.5 / 8.2    -28.9 / 8.6    not run        not run
+w=120 l=0.5, 0.64, 1.05 nH        -31.8 / 5.1    -29.2 / 8.9    -35.6 / 12.2   -27.9 / 7.3    -34.5 / 22.1
+w=130 l=0.5, 0.7, 1.05 nH (in)    -31.9 / 11.3   -30.6 / 6.7    -34.0 / 14.7   -28.4 / 6.6    -34.5 / 25.0
+================================= ============== ============== ============== ============== ==============
+
+The varactors improve the table EVM at every corner, by 1.4 to 6.1 dB, and
+the worst corner moves from -27.0 to -28.4 dB. The mid-sweep lead falls to
+3.5 deg at tt and 6.6 deg at ss_hot, but the varactors keep gaining
+capacitance past OP1dB at the cold corners and tt, so the phase turns to a
+lag of 11 to 25 deg by the OP1dB step there. No single channel ratio met
+both the hot and the cold corners, because at the ratios that start early
+enough the varactors rise 1.5 to 2.3 times as much at ss_cold as at ss_hot.
+
+Results of the biased varactors (compress, chain and sparam at each corner,
 extracted core; deg, deg, dB, dBm, %, mV, dB, dB):
 
 ============= ======== ======== ======== ======== ======== ======== ======== ========
 Corner        AM-PM    max |.|  EVM      OP1dB    PAE      drift    chain    S21 min
 ============= ======== ======== ======== ======== ======== ======== ======== ========
-tt                -0.8      8.6    -29.3     17.9     32.8      -45     22.3     22.3
-ss_hot             5.2     10.4    -28.1     15.8     26.6      -57     20.8     20.1
-ss_cold            4.7     10.8    -27.9     16.6     30.5      -57     25.2     25.4
-ss_hot_lowrc       1.6      9.9    -27.0     16.5     29.1      -37     19.8     19.7
-ff_cold           -7.7      7.7    -31.2     19.3     36.1      -37     23.5     23.7
+tt               -11.3     11.3    -31.9     18.1     33.0      -41     22.1     22.1
+ss_hot             1.0      6.7    -30.6     15.9     26.7      -56     20.6     19.9
+ss_cold          -14.7     14.7    -34.0     17.9     34.7      -67     24.6     24.8
+ss_hot_lowrc      -6.6      6.6    -28.4     16.5     29.1      -34     19.7     19.6
+ff_cold          -25.0     25.0    -34.5     19.5     36.6      -29     23.1     23.2
 ============= ======== ======== ======== ======== ======== ======== ======== ========
 
 Every locked row holds, with K and B1 met in both modes at every corner.
-The rail drift at OP1dB is now 37 to 57 mV, down from 44 to 77 mV before the
-retune but still far from the 5 mV aim. The cascode drain-to-gate
-peak is 4.95 V at ff_cold, and the driver drain trough at OP1dB is 0.089 V at
-tt against a Vdsat of 0.107 V.
+Open items:
+
+- ss_hot_lowrc stands at -28.4 dB, short of the -31 dB target and of the
+  -28.5 dB floor.
+- The AM-PM magnitude at the OP1dB step exceeds 8 deg at tt, ss_cold and
+  ff_cold, where the varactors overcompensate.
+- The driver drain trough at OP1dB is 0.064 V at tt and 0.060 V at ff_cold,
+  under the driver Vdsat (0.107 and 0.077 V).
+- The rail drift at OP1dB is 29 to 67 mV, far from the 5 mV aim. The
+  cascode drain-to-gate peak is 4.93 V at ff_cold.
