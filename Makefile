@@ -6,7 +6,7 @@ STAMP := build/deps.stamp
 .PHONY: all test unit signoff clean
 
 # WHOLE AMPLIFIER AT TT
-all: $(STAMP)
+all: $(STAMP) extract
 	$(SIGNOFF) sim signoff/khumbu.toml chain --corner tt
 	$(SIGNOFF) sim signoff/khumbu.toml compress --corner tt
 

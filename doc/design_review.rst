@@ -7,7 +7,9 @@ show. Each serious finding was fixed in the plan before the first circuit. A
 second reading of the plan against the specification added the cases marked
 C. The table keeps each finding with the test or run that covers it in this
 project. A run named "signoff run" is the sign-off of signoff/khumbu.toml at
-the four corners of the locked limits.
+the five corners of the locked limits, with the drawn core's merged
+extraction in every whole-amplifier bench. "make crossings" is the recorded
+run in doc/crossings.rst.
 
 Serious findings
 ----------------
