@@ -161,6 +161,52 @@ lag of 11 to 25 deg by the OP1dB step there. No single channel ratio met
 both the hot and the cold corners, because at the ratios that start early
 enough the varactors rise 1.5 to 2.3 times as much at ss_cold as at ss_hot.
 
+Series cap on the varactors
+---------------------------
+A series MIM between each varactor channel and the far output caps what the
+varactor can add. Once the varactor's capacitance nears the series cap, its
+contribution saturates, and its share of the swing falls. This acts on the
+late, large-swing part of the rise that overshoots at the cold corners. The
+series cap also divides the swing at small drive, so the varactor is widened
+to keep the early rise that the hot corners need.
+
+Attempts, compress (extracted core), table EVM in dB and largest AM-PM
+magnitude in deg, load 1.05 nH unless noted:
+
+=============================== ============== ============== ============== ============== ==============
+Varactors, series cap, ratio    tt             ss_hot         ss_cold        ss_hot_lowrc   ff_cold
+=============================== ============== ============== ============== ============== ==============
+w=130, 3.2 pF, 0.7 (in)         -31.9 / 11.3   -30.6 / 6.7    -34.0 / 14.7   -28.4 / 6.6    -34.5 / 25.0
+w=240, 0.6 pF, 0.6              not run        -23.8 / 19.2   -30.5 / 7.5    -23.8 / 16.6   -30.5 / 7.5
+w=200, 0.8 pF, 0.7              not run        -26.2 / 13.6   -31.2 / 6.8    -25.5 / 12.6   -32.5 / 9.6
+w=200, 0.8 pF, 0.6              not run        -24.7 / 17.1   not run        not run        -32.3 / 7.9
+w=160, 1.0 pF, 0.7              not run        not run        -31.3 / 6.7    not run        -33.8 / 13.6
+w=160, 1.0 pF, 0.6              not run        -25.3 / 15.9   not run        not run        -33.6 / 9.9
+w=130, 1.6 pF, 0.6              not run        -26.5 / 13.6   not run        not run        -34.8 / 16.1
+w=130, 1.6 pF, 0.7              not run        not run        -31.4 / 6.1    not run        -35.3 / 15.4
+w=160, 1.6 pF, 0.6              not run        -27.5 / 11.8   not run        not run        -33.8 / 17.5
+w=180, 1.6 pF, 0.7              not run        not run        not run        -28.4 / 6.5    -33.7 / 21.0
+w=220, 1.2 pF, 0.7              not run        not run        not run        -27.9 / 8.2    -33.9 / 16.6
+w=200, 1.4 pF, 0.7              not run        not run        not run        -28.4 / 7.0    -33.9 / 19.3
+w=160, 2.0 pF, 0.7              -32.0 / 8.2    -30.9 / 6.4    -34.5 / 15.4   -28.5 / 5.8    -33.6 / 22.5
+w=200, 2.0 pF, 0.7, 1.0 nH      not run        -33.4 / 5.2    not run        -29.8 / 5.0    -33.6 / 27.2
+w=200, 2.0 pF, 0.7              -36.2 / 5.4    -35.6 / 4.5    -35.5 / 16.8   -32.0 / 4.3    -33.4 / 22.9
+=============================== ============== ============== ============== ============== ==============
+
+Every series cap that brought ff_cold under 10 deg (0.6 to 1.0 pF) left the
+hot corners short of compensation, with a lead of 12.6 to 19.2 deg and an EVM
+of -23.8 to -26.2 dB. A channel at 0.6 of vrail did not restore them. Between
+1.2 and 1.6 pF, ss_hot_lowrc fell short of the -28.5 dB floor.
+
+The 2 pF cap with w=200 gave an EVM of -32 dB or better at every corner and
+lowered the worst AM-PM from 25.0 to 22.9 deg, but the wider varactor's loss
+took Psat at ss_hot to 16.2 dBm and at ss_hot_lowrc to 16.8 dBm, under the
+17 dBm row, and OP1dB at ss_hot to 14.3 dBm. With w=160 Psat at ss_hot was
+16.8 dBm, and with 1.0 nH it was 16.6 dBm. The circuit at ss_hot had 17.0 dBm
+of Psat and no room for more varactor loss, so none of these replaced it. The
+hot and cold corners pull the series cap in opposite directions, and a cure
+must add no loss at ss_hot.
+
 Results of the biased varactors (compress, chain and sparam at each corner,
 extracted core; deg, deg, dB, dBm, %, mV, dB, dB):
 
