@@ -29,17 +29,18 @@ Serious findings
      - serious
      - Rail load resistor, replica-drain resistor to vref, degenerated pass
        device, so the Miller pole is the only low pole.
-     - loop.pm_deg (70.8 deg or more) and idle.settle_us (0.62 us or less) at
-       every corner in the signoff run. Crossover is 2.0-2.8 MHz, under its
-       2.5 MHz target at tt and ss_hot, and is listed.
+     - loop.pm_deg (64.0 deg or more) and idle.settle_us (0.64 us or less) at
+       every corner in the signoff run. Crossover is 1.96-2.67 MHz, under its
+       2.5 MHz target at tt, ss_hot, ss_cold and ff_cold, and is listed.
    * - R2
      - Enable at ff_cold: the pass gate starts at vdd, the OTA saturates and
        the rail slews to vdd, so the power stage draws about 0.4 A.
      - serious
      - Pass gate preset to a diode-connected copy at enable, rail clamp
        while disabled.
-     - idle prints rail_peak_mv (3 mV or less), gate_peak_v (0.71 V or less)
-       and spike_ratio (1.03 or less) at every corner.
+     - idle prints rail_peak_mv (2.1 mV or less), gate_peak_v (0.71 V or
+       less) and spike_ratio (1.03 or less) at every corner, and spike_ratio
+       1.32 at the worst crossing (make crossings).
    * - R3
      - Quiescent current 35-45 % below its ratio at ss_cold from the
        inductor DC drop, vref tied to vdd_pa and the mirror's compliance.
@@ -53,8 +54,9 @@ Serious findings
        cascode.
      - serious
      - Load from a load-pull at ss_hot and tt through the real feed, 1 mm
-       cascodes. The lattice presents 89 + j76 ohm against an optimum of
-       90 + j60 ohm at 5 mA a side, within 0.2 dB.
+       cascodes. The lattice presents 90 + j74 ohm at tt (balun bench)
+       against an optimum of 100 + j45 ohm with the extracted core and the
+       drain traps.
      - compress.op1db_dbm at every corner; make loadpull, recorded in
        doc/loadpull.
    * - R5
@@ -75,10 +77,12 @@ Serious findings
      - Rail drift of 16-80 mV over a few 8 ns steps near OP1dB.
      - serious
      - Rail stiffened by its load, local centre-tap capacitor, drift printed.
-     - compress.rail_drift_mv at every corner: 24-29 mV, over the 5 mV target,
+     - compress.rail_drift_mv at every corner: 29-67 mV, over the 5 mV target,
        listed. The driver DC current rises with drive faster than the loop
        follows, so the 250 ohm rail load alone holds the rail over those
-       steps. The 32 ns step run at ss_hot has not been made yet.
+       steps. With 32 ns steps (make crossings) OP1dB reads 0.40 dB higher at
+       tt and 0.94 dB higher at ss_hot, and the table EVM 2.5 and 1.9 dB
+       worse.
    * - R8
      - A sweep set from tt ends short of compression at ss_hot, and a failed
        measure prints a false OP1dB.
@@ -107,16 +111,16 @@ Serious findings
        signoff/pending.
 
 The rail does not sit at 0.35 V in this design. The replica loop holds it at
-0.62-0.72 V over the four corners, and the power-stage gate swing at OP1dB is
-0.36-0.44 V. Raising the quiescent current, as the case suggests, lowered OP1dB
+0.61-0.71 V over the five corners, and the power-stage gate swing at OP1dB is
+0.46-0.51 V (signoff run, extracted core). Raising the quiescent current, as the case suggests, lowered OP1dB
 instead (13.7 dBm at 12 mA a side at tt), because the LVT transconductance
 already flattens there. The power stage therefore runs at 5 mA a side, where
 class-AB expansion offsets its compression, and the driver was widened to
-240 um to lower its Vdsat. OP1dB is 15.8 dBm or more at every corner (signoff
-run, schematic). The mechanism of the case is real, however. At the OP1dB step
-the driver drain trough (0.11-0.27 V) reaches the driver's Vdsat (0.08-0.14 V),
-and the driver, not the power stage, sets the 1-dB point. The rail drift of
-24-29 mV by that step takes part of the headroom. This stays listed until the
+240 um to lower its Vdsat. OP1dB is 15.9 dBm or more at every corner (signoff
+run, extracted core). The mechanism of the case is real, however. At the OP1dB
+step the driver drain trough (0.06-0.12 V) reaches or passes the driver's
+Vdsat (0.08-0.14 V), and the driver, not the power stage, sets the 1-dB point.
+The rail drift of 29-67 mV by that step takes part of the headroom. This stays listed until the
 rail is stiffer or the swing smaller.
 
 Minor findings
@@ -131,16 +135,20 @@ Minor findings
      - Covered by
    * - M1
      - vrail binds low at ss_hot and fast-hot, not ff_cold. Table corrected.
-     - Crossing runs outside CI, not made yet.
+     - make crossings: vrail 0.54 V at ff, 85 C, against 0.61-0.71 V at the
+       five corners.
    * - M2
      - LVT drain with the cascode off is worst at fast, 85 C, 3.6 V.
-     - Crossing runs outside CI, not made yet.
+     - make crossings: lvt_drain_off_v 1.37 V at ff, 85 C, 3.6 V, and at
+       most 1.58 V at any crossing (ss, 1.98 V, -40 C, 3.6 V, low RC).
    * - M3
      - op1db_error_db absolute and settle_us in us.
      - The model bench is not built yet; idle prints settle_us in us.
    * - M4
      - Fault reruns and the drawn core were missing from the CPU budget.
-     - Benches kept short (chain about 20 s a corner here).
+     - Benches kept short (chain about 20 s a corner here). The drawn
+       core's own sign-off runs its finger-by-finger extraction at five
+       corners (about 4.5 minutes a corner); CI time is in the README.
    * - M5
      - Chain drive lowered to -20 dBm and not compared with S21.
      - bench/chain.spice.
@@ -159,3 +167,144 @@ Minor findings
    * - M10
      - iref from a 20 uA sink with 10 Mohm.
      - Every whole-amplifier bench.
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit was read netlist by netlist, its sign-off was
+repeated, and its benches were run at the crossings and two supply sequences.
+A second reading of the plan for the drawn core added the cases D and d.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - AM-PM at OP1dB of 15-19 deg at every corner, and a compress-table
+       EVM of -24.6 dB at ss_hot, set by AM-PM.
+     - serious
+     - The power gates' first-harmonic capacitance falls with drive
+       (D2). An AC-coupled anti-parallel pair of LVT MOS capacitors across
+       the driver outputs gains capacitance with the swing and cancels
+       part of it, and the interstage is retuned around it.
+     - compress prints am_pm_deg, am_pm_max_deg and table_evm_db at every
+       corner (signoff run); khumbu/linearity.py with
+       tests/test_linearity.py. The targets are missed and listed:
+       am_pm_max_deg 6.6-25.0 deg and table_evm_db -28.4 to -34.5 dB at the
+       five corners, with the attempts in doc/notes/am-pm-interstage.rst.
+   * - L2
+     - ss_hot_lowrc: OP1dB 13.5 dBm, because vref, the LVT drain level the
+       loop copies, was 30 uA through a poly resistor and fell to 0.63 V.
+     - serious
+     - vref and vcas sit on a diode-connected nfet_01v8 near its
+       zero-temperature-coefficient point (0.82-0.90 V over corners and
+       crossings). Load-pull rerun at ss_hot_lowrc.
+     - Every row at ss_hot_lowrc (signoff run); compress prints
+       trough_lvt_drain_v, the LVT drain's least value in the OP1dB step;
+       make loadpull in doc/loadpull.
+   * - L3
+     - Bias loop at ss_hot_lowrc: 24 deg of margin, and the bench's guard
+       stopped the run, because the OTA tails went into triode at the low
+       vref.
+     - serious
+     - Mended with L2's vref. The loop bench prints tail_v,
+       tail_margin_v and mirror_margin_v.
+     - loop.pm_deg at every corner (signoff run); loop at the crossings,
+       ss_cold_high and ss_cold_low among them (make crossings).
+   * - L4
+     - idle and loop read the core's currents through device probes, which
+       an extraction renumbers.
+     - serious
+     - Power-device currents are read in the feed inductors of
+       khumbu_output, the replica's at rep as the mirror switch's current
+       less the replica-drain resistor's.
+     - idle and loop at every corner with the core extracted (signoff
+       run).
+   * - L5
+     - OP1dB depends on the step length (8 ns against 32 ns).
+     - moderate
+     - The row keeps the 8 ns bench. The 32 ns run is recorded.
+     - compress_32ns at tt and ss_hot (make crossings). With 32 ns steps OP1dB reads 0.40 dB
+       higher at tt and 0.94 dB higher at ss_hot.
+   * - L6
+     - Both supplies ramping together with en tied high: rail overshoot and
+       a vdd_pa current six times quiescent.
+     - minor
+     - Recorded, not mended. The overshoot is harmless to the devices (LVT
+       gate at most 1.02 V).
+     - sequence bench at every corner and crossing (make crossings).
+   * - L7
+     - Current drawn with en low.
+     - minor
+     - Printed for the receive slots of a TDD frame.
+     - idle prints idis_vdd_ua and idis_vdd_pa_ua (signoff run, make
+       crossings).
+   * - D1
+     - A finger-by-finger extraction (731 devices) slows every bench eight
+       to ten times.
+     - serious
+     - The models configuration simulates the project's merged extraction
+       (layout/merge_fingers.py, make extract), which keeps Magic's wiring
+       capacitance whole. The core's own configuration simulates Magic's
+       netlist finger by finger.
+     - tests/test_merge_fingers.py; signoff checks that the merged netlist
+       matches the schematic and its capacitance against Magic's; CI time
+       in the README. Merged against finger by finger: see
+       doc/notes/extraction.rst.
+   * - D2
+     - The power-gate phase leads with drive, which a rising gate
+       capacitance cannot cause.
+     - serious
+     - compress reads the gate's first-harmonic admittance through the
+       series gate resistor. The capacitance falls by 110-150 fF a side by
+       OP1dB, so the cure adds capacitance that rises with the swing.
+     - compress prints gate_c_ss_ff, gate_c_op1db_ff, gate_r_ss_ohm and
+       gate_r_op1db_ohm at every corner (signoff run).
+   * - D3
+     - Gate resistance is in no netlist.
+     - serious
+     - Gates contacted at both ends. The resistance worked from the drawn
+       geometry (0.95 ohm a side at typical poly, cascodes 1.4 ohm) is held
+       as series resistors in the top cell, and the driver is tuned with it.
+     - S21, OP1dB and AM-PM at every corner (signoff run);
+       layout/khumbu_pa_core.py prints the figure.
+   * - D4
+     - Cascode drain to gate reached 5.496 V at ff_cold, and 5.64 V with the
+       new vref.
+     - serious
+     - compress fails when a device peak passes its rating. A series LC at
+       5 GHz on each drain shorts the common-mode second harmonic.
+     - compress at every corner (signoff run): cascode drain to gate at most 4.93 V
+       (ff_cold), LVT gate at most 1.30 V, LVT drain at most 1.10 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - Id
+     - Case and fix
+     - Covered by
+   * - d1
+     - The extracted drain capacitance does not follow the MIM corner.
+       Load-pull rerun with the merged extraction of the drawn core.
+     - make loadpull, doc/loadpull (optimum 100+j45 ohm at ss_hot).
+   * - d2
+     - Dummies that share a device's diffusion would be extra devices.
+       Every dummy has all its terminals on vss or on rep.
+     - LVS match in signoff run of signoff/khumbu_pa_core.toml.
+   * - d3
+     - Only nets labelled in the top cell can be probed under a layout
+       fault. sp and sn are labelled on metal.
+     - layout/khumbu_pa_core.py; the planted fault replica_gate_on_gp.
+   * - d4
+     - LVT drain with the cascode off near 1.8 V.
+     - idle prints lvt_drain_off_v at every corner and crossing: at most
+       1.58 V (make crossings).
+   * - d5
+     - ss, 1.62 V, -40 C, 3.0 V, low RC was missing from the crossings.
+     - ss_cold_low in make crossings.
