@@ -7,6 +7,8 @@ cout rf_out vss 30f
 .ends
 
 * Everything but the output network, so that a bench can reach the drains.
+* The route loads below lie between the blocks, outside the drawn core, whose
+* own wiring comes with its extraction.
 .subckt khumbu_amp rf_inp rf_inn dp dn en iref vdd vdd_pa vss
 * BLOCKS
 xbias iref en vdd vdd_pa vss rep vbd vcas_b vref ibias khumbu_bias

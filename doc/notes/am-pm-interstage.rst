@@ -21,7 +21,7 @@ The gate capacitance falls by about 120 fF a side by OP1dB and the gate loss
 falls too. The driver's channel current and the gate voltage place the
 interstage at +19 deg (inductive) at small signal, and it moves to +40 deg at
 OP1dB at tt, while the driver's own channel current lags by 8.6 deg. The
-interstage admittance change equals the gate's, so the lead is the power gate
+interstage admittance change equals the gate's, so the phase lead is the power gate
 and not the driver or the input network (under 0.1 deg). Three checks
 ruled out the other candidates at tt:
 
@@ -120,9 +120,9 @@ corners. Between small signal and OP1dB the gate capacitance falls by 110 to
 OP1dB. The zero-bias pair only conducts once its swing nears the LVT
 threshold, in the last 4 to 5 dB, so the phase led by 8.5 to 11 deg in the
 middle of the sweep, where most of the OFDM record's peaks lie. A wider pair
-does not shift the lead. When the tank sat below 2.5 GHz (1.32 nH), the same
+does not shift the phase lead. When the tank sat below 2.5 GHz (1.32 nH), the same
 loss of capacitance pulled the tank onto the carrier, which flattened AM-AM
-and hid part of the lead. The single-ended nfet_01v8 attempt above pumped the
+and hid part of the phase lead. The single-ended nfet_01v8 attempt above pumped the
 common mode and compressed early.
 
 Biased varactors
