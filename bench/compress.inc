@@ -47,7 +47,7 @@ print driver_vdsat_v
 
 save v(srcp) v(srcn) v(rf_inp) v(rf_inn) v(rf_out) v(vdd_src) v(vdd_pa_src) i(vvdd) i(vvdd_pa)
 + v(xdut.xamp.vrail_d) v(xdut.xamp.xdrv.gp) v(xdut.xamp.gp) v(xdut.xamp.gn) v(xdut.xamp.gp_g) v(xdut.xamp.gn_g)
-+ v(xdut.dp) v(xdut.xamp.vcas_g) v(xdut.xamp.xcore.sp) @r.xdut.xamp.rgp[i]
++ v(xdut.dp) v(xdut.dn) v(xdut.xamp.vcas_g) v(xdut.xamp.xcore.sp) v(xdut.xamp.xcore.sn) @r.xdut.xamp.rgp[i]
 tran 5p $&tstop 0 10p
 let esp = v(srcp)
 let esn = v(srcn)
@@ -65,10 +65,11 @@ let amp_driver_vgs = v(xdut.xamp.xdrv.gp)
 let amp_gate = v(xdut.xamp.gp_g)
 let amp_drain = v(xdut.dp)
 let peak_lvt_gate = max(v(xdut.xamp.gp_g), v(xdut.xamp.gn_g))
-let peak_cascode_dg = v(xdut.dp) - v(xdut.xamp.vcas_g)
-let peak_lvt_drain = v(xdut.xamp.xcore.sp)
+* Ratings and headroom are judged on both sides.
+let peak_cascode_dg = max(v(xdut.dp), v(xdut.dn)) - v(xdut.xamp.vcas_g)
+let peak_lvt_drain = max(v(xdut.xamp.xcore.sp), v(xdut.xamp.xcore.sn))
 let trough_driver_drain = min(v(xdut.xamp.gp), v(xdut.xamp.gn))
-let trough_lvt_drain = v(xdut.xamp.xcore.sp)
+let trough_lvt_drain = min(v(xdut.xamp.xcore.sp), v(xdut.xamp.xcore.sn))
 set wr_singlescale
 set wr_vecnames
 wrdata compress.dat esp esn vinp vinn vout pdc vrail vgate igate amp_driver_vgs amp_gate amp_drain peak_lvt_gate peak_cascode_dg peak_lvt_drain trough_driver_drain trough_lvt_drain

@@ -280,7 +280,7 @@ A second reading of the plan for the drawn core added the cases D and d.
      - compress fails when a device peak passes its rating. A series LC at
        5 GHz on each drain shorts the common-mode second harmonic.
      - compress at every corner (signoff run): cascode drain to gate at most 4.93 V
-       (ff_cold), LVT gate at most 1.30 V, LVT drain at most 1.10 V.
+       (ff_cold), LVT gate at most 1.30 V, LVT drain at most 1.12 V, each on either side.
 
 .. list-table::
    :header-rows: 1

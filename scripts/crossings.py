@@ -2,11 +2,14 @@
 import argparse
 import concurrent.futures
 import os
-import re
 import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from khumbu.simlog import sim_results  # noqa: E402
+
 CONFIG = "mk/crossings.toml"
 
 # SHORTEST BENCH OF EACH BLOCK
@@ -27,9 +30,6 @@ FIGURES = {
 CORNERS = {"compress_32ns": ["tt", "ss_hot"]}
 FIGURES["compress_32ns"] = FIGURES["compress"]
 
-RESULT = re.compile(r"^(\w+) (\w+): (.*)$")
-FIGURE = re.compile(r"^(\w+)=(\S+)$")
-
 
 def run_bench(bench, jobs, out):
     if bench not in CORNERS:
@@ -42,25 +42,6 @@ def run_bench(bench, jobs, out):
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         code, text = code or done.returncode, text + done.stdout + done.stderr
     return code, text
-
-
-def parse(bench, text):
-    """Corner -> figures or an error text, and signoff's row lines, from one sim's output."""
-    runs, rows = {}, []
-    for line in text.splitlines():
-        if line.startswith("row "):
-            rows.append(line)
-            continue
-        match = RESULT.match(line)
-        if not match or match.group(1) != bench:
-            continue
-        corner, rest = match.group(2), match.group(3)
-        pairs = [FIGURE.match(item.strip()) for item in rest.split(", ")]
-        if all(pairs):
-            runs[corner] = {pair.group(1): pair.group(2) for pair in pairs}
-        else:
-            runs[corner] = rest
-    return runs, rows
 
 
 def table(bench, runs):
@@ -95,7 +76,7 @@ def main():
             code, text = slow[bench].result()
         else:
             code, text = run_bench(bench, args.jobs, os.path.join(args.out, bench))
-        runs, rows = parse(bench, text)
+        runs, rows = sim_results(text, bench)
         if not runs:
             failed = True
             sections.append((bench, [f"No run was read. signoff sim exited {code}:", "",

@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
 import argparse
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from khumbu.simlog import sim_results  # noqa: E402
+
 CONFIG = "signoff/khumbu.toml"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ss_hot_lowrc", "ff_cold"]
 FIGURES = {
@@ -13,18 +16,13 @@ FIGURES = {
     "sparam": ["s21_min_db", "k_cc_min"],
     "loop": ["pm_deg", "crossover_mhz"],
 }
-RESULT = re.compile(r"^(\w+) (\w+): (.*)$")
 
 
 def simulate(bench, schematic, jobs, out):
     command = ["signoff", "sim", CONFIG, bench, "-j", str(jobs), "--out", out] + (["--schematic"] if schematic else [])
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    found = {}
-    for line in done.stdout.splitlines():
-        match = RESULT.match(line)
-        if match and match.group(1) == bench and match.group(2) in CORNERS:
-            pairs = dict(item.split("=", 1) for item in match.group(3).split(", ") if "=" in item)
-            found[match.group(2)] = pairs
+    runs, _ = sim_results(done.stdout, bench)
+    found = {corner: runs[corner] for corner in CORNERS if isinstance(runs.get(corner), dict)}
     missing = [corner for corner in CORNERS if corner not in found]
     if missing:
         sys.exit(f"extraction_compare: {bench} gave nothing at {', '.join(missing)} "
