@@ -97,6 +97,21 @@ let irep_ma = ir_fin*1e3
 print settle_us pdc_mw ratio_error_pct rail_peak_mv gate_peak_v spike_ratio gate_offset_mv vrail_v vref_v iq_ma irep_ma
 print ota_offset_mv drain_offset_mv
 
+* START-UP RECORD
+* The solver's own time points would make a file of several hundred kB, so the
+* waveforms are interpolated onto a 5 ns grid in a plot of their own.
+set startup_plot = $curplot
+setplot new
+let time = vector(641)*5n
+setscale time
+let en = interpolate({$startup_plot}.v(en))
+let vrail = interpolate({$startup_plot}.v(xdut.xamp.vrail_d))
+let ipower = interpolate({$startup_plot}.ipower)
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat en vrail ipower
+setplot $startup_plot
+
 * EN HELD LOW
 alterparam en_on=0
 reset

@@ -100,6 +100,11 @@ let tl = (tv2*ti - 1)/(tv2 + ti + 2)
 let tl_db = db(tl)
 let tl_deg = 180/pi*cph(tl)
 
+* LOOP-GAIN RECORD
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.dat tl_db tl_deg
+
 * MARGINS
 let fc = 0
 meas ac fc when tl_db=0 fall=1 > /dev/null
