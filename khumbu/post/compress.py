@@ -1,5 +1,6 @@
 import re
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -20,7 +21,18 @@ EXTRA = re.compile(r"(amp|peak|trough)_([A-Za-z0-9_]+)")
 RATINGS = {"cascode_dg": 5.5, "lvt_gate": 1.8, "lvt_drain": 1.8}
 
 
-def _arguments(argv):
+@dataclass(frozen=True)
+class Steps:
+    available_w: np.ndarray  # per step
+    delivered_w: np.ndarray
+    output_w: np.ndarray
+    supply_w: np.ndarray
+    drive_v: np.ndarray  # differential source EMF
+    gain: np.ndarray  # output over differential EMF, complex
+    gate: np.ndarray  # power-gate admittance, complex
+
+
+def arguments(argv):
     options = parser("compress", "1-dB compression of a stepped-drive transient")
     options.add_argument("--data", required=True)
     options.add_argument("--t0-ns", type=float, required=True)
@@ -56,32 +68,71 @@ def _extras(data):
     return probes["amp"], probes["peak"], probes["trough"]
 
 
-def measure(argv):
-    args = _arguments(argv)
-    path = data_path(args.data)
+def read_record(path):
+    """Stepped-drive record of compress.dat, checked for its vectors and scale."""
     data = read_wrdata(path, required=REQUIRED)
     if scale_name(data) != "time":
         raise PostError(f"{path}: scale is {scale_name(data)!r}, a transient record is needed")
     for name, vector in data.items():
         if np.iscomplexobj(vector):
             raise PostError(f"{path}: vector {name!r} is complex in a transient record")
+    return data
+
+
+def window(args, step):
+    stop = (args.t0_ns + (step + 1) * args.step_ns) * 1e-9
+    return stop - (args.step_ns - args.settle_ns) * 1e-9, stop
+
+
+def phasor(data, args, name, step):
+    try:
+        return tone_phasor(data["time"], data[name], args.f0, *window(args, step))
+    except ToneError as error:
+        raise PostError(f"{name} in step {step}: {error}") from error
+
+
+def mean(data, args, name, step):
+    try:
+        return window_mean(data["time"], data[name], args.f0, *window(args, step))
+    except ToneError as error:
+        raise PostError(f"{name} in step {step}: {error}") from error
+
+
+def step_table(data, args):
+    """Powers, gain and power-gate admittance of every drive step."""
+    available = np.empty(args.steps)
+    delivered = np.empty(args.steps)
+    output = np.empty(args.steps)
+    supply = np.empty(args.steps)
+    drive = np.empty(args.steps)
+    gain = np.empty(args.steps, dtype=complex)
+    gate = np.empty(args.steps, dtype=complex)
+    for step in range(args.steps):
+        source_p, source_n = phasor(data, args, "esp", step), phasor(data, args, "esn", step)
+        pin_p, pin_n = phasor(data, args, "vinp", step), phasor(data, args, "vinn", step)
+        vout = phasor(data, args, "vout", step)
+        available[step] = abs(source_p - source_n) ** 2 / (8.0 * 2.0 * SOURCE_OHMS)
+        delivered[step] = sum(0.5 * (pin * np.conj((source - pin) / SOURCE_OHMS)).real
+                              for source, pin in ((source_p, pin_p), (source_n, pin_n)))
+        output[step] = abs(vout) ** 2 / (2.0 * LOAD_OHMS)
+        supply[step] = mean(data, args, "pdc", step)
+        if available[step] <= 0 or output[step] <= 0:
+            raise PostError(f"step {step}: no drive or no output tone at {args.f0:.6g} Hz")
+        drive[step] = abs(source_p - source_n)
+        gain[step] = vout / (source_p - source_n)
+        vgate = phasor(data, args, "vgate", step)
+        if vgate == 0:
+            raise PostError(f"step {step}: no tone on the power gate")
+        gate[step] = phasor(data, args, "igate", step) / vgate
+    return Steps(available_w=available, delivered_w=delivered, output_w=output, supply_w=supply,
+                 drive_v=drive, gain=gain, gate=gate)
+
+
+def measure(argv):
+    args = arguments(argv)
+    path = data_path(args.data)
+    data = read_record(path)
     time = data["time"]
-
-    def window(step):
-        stop = (args.t0_ns + (step + 1) * args.step_ns) * 1e-9
-        return stop - (args.step_ns - args.settle_ns) * 1e-9, stop
-
-    def phasor(name, step):
-        try:
-            return tone_phasor(time, data[name], args.f0, *window(step))
-        except ToneError as error:
-            raise PostError(f"{name} in step {step}: {error}") from error
-
-    def mean(name, step):
-        try:
-            return window_mean(time, data[name], args.f0, *window(step))
-        except ToneError as error:
-            raise PostError(f"{name} in step {step}: {error}") from error
 
     # DEVICE RATINGS
     # Judged on the whole record, so that no figure is printed for a circuit
@@ -92,32 +143,11 @@ def measure(argv):
             raise PostError(f"peak_{name}_v is {peak:.4g} V, past its {rating:g} V rating")
 
     # PER STEP POWERS AND PHASORS
-    available = np.empty(args.steps)
-    delivered = np.empty(args.steps)
-    output = np.empty(args.steps)
-    supply = np.empty(args.steps)
-    drive = np.empty(args.steps)
-    gain = np.empty(args.steps, dtype=complex)
-    gate = np.empty(args.steps, dtype=complex)
-    for step in range(args.steps):
-        source_p, source_n = phasor("esp", step), phasor("esn", step)
-        pin_p, pin_n = phasor("vinp", step), phasor("vinn", step)
-        vout = phasor("vout", step)
-        available[step] = abs(source_p - source_n) ** 2 / (8.0 * 2.0 * SOURCE_OHMS)
-        delivered[step] = sum(0.5 * (pin * np.conj((source - pin) / SOURCE_OHMS)).real
-                              for source, pin in ((source_p, pin_p), (source_n, pin_n)))
-        output[step] = abs(vout) ** 2 / (2.0 * LOAD_OHMS)
-        supply[step] = mean("pdc", step)
-        if available[step] <= 0 or output[step] <= 0:
-            raise PostError(f"step {step}: no drive or no output tone at {args.f0:.6g} Hz")
-        drive[step] = abs(source_p - source_n)
-        gain[step] = vout / (source_p - source_n)
-        vgate = phasor("vgate", step)
-        if vgate == 0:
-            raise PostError(f"step {step}: no tone on the power gate")
-        gate[step] = phasor("igate", step) / vgate
+    steps = step_table(data, args)
+    available, output, drive = steps.available_w, steps.output_w, steps.drive_v
+    gain, gate = steps.gain, steps.gate
 
-    result = compression(dbm(available), dbm(output), supply, delivered)
+    result = compression(dbm(available), dbm(output), steps.supply_w, steps.delivered_w)
     figures = [("op1db_dbm", result.op1db_dbm), ("pae_pct", result.pae_pct),
                ("psat_dbm", result.psat_dbm), ("gain_ss_db", result.gain_ss_db),
                ("ip1db_dbm", result.ip1db_dbm)]
@@ -142,16 +172,16 @@ def measure(argv):
 
     # OPTIONAL PROBES
     if "vrail" in data:
-        drift = mean("vrail", result.step) - mean("vrail", 0)
+        drift = mean(data, args, "vrail", result.step) - mean(data, args, "vrail", 0)
         figures.append(("rail_drift_mv", 1e3 * drift))
     amplitudes, peaks, troughs = _extras(data)
     for name in amplitudes:
-        figures.append((f"{name}_amp_mv", 1e3 * abs(phasor(f"amp_{name}", result.step))))
+        figures.append((f"{name}_amp_mv", 1e3 * abs(phasor(data, args, f"amp_{name}", result.step))))
     for name in peaks:
         figures.append((f"peak_{name}_v", float(np.max(data[f"peak_{name}"]))))
 
     # Troughs are taken in the OP1dB step only, where headroom is judged.
-    start, stop = window(result.step)
+    start, stop = window(args, result.step)
     inside = (time >= start) & (time <= stop)
     for name in troughs:
         figures.append((f"trough_{name}_v", float(np.min(data[f"trough_{name}"][inside]))))
