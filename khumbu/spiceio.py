@@ -136,6 +136,22 @@ def scale_name(data):
     return next(iter(data))
 
 
+def read_sparams(path, ports):
+    """Frequency and S of shape (N, ports, ports) from a wrdata file of S_row_column vectors."""
+    vectors = [f"S_{row}_{column}" for row in range(1, ports + 1)
+               for column in range(1, ports + 1)]
+    data = read_wrdata(path, required=vectors)
+    if scale_name(data) != "frequency":
+        raise SpiceDataError(f"{path}: scale is {scale_name(data)!r}, an sp analysis is needed")
+    real = [vector for vector in vectors if not np.iscomplexobj(data[vector])]
+    if real:
+        raise SpiceDataError(f"{path}: {', '.join(real)} written as real, complex S is needed")
+
+    frequency = data["frequency"]
+    s = np.stack([data[vector] for vector in vectors], axis=-1)
+    return frequency, s.reshape(frequency.size, ports, ports)
+
+
 def read_figures(text, required=()):
     """Parse the lines `name = number` of a log into a dict of floats.
 

@@ -3,7 +3,7 @@ import sys
 import numpy as np
 
 from khumbu.post.common import PostError, data_path, parser, run
-from khumbu.spiceio import read_wrdata, scale_name
+from khumbu.spiceio import read_sparams
 from khumbu.stability import b1, diff_to_se, mixed_mode_4port, rollett_k
 
 EDGE_TOLERANCE = 1e-9  # relative, for rounded ngspice frequencies
@@ -26,18 +26,8 @@ def _arguments(argv):
 
 def _s_matrix(name, ports):
     path = data_path(name)
-    vectors = [f"S_{row}_{column}" for row in range(1, ports + 1)
-               for column in range(1, ports + 1)]
-    data = read_wrdata(path, required=vectors)
-    if scale_name(data) != "frequency":
-        raise PostError(f"{path}: scale is {scale_name(data)!r}, an sp analysis is needed")
-    real = [vector for vector in vectors if not np.iscomplexobj(data[vector])]
-    if real:
-        raise PostError(f"{path}: {', '.join(real)} written as real, complex S is needed")
-
-    frequency = data["frequency"]
-    s = np.stack([data[vector] for vector in vectors], axis=-1)
-    return path, frequency, s.reshape(frequency.size, ports, ports)
+    frequency, s = read_sparams(path, ports)
+    return path, frequency, s
 
 
 def _within(path, frequency, limits, label):
