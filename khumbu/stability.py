@@ -4,6 +4,15 @@ from khumbu.errors import StabilityError
 
 HALF_ROOT = 1.0 / np.sqrt(2.0)
 
+# SINGLE-ENDED TO MODAL WAVES
+THREE_PORT = np.array([[HALF_ROOT, -HALF_ROOT, 0.0],
+                       [HALF_ROOT, HALF_ROOT, 0.0],
+                       [0.0, 0.0, 1.0]])
+FOUR_PORT = HALF_ROOT * np.array([[1.0, -1.0, 0.0, 0.0],
+                                  [0.0, 0.0, 1.0, -1.0],
+                                  [1.0, 1.0, 0.0, 0.0],
+                                  [0.0, 0.0, 1.0, 1.0]])
+
 
 def _square(s, ports):
     s = np.asarray(s)
@@ -49,17 +58,29 @@ def _modal(s, transform):
     return transform @ s @ transform.T
 
 
+def modal_3port(s3):
+    """Mixed-mode S of a 3-port ordered (inp, inn, out), ports (d, c, out).
+
+    The reference impedances are 100, 25 and 50 ohm.
+    """
+    return _modal(_square(s3, 3), THREE_PORT)
+
+
+def modal_4port(s4):
+    """Mixed-mode S of a 4-port ordered (inp, inn, outp, outn), ports (d1, d2, c1, c2).
+
+    The reference impedances are 100, 100, 25 and 25 ohm.
+    """
+    return _modal(_square(s4, 4), FOUR_PORT)
+
+
 def diff_to_se(s3):
     """Two-ports of a 3-port ordered (inp, inn, out).
 
     Returns (s_diff, s_common): port 1 is the differential (100 ohm) or the
     common-mode (25 ohm) input, port 2 the single-ended 50 ohm output.
     """
-    s3 = _square(s3, 3)
-    transform = np.array([[HALF_ROOT, -HALF_ROOT, 0.0],
-                          [HALF_ROOT, HALF_ROOT, 0.0],
-                          [0.0, 0.0, 1.0]])
-    modal = _modal(s3, transform)
+    modal = modal_3port(s3)
     s_diff = modal[..., [0, 2], :][..., :, [0, 2]]
     s_common = modal[..., [1, 2], :][..., :, [1, 2]]
     return s_diff, s_common
@@ -67,10 +88,5 @@ def diff_to_se(s3):
 
 def mixed_mode_4port(s4):
     """Sdd and Scc two-ports of a 4-port ordered (inp, inn, outp, outn)."""
-    s4 = _square(s4, 4)
-    transform = HALF_ROOT * np.array([[1.0, -1.0, 0.0, 0.0],
-                                      [0.0, 0.0, 1.0, -1.0],
-                                      [1.0, 1.0, 0.0, 0.0],
-                                      [0.0, 0.0, 1.0, 1.0]])
-    modal = _modal(s4, transform)
+    modal = modal_4port(s4)
     return modal[..., 0:2, 0:2], modal[..., 2:4, 2:4]
