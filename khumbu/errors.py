@@ -36,3 +36,11 @@ class MismatchError(MeasurementError):
 
 class LinearityError(MeasurementError):
     """A gain table cannot give a phase change or an EVM."""
+
+
+class RunFolderError(MeasurementError):
+    """A run folder lacks a file, or holds one that cannot be read."""
+
+
+class TouchstoneError(MeasurementError):
+    """A Touchstone file cannot be written or read back."""
