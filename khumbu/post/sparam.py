@@ -9,7 +9,7 @@ from khumbu.stability import b1, diff_to_se, mixed_mode_4port, rollett_k
 EDGE_TOLERANCE = 1e-9  # relative, for rounded ngspice frequencies
 
 
-def _arguments(argv):
+def arguments(argv):
     options = parser("sparam", "Differential and common-mode gain and stability")
     options.add_argument("--diff", required=True)
     options.add_argument("--cm", required=True)
@@ -56,7 +56,7 @@ def _db(values, label):
 
 
 def measure(argv):
-    args = _arguments(argv)
+    args = arguments(argv)
     diff_path, diff_frequency, s3 = _s_matrix(args.diff, 3)
     cm_path, cm_frequency, s4 = _s_matrix(args.cm, 4)
     s_dd, s_cc3 = diff_to_se(s3)
