@@ -174,6 +174,8 @@ targets from requirements.txt. Only a last line of SIGNOFF PASS from
 | `make loadpull` | reruns the load-pull of the power stage at tt, ss_hot and ss_hot_lowrc into doc/loadpull (about 4 minutes on 3 cores) |
 | `make mismatch` | splits the replica ratio's spread over 20 samples by its causes into doc/ratio_mismatch.rst |
 | `make compare` | runs compress, sparam and loop with the schematic and the extracted core into doc/extraction.csv |
+| `make touchstone` | runs sparam at the five corners into build/touchstone/run and writes Touchstone files into build/touchstone, one set for each corner: the whole amplifier (rf_inp, rf_inn, rf_out) and the drain-port instance (inp, inn, dp, dn), single-ended and mixed mode (about 15 s on 3 cores) |
+| `make datasheet-plots` | draws the datasheet curves into doc/datasheet from the run folders of the last sign-off run, build/signoff/khumbu/spec (DATASHEET_OPTIONS=--no-constellation until the model bench exists) |
 
 `signoff sim signoff/khumbu.toml BENCH --corner tt` runs one bench at one
 corner while designing.
@@ -185,8 +187,8 @@ corner while designing.
 | spice/ | one subcircuit a file, and the top cell khumbu with its route loads and the drawn gate resistance |
 | layout/ | the klayout.db script of khumbu_pa_core and the finger merger of its extraction |
 | bench/ | ngspice decks: chain, compress (its stimulus in compress.inc, shared with core and compress_32ns), sparam, loop, idle, sequence, and the design benches balun and output |
-| khumbu/ | measurement code: ngspice output reading, tone power, compression and PAE, AM-PM and table EVM, mixed-mode S and stability factors, OFDM and EVM, mismatch splitting, worst-corner picking, and the post scripts of compress and sparam |
+| khumbu/ | measurement code: ngspice output reading, tone power, compression and PAE, AM-PM and table EVM, mixed-mode S and stability factors, OFDM and EVM, mismatch splitting, worst-corner picking, Touchstone files, the curves of the datasheet, and the post scripts of compress and sparam |
 | tests/ | known-answer tests (pytest), inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations (whole amplifier, drawn core), the locked limits and the pending list |
-| scripts/, mk/ | the load-pull, crossings, mismatch and comparison runs, their make targets, and mk/crossings.toml, which adds the crossings to the sign-off configuration for make crossings |
-| doc/ | design review, recorded runs (crossings, load-pull, ratio mismatch, extraction comparison), the layout picture and one note for each design failure met |
+| scripts/, mk/ | the load-pull, crossings, mismatch and comparison runs, the datasheet curves, their make targets, and mk/crossings.toml, which adds the crossings to the sign-off configuration for make crossings |
+| doc/ | design review, recorded runs (crossings, load-pull, ratio mismatch, extraction comparison), the datasheet curves, the layout picture and one note for each design failure met |
