@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import sys
+import tempfile
 from pathlib import Path
 
 import matplotlib
@@ -185,21 +186,23 @@ def main():
         corners = args.corners or locked_corners()
         if len(corners) > len(COLOURS):
             raise MeasurementError(f"{len(corners)} corners, at most {len(COLOURS)} can be drawn")
-        # Checked before anything is drawn, so a failed call leaves no partial set
         if not args.no_constellation and not source.is_file():
             raise MeasurementError(f"{source}: file not found; the model bench writes it, "
                                    "or --no-constellation leaves this plot out")
         out.mkdir(parents=True, exist_ok=True)
 
-        written = [plot(spec, corners, out / f"{plot.__name__}.png")
-                   for plot in (gain_am_pm, s21_s11, stability, bias_loop, startup)]
-        if args.no_constellation:
-            print("datasheet_plots: constellation left out (--no-constellation)")
-        else:
-            written.append(constellation(spec, args.worst_corner, out / "constellation.png"))
+        # Drawn into a staging folder first, so that a failure leaves the set in out untouched
+        with tempfile.TemporaryDirectory(dir=out) as staging:
+            drawn = [plot(spec, corners, Path(staging) / f"{plot.__name__}.png")
+                     for plot in (gain_am_pm, s21_s11, stability, bias_loop, startup)]
+            if not args.no_constellation:
+                drawn.append(constellation(spec, args.worst_corner, Path(staging) / "constellation.png"))
+            written = [path.replace(out / path.name) for path in drawn]
     except MeasurementError as error:
         sys.exit(f"datasheet_plots: {error}")
 
+    if args.no_constellation:
+        print("datasheet_plots: constellation left out (--no-constellation)")
     for path in written:
         print(f"{path} {path.stat().st_size // 1024} kB")
 

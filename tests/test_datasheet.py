@@ -248,9 +248,14 @@ def test_script_fails_on_a_missing_folder_or_file(spec, tmp_path):
                 "--no-constellation")
     assert done.returncode != 0 and "ff_cold: run folder not found" in done.stderr
 
+    # The plots drawn before the fault must not replace the set already there
     broken = tmp_path / "spec"
     shutil.copytree(spec, broken)
     (broken / "loop" / "tt" / "loop_gain.dat").unlink()
+    (tmp_path / "plots").mkdir(exist_ok=True)
+    (tmp_path / "plots" / "gain_am_pm.png").write_text("earlier set")
     done = draw(str(broken), "--out", str(tmp_path / "plots"), "--corners", *CORNERS,
                 "--no-constellation")
     assert done.returncode != 0 and "loop_gain.dat: file not found" in done.stderr
+    assert [path.name for path in (tmp_path / "plots").iterdir()] == ["gain_am_pm.png"]
+    assert (tmp_path / "plots" / "gain_am_pm.png").read_text() == "earlier set"
