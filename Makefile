@@ -15,7 +15,7 @@ test: unit signoff
 unit: $(STAMP)
 	$(PYTHON) -m pytest -q tests --junitxml=build/pytest.xml
 
-signoff: $(STAMP) extract
+signoff: $(STAMP) extract model
 	@status=0; for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || status=1; \

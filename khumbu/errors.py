@@ -44,3 +44,7 @@ class RunFolderError(MeasurementError):
 
 class TouchstoneError(MeasurementError):
     """A Touchstone file cannot be written or read back."""
+
+
+class ModelError(MeasurementError):
+    """The behavioural model cannot be fitted, run or read."""

@@ -71,6 +71,37 @@ def table_response(drive, gain, amplitude):
     return amplitude * magnitude * np.exp(1j * phase)
 
 
+def record_scale(response, envelope, largest, average_w, load_ohms):
+    """Scale of an envelope at which a memoryless response averages average_w.
+
+    response maps input amplitudes to complex output amplitudes (peak volts
+    across load_ohms). largest is the greatest input amplitude it is known
+    for: a record whose peaks would pass it raises, and is never clipped.
+    """
+    if not (math.isfinite(average_w) and average_w > 0):
+        raise LinearityError(f"average output power {average_w!r} must be positive")
+    if not (math.isfinite(load_ohms) and load_ohms > 0):
+        raise LinearityError(f"load {load_ohms!r} must be positive")
+    envelope = np.asarray(envelope, dtype=float)
+    if envelope.size == 0 or not np.all(np.isfinite(envelope)) or envelope.max() <= 0:
+        raise LinearityError("envelope is empty, not finite or all zero")
+
+    def average(scale):
+        output = response(scale * envelope)
+        return float(np.mean(np.abs(output) ** 2) / (2.0 * load_ohms))
+
+    widest = largest / envelope.max()
+    reach = average(widest)
+    if reach < average_w:
+        raise LinearityError(f"the record's peaks pass the drive range before the output "
+                             f"averages {1e3 * average_w:.4g} mW (at most {1e3 * reach:.4g} mW)")
+    smallest = 1e-6 * widest
+    if average(smallest) >= average_w:
+        raise LinearityError("the wanted average power is reached below the drive range")
+    return brentq(lambda value: math.log(average(value) / average_w), smallest, widest,
+                  xtol=1e-12 * widest, rtol=1e-12)
+
+
 def table_evm_db(drive, gain, average_w, load_ohms, seed, oversample=OVERSAMPLE):
     """EVM of a stepped-drive AM-AM and AM-PM table on the seeded OFDM record.
 
@@ -81,29 +112,13 @@ def table_evm_db(drive, gain, average_w, load_ohms, seed, oversample=OVERSAMPLE)
     it is never clipped or backed off.
     """
     drive, gain = _table(drive, gain)
-    if not (math.isfinite(average_w) and average_w > 0):
-        raise LinearityError(f"average output power {average_w!r} must be positive")
-    if not (math.isfinite(load_ohms) and load_ohms > 0):
-        raise LinearityError(f"load {load_ohms!r} must be positive")
     samples, symbols = ofdm_record(seed=seed, oversample=oversample)
     envelope = np.abs(samples)
     carrier = np.exp(1j * np.angle(samples))
 
-    def average(scale):
-        output = table_response(drive, gain, scale * envelope)
-        return float(np.mean(np.abs(output) ** 2) / (2.0 * load_ohms))
+    def response(amplitude):
+        return table_response(drive, gain, amplitude)
 
-    # Largest scale the table covers, then the scale for the wanted power
-    widest = drive[-1] / envelope.max()
-    reach = average(widest)
-    if reach < average_w:
-        raise LinearityError(f"the record's peaks pass the table's drive range before the output "
-                             f"averages {1e3 * average_w:.4g} mW (at most {1e3 * reach:.4g} mW)")
-    smallest = 1e-6 * widest
-    if average(smallest) >= average_w:
-        raise LinearityError("the wanted average power is reached below the table's range")
-    scale = brentq(lambda value: math.log(average(value) / average_w), smallest, widest,
-                   xtol=1e-12 * widest, rtol=1e-12)
-
-    received = table_response(drive, gain, scale * envelope) * carrier
+    scale = record_scale(response, envelope, drive[-1], average_w, load_ohms)
+    received = response(scale * envelope) * carrier
     return evm_db(received, symbols, oversample)

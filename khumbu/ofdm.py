@@ -81,12 +81,8 @@ def demodulate(received, symbols, oversample=OVERSAMPLE):
     return np.fft.fft(frames, axis=1)[:, bins] / scale
 
 
-def evm_db(received, reference, oversample=OVERSAMPLE):
-    """RMS EVM in dB of a received record against the transmitted points.
-
-    One complex gain, fitted by least squares, is removed first. The error
-    is given relative to the RMS of the reference constellation.
-    """
+def equalised(received, reference, oversample=OVERSAMPLE):
+    """Received constellation with one least-squares complex gain removed."""
     reference = np.asarray(reference)
     if reference.ndim != 2 or reference.shape[1] != DATA_CARRIERS or reference.shape[0] < 1:
         raise OfdmError(f"reference must have shape (n, {DATA_CARRIERS}), got {reference.shape}")
@@ -100,11 +96,22 @@ def evm_db(received, reference, oversample=OVERSAMPLE):
     gain = np.vdot(reference, measured) / reference_power
     if gain == 0:
         raise OfdmError("received record carries none of the reference")
-    error = measured / gain - reference
+    return measured / gain
+
+
+def evm_db(received, reference, oversample=OVERSAMPLE):
+    """RMS EVM in dB of a received record against the transmitted points.
+
+    One complex gain, fitted by least squares, is removed first. The error
+    is given relative to the RMS of the reference constellation.
+    """
+    points = equalised(received, reference, oversample)
+    reference = np.asarray(reference)
+    error = points - reference
     error_power = np.vdot(error, error).real
     if error_power == 0:
         raise OfdmError("error is exactly zero, so EVM has no value in dB")
-    return float(10.0 * np.log10(error_power / reference_power))
+    return float(10.0 * np.log10(error_power / np.vdot(reference, reference).real))
 
 
 def papr_db(samples):
