@@ -1,0 +1,205 @@
+#!/usr/bin/env python3
+import argparse
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from khumbu.errors import FigureError  # noqa: E402
+from khumbu.simlog import sim_results  # noqa: E402
+
+CONFIG = "mk/imd3.toml"
+LIMITS = "signoff/khumbu.limits.toml"
+DECK = "bench/twotone.spice"
+BENCH = "twotone"
+ROW = "imd3"
+FIGURES = ["imd3_dbc", "im3_lower_dbc", "im3_upper_dbc", "im3_asymmetry_db",
+           "tone_dbm", "input_tone_dbm", "gain_db"]
+
+
+def locked_row():
+    limits = tomllib.loads((ROOT / LIMITS).read_text())
+    corners = [corner["name"] for corner in limits.get("corner", [])]
+    rows = [spec for spec in limits.get("spec", []) if spec.get("name") == ROW]
+    if not corners or len(rows) != 1:
+        sys.exit(f"imd3: {LIMITS} has no corners or no single row {ROW}")
+    row = rows[0]
+    if row.get("figure") != f"{BENCH}.imd3_dbc" or "max" not in row:
+        sys.exit(f"imd3: row {ROW} of {LIMITS} does not set a max on {BENCH}.imd3_dbc")
+    return corners, float(row["max"])
+
+
+def bench_params():
+    text = (ROOT / DECK).read_text()
+    params = dict(re.findall(r"^\.param (\w+) = (\S+)$", text, re.M))
+    benches = tomllib.loads((ROOT / CONFIG).read_text()).get("bench", [])
+    post = " ".join(bench.get("post", "") for bench in benches if bench.get("name") == BENCH)
+    settle = re.search(r"--settle-ns (\S+)", post)
+    try:
+        return {"p_first": float(params["p_first"]), "levels": int(params["levels"]),
+                "tlevel_ns": float(params["tlevel"].removesuffix("n")),
+                "fspace_mhz": float(params["fspace"]) / 1e6,
+                "settle_ns": float(settle.group(1)) if settle else None}
+    except (KeyError, ValueError) as error:
+        sys.exit(f"imd3: cannot read the level parameters of {DECK} ({error})")
+
+
+def simulate(corner, out):
+    """Run one corner and return (exit code, output, CPU seconds, wall seconds).
+
+    The CPU time is that of signoff and everything it waited for: ngspice and
+    the post script.
+    """
+    folder = ROOT / out / corner
+    folder.parent.mkdir(parents=True, exist_ok=True)
+    log = ROOT / out / f"{corner}.txt"
+    command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--out", str(folder)]
+    start = time.monotonic()
+    with open(log, "w") as stream:
+        process = subprocess.Popen(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    wall = time.monotonic() - start
+    return process.returncode, log.read_text(), usage.ru_utime + usage.ru_stime, wall
+
+
+def result_of(corner, code, text):
+    """Figures of one corner as floats, or the reason there are none."""
+    try:
+        runs, rows = sim_results(text, BENCH)
+    except FigureError as error:
+        return str(error), []
+    found = runs.get(corner)
+    if found is None:
+        return f"no result line for {corner} (signoff sim exited {code})", rows
+    if isinstance(found, str):
+        return found, rows
+    missing = [name for name in FIGURES if name not in found]
+    if missing:
+        return f"not printed: {', '.join(missing)}", rows
+    try:
+        return {name: float(found[name]) for name in FIGURES}, rows
+    except ValueError:
+        return f"a figure is not a number: {found}", rows
+
+
+def table(results, limit):
+    header = ["Corner", "IMD3 (dBc)", "Lower IM3 (dBc)", "Upper IM3 (dBc)", "Asymmetry (dB)",
+              "Drive per tone (dBm)", "Gain (dB)", "Limit (dBc)", "Result", "CPU (s)"]
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    lines += ["   * - " + header[0]] + [f"     - {name}" for name in header[1:]]
+    for corner, (result, cpu) in results.items():
+        lines.append(f"   * - {corner}")
+        if isinstance(result, str):
+            cells = ["failed"] + [""] * 5 + [f"<= {limit:g}", f"failed: {result}", f"{cpu:.0f}"]
+        else:
+            verdict = "pass" if result["imd3_dbc"] <= limit else "miss"
+            cells = [f"{result[name]:.2f}" for name in
+                     ("imd3_dbc", "im3_lower_dbc", "im3_upper_dbc", "im3_asymmetry_db",
+                      "input_tone_dbm", "gain_db")]
+            cells += [f"<= {limit:g}", verdict, f"{cpu:.0f}"]
+        lines += [f"     - {cell}".rstrip() for cell in cells]
+    return lines
+
+
+def document(results, rows, limit, params):
+    last = params["p_first"] + params["levels"] - 1
+    settle = params["settle_ns"]
+    measured_ns = params["tlevel_ns"] - settle
+    measured = [result for result, _ in results.values() if isinstance(result, dict)]
+    cpu = [seconds for _, seconds in results.values()]
+    lines = [
+        "Two-tone intermodulation",
+        "========================",
+        "",
+        "Generated by scripts/imd3.py (make imd3). Every figure below comes from one run of",
+        f"`signoff sim {CONFIG} {BENCH} --corner CORNER` at each locked corner, on transistors",
+        "with the extracted core: the merged extraction of the drawn power core, and the other",
+        "blocks as schematics with their estimated route loads.",
+        "",
+        "Bench",
+        "-----",
+        "",
+        f"The testbench drives rf_inp and rf_inn with two equal tones {params['fspace_mhz']:g} MHz apart,",
+        "centred on 2.5 GHz, from the settled quiescent bias. The tones fit inside a 20 MHz OFDM",
+        "channel, and their beat falls in the middle of the OFDM envelope's spectrum, above the",
+        "2-3 MHz bias-loop crossover. The drive rises in 1 dB levels from",
+        f"{params['p_first']:g} to {last:g} dBm available per tone, each level changing at a zero of the",
+        f"envelope and held for {params['tlevel_ns']:g} ns: {settle:g} ns to settle and {measured_ns:g} ns measured, the",
+        "period over which both tones and their third-order products repeat.",
+        "",
+        "The post script measures each tone and each product at rf_out over the measured",
+        "window, refers each product to the mean power of the two tones, and interpolates",
+        "linearly in dB between the two levels that bracket +4 dBm per tone. IMD3 is the",
+        "worse of the two products. The asymmetry (upper product less lower) comes from",
+        "envelope-rate memory, chiefly the driver rail following the beat, and bounds what a",
+        "memoryless model of the amplifier leaves out. Drive and gain are per tone, available",
+        "power at the input against output power, at the interpolated point.",
+        "",
+        "Results",
+        "-------",
+        "",
+        f"The limit is the stretch row {ROW}: IMD3 at most {limit:g} dBc at +4 dBm per tone at the",
+        "output. A failed run is kept in the table with its reason.",
+        "",
+    ]
+    lines += table(results, limit)
+    lines.append("")
+    if measured:
+        worst = max(measured, key=lambda result: result["imd3_dbc"])
+        corner = next(name for name, (result, _) in results.items() if result is worst)
+        asymmetry = [abs(result["im3_asymmetry_db"]) for result in measured]
+        lines += [f"The worst corner is {corner} at {worst['imd3_dbc']:.2f} dBc. The products differ by",
+                  f"{min(asymmetry):.2f} to {max(asymmetry):.2f} dB between the two sides.", ""]
+    lines += [f"CPU time is that of signoff sim with ngspice and the post script, one core a run,",
+              f"{min(cpu):.0f} to {max(cpu):.0f} s a corner.", ""]
+    if rows:
+        lines += ["signoff's reading of the locked row:", ""] + [f"- {row}" for row in rows] + [""]
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Two-tone IMD3 at every locked corner.")
+    parser.add_argument("--jobs", type=int, default=5)
+    parser.add_argument("--out", default="build/imd3")
+    parser.add_argument("--doc", default="doc/imd3.rst")
+    args = parser.parse_args()
+    if args.jobs < 1:
+        sys.exit("imd3: --jobs must be at least 1")
+
+    corners, limit = locked_row()
+    params = bench_params()
+    if params["settle_ns"] is None:
+        sys.exit(f"imd3: the post of {BENCH} in {CONFIG} sets no --settle-ns")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        runs = {corner: pool.submit(simulate, corner, args.out) for corner in corners}
+
+    results, rows, failures = {}, [], []
+    for corner in corners:
+        code, text, cpu, wall = runs[corner].result()
+        result, corner_rows = result_of(corner, code, text)
+        rows += corner_rows
+        results[corner] = (result, cpu)
+        if isinstance(result, str):
+            failures.append(f"{corner}: {result}")
+            print(f"imd3: {corner} FAILED after {wall:.0f} s: {result}", file=sys.stderr)
+        else:
+            print(f"imd3: {corner} {result['imd3_dbc']:.2f} dBc, {cpu:.0f} s CPU, {wall:.0f} s wall")
+
+    (ROOT / args.doc).write_text(document(results, rows, limit, params))
+    print(f"imd3: wrote {args.doc}")
+    if failures:
+        print(f"imd3: {len(failures)} of {len(corners)} corners gave no figures", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
