@@ -82,7 +82,8 @@ Serious findings
        follows, so the 250 ohm rail load alone holds the rail over those
        steps. With 32 ns steps (make crossings) OP1dB reads 0.40 dB higher at
        tt and 0.94 dB higher at ss_hot, and the table EVM 2.5 and 1.9 dB
-       worse.
+       worse. make imd3 bounds the memory by the IM3 asymmetry: the upper
+       product is up to 5.2 dB stronger than the lower (doc/imd3.rst).
    * - R8
      - A sweep set from tt ends short of compression at ss_hot, and a failed
        measure prints a false OP1dB.
@@ -143,7 +144,8 @@ Minor findings
        most 1.58 V at any crossing (ss, 1.98 V, -40 C, 3.6 V, low RC).
    * - M3
      - op1db_error_db absolute and settle_us in us.
-     - The model bench is not built yet; idle prints settle_us in us.
+     - The model bench prints op1db_error_db as an absolute value; idle
+       prints settle_us in us (signoff run).
    * - M4
      - Fault reruns and the drawn core were missing from the CPU budget.
      - Benches kept short (chain about 20 s a corner here). The drawn
@@ -154,10 +156,15 @@ Minor findings
      - bench/chain.spice.
    * - M6
      - OFDM record oversampled four times by zero-padding.
-     - khumbu/ofdm.py with tests/test_ofdm.py; the model bench is not built.
+     - khumbu/ofdm.py with tests/test_ofdm.py; the model bench runs the
+       oversampled record through the compiled model at every corner
+       (signoff run).
    * - M7
      - AM-AM with an expansion term.
-     - Model not built yet.
+     - model/khumbu_pa.va: an early class-AB dip and a gain expansion under
+       a Rapp knee. OP1dB agrees with the transistors within 0.01 dB at
+       every corner (model.op1db_error_db, signoff run); the fit recovers a
+       constructed table's coefficients in tests/test_model.py.
    * - M8
      - Replica of at least 10 fingers.
      - khumbu_pa_core: 10 fingers of 4 um.
@@ -197,6 +204,10 @@ A second reading of the plan for the drawn core added the cases D and d.
        tests/test_linearity.py. The targets are missed and listed:
        am_pm_max_deg 6.6-25.0 deg and table_evm_db -28.4 to -34.5 dB at the
        five corners, with the attempts in doc/notes/am-pm-interstage.rst.
+       The model's evm row holds at every corner, -28.34 dB at worst
+       (ss_hot_lowrc), within 0.08 dB of the table EVM, and the planted
+       fault varactor_tap, a wrong tap of the varactor bias, fails it
+       (signoff run).
    * - L2
      - ss_hot_lowrc: OP1dB 13.5 dBm, because vref, the LVT drain level the
        loop copies, was 30 uA through a poly resistor and fell to 0.63 V.

@@ -124,6 +124,18 @@ def startup(folder):
 
 # CONSTELLATION
 
+def model_evm(spec_folder, corners):
+    """Model EVM at each corner, as the model bench printed it in command.log."""
+    values = {}
+    for corner in corners:
+        path = run_file(Path(spec_folder) / "model" / corner, "command.log")
+        try:
+            values[corner] = read_figures(path.read_text(), required=("evm_db",))["evm_db"]
+        except MeasurementError as error:
+            raise RunFolderError(f"{path}: {error}") from None
+    return values
+
+
 def constellation(path):
     """Reference and received symbols of a constellation.csv, as complex arrays."""
     path = Path(path)

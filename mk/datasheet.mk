@@ -7,3 +7,9 @@ DATASHEET_OPTIONS ?=
 .PHONY: datasheet-plots
 datasheet-plots: $(STAMP)
 	$(PYTHON) scripts/datasheet_plots.py $(DATASHEET_RUN) --out doc/datasheet $(DATASHEET_OPTIONS)
+
+# DATASHEET RESULTS TABLE AND CURVES
+# Both read the last `signoff run` of each configuration, which make test leaves.
+.PHONY: datasheet
+datasheet: datasheet-plots
+	$(PYTHON) scripts/datasheet_table.py

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from khumbu import datasheet  # noqa: E402
+from khumbu.corners import worst  # noqa: E402
 from khumbu.errors import MeasurementError  # noqa: E402
 from khumbu.runs import locked_corners  # noqa: E402
 
@@ -150,7 +151,7 @@ def startup(spec, corners, path):
     return finish(fig, note, path)
 
 
-def constellation(spec, corner, path):
+def constellation(spec, corner, evm, path):
     source = spec / "model" / corner / "constellation.csv"
     reference, received = datasheet.constellation(source)
     fig, axes = figure(1)
@@ -158,7 +159,8 @@ def constellation(spec, corner, path):
                     label="received")
     axes[0, 0].plot(reference.real, reference.imag, "+", color="k", markersize=4, label="reference")
     axes[0, 0].set_aspect("equal")
-    axes[0, 0].set_title(f"OFDM constellation through the behavioural model, {corner}")
+    axes[0, 0].set_title(f"OFDM constellation through the behavioural model, {corner}, "
+                         f"EVM {evm:.1f} dB at +5 dBm average")
     axes[0, 0].set_xlabel("in phase")
     axes[0, 0].set_ylabel("quadrature")
     axes[0, 0].legend(loc="upper right", bbox_to_anchor=(1.45, 1.0))
@@ -171,21 +173,28 @@ def main():
                         help="folder spec/ of the run, holding BENCH/CORNER/")
     parser.add_argument("--out", default="doc/datasheet")
     parser.add_argument("--corners", nargs="+", help="default: the corners of the locked limits")
-    parser.add_argument("--worst-corner", default="ss_hot_lowrc",
-                        help="corner of the constellation")
+    parser.add_argument("--worst-corner",
+                        help="corner of the constellation; default: the model's worst EVM")
     parser.add_argument("--no-constellation", action="store_true",
                         help="leave out the constellation, which needs the model bench's run")
     args = parser.parse_args()
 
     spec = Path(args.spec)
     out = Path(args.out)
-    source = spec / "model" / args.worst_corner / "constellation.csv"
     try:
         if not spec.is_dir():
             raise MeasurementError(f"{spec}: run folder not found")
         corners = args.corners or locked_corners()
         if len(corners) > len(COLOURS):
             raise MeasurementError(f"{len(corners)} corners, at most {len(COLOURS)} can be drawn")
+        if not args.no_constellation:
+            try:
+                evm = datasheet.model_evm(spec, corners)
+            except MeasurementError as error:
+                raise MeasurementError(f"{error}; the model bench writes it, "
+                                       "or --no-constellation leaves this plot out") from None
+            worst_corner = args.worst_corner or worst(evm, "max")[0]
+            source = spec / "model" / worst_corner / "constellation.csv"
         if not args.no_constellation and not source.is_file():
             raise MeasurementError(f"{source}: file not found; the model bench writes it, "
                                    "or --no-constellation leaves this plot out")
@@ -196,7 +205,8 @@ def main():
             drawn = [plot(spec, corners, Path(staging) / f"{plot.__name__}.png")
                      for plot in (gain_am_pm, s21_s11, stability, bias_loop, startup)]
             if not args.no_constellation:
-                drawn.append(constellation(spec, args.worst_corner, Path(staging) / "constellation.png"))
+                drawn.append(constellation(spec, worst_corner, evm[worst_corner],
+                                           Path(staging) / "constellation.png"))
             written = [path.replace(out / path.name) for path in drawn]
     except MeasurementError as error:
         sys.exit(f"datasheet_plots: {error}")

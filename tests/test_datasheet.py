@@ -217,9 +217,12 @@ def draw(*arguments):
 def test_script_draws_every_plot(spec, tmp_path):
     model = spec.parent / "model_spec"
     shutil.copytree(spec, model)
-    (model / "model" / "ss_hot").mkdir(parents=True)
+    # The worst model EVM picks the corner; only that one has a constellation
+    for corner, evm in (("tt", -31.5), ("ss_hot", -28.25)):
+        (model / "model" / corner).mkdir(parents=True)
+        (model / "model" / corner / "command.log").write_text(f"op1db_error_db = 0.01\nevm_db = {evm}\n")
     (model / "model" / "ss_hot" / "constellation.csv").write_text(HEADER + "1,1,0.95,1.02\n")
-    done = draw(str(model), "--out", str(tmp_path), "--corners", *CORNERS, "--worst-corner", "ss_hot")
+    done = draw(str(model), "--out", str(tmp_path), "--corners", *CORNERS)
     assert done.returncode == 0, done.stderr
     names = sorted(path.name for path in tmp_path.glob("*.png"))
     assert names == ["bias_loop.png", "constellation.png", "gain_am_pm.png", "s21_s11.png",
@@ -230,7 +233,7 @@ def test_script_draws_every_plot(spec, tmp_path):
 def test_script_needs_constellation_or_option(spec, tmp_path):
     done = draw(str(spec), "--out", str(tmp_path / "plots"), "--corners", *CORNERS)
     assert done.returncode != 0
-    assert "constellation.csv: file not found" in done.stderr
+    assert "model/tt/command.log: file not found" in done.stderr
     assert "--no-constellation" in done.stderr
     assert not (tmp_path / "plots").exists()
 

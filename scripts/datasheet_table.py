@@ -1,0 +1,148 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import sys
+import tomllib
+from datetime import datetime, timezone
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+CONFIGS = {
+    "signoff/khumbu.toml": ("signoff/khumbu.limits.toml", "build/signoff/khumbu/spec"),
+    "signoff/khumbu_pa_core.toml": ("signoff/khumbu_pa_core.limits.toml",
+                                    "build/signoff/khumbu_pa_core/spec"),
+}
+
+
+# Benches that only a make target runs, with the record that holds their figures
+RECORDED_ELSEWHERE = {"twotone": "make imd3, in the recorded table Two-tone intermodulation"}
+
+
+class TableError(Exception):
+    pass
+
+
+def limits(path):
+    try:
+        data = tomllib.loads((ROOT / path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"{path}: {error}") from None
+    return [corner["name"] for corner in data["corner"]], data["spec"]
+
+
+def values(folder):
+    path = ROOT / folder / "values.csv"
+    try:
+        with open(path, newline="") as stream:
+            rows = list(csv.DictReader(stream))
+    except OSError as error:
+        raise TableError(f"{path}: {error}") from None
+    if not rows or set(rows[0]) != {"row", "where", "value", "unit", "netlist"}:
+        raise TableError(f"{path}: not a values table of signoff")
+    stamp = datetime.fromtimestamp(path.stat().st_mtime, timezone.utc)
+    table = {}
+    for row in rows:
+        try:
+            value = float(row["value"])
+        except ValueError:
+            raise TableError(f"{path}: row {row['row']} at {row['where']} has no number") from None
+        table.setdefault(row["row"], []).append((row["where"], value, row["netlist"]))
+    return table, stamp
+
+
+def source(spec, netlist):
+    if spec["figure"].startswith("model."):
+        return "model"
+    if netlist == "layout":
+        return "extracted layout"
+    return "schematic, extracted core"
+
+
+def limit_text(spec):
+    parts = []
+    if "min" in spec:
+        parts.append(f">= {spec['min']:g}")
+    if "max" in spec:
+        parts.append(f"<= {spec['max']:g}")
+    return " and ".join(parts) or "none"
+
+
+def verdict(spec, numbers):
+    if "min" not in spec and "max" not in spec:
+        return "printed"
+    met = all(("min" not in spec or value >= spec["min"]) and ("max" not in spec or value <= spec["max"])
+              for value in numbers)
+    word = "met" if met else "missed"
+    return f"{word} (stretch)" if spec.get("stretch") else word
+
+
+def lines_for(config, corners, specs, measured, run_name):
+    lines = []
+    for spec in specs:
+        found = measured.get(spec["name"])
+        unit = spec.get("unit", "")
+        bench = spec["figure"].split(".")[0]
+        if not found and bench in RECORDED_ELSEWHERE:
+            lines.append([spec["name"], spec["about"], limit_text(spec), unit] + ["-"] * len(corners)
+                         + ["schematic, extracted core", RECORDED_ELSEWHERE[bench], "recorded there"])
+            continue
+        if not found:
+            lines.append([spec["name"], spec["about"], limit_text(spec), unit]
+                         + ["not in this run"] * len(corners) + ["", "", "not measured"])
+            continue
+        by_corner = {where: value for where, value, _ in found}
+        samples = [value for where, value, _ in found if where not in corners]
+        cells = []
+        for corner in corners:
+            if corner not in spec.get("corners", corners):
+                cells.append("-")
+            elif corner in by_corner:
+                cells.append(f"{by_corner[corner]:.4g}")
+            elif corner == "tt" and samples:
+                low, high = min(samples), max(samples)
+                what = found[0][0] if "sigma" in found[0][0] else f"{len(samples)} samples"
+                cells.append(f"{low:.4g} to {high:.4g} ({what})")
+            else:
+                cells.append("-")
+        numbers = [value for _, value, _ in found]
+        lines.append([spec["name"], spec["about"], limit_text(spec), unit] + cells
+                     + [source(spec, found[0][2]), run_name, verdict(spec, numbers)])
+    return lines
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Results table of the datasheet from the sign-off runs.")
+    parser.add_argument("--out", default="doc/datasheet/results.rst")
+    args = parser.parse_args()
+
+    rows = []
+    corners = None
+    for config, (limit_file, folder) in CONFIGS.items():
+        names, specs = limits(limit_file)
+        if corners is None:
+            corners = names
+        elif names != corners:
+            raise TableError(f"{limit_file}: corners {names} differ from {corners}")
+        measured, stamp = values(folder)
+        run_name = f"signoff run {config}, {stamp:%Y-%m-%d %H:%M} UTC"
+        rows += lines_for(config, corners, specs, measured, run_name)
+
+    header = ["Row", "About", "Limit", "Unit"] + corners + ["Source", "Run", "Result"]
+    text = [".. Generated by scripts/datasheet_table.py (make datasheet) from the values tables of",
+            "   the sign-off runs named in the Run column. Do not edit.", "",
+            ".. list-table::", "   :header-rows: 1", ""]
+    for line in [header] + rows:
+        text.append(f"   * - {line[0]}")
+        text += [f"     - {cell}" for cell in line[1:]]
+    (ROOT / args.out).write_text("\n".join(text) + "\n")
+    print(f"{args.out}: {len(rows)} rows")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except TableError as error:
+        print(f"datasheet_table: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -66,14 +66,22 @@ blocks are schematics with estimated route loads. The tables call this
 | Replica ratio error, 3 sigma, stretch (idle) | none | -14.5 to +11.4 % | tt | | extracted core, signoff run |
 | Drawn core alone, OP1dB (core) | >= 14 dBm | 16.06 dBm | ss_hot | 16.06-19.53 dBm | core finger by finger, signoff run of signoff/khumbu_pa_core.toml |
 | Drawn core, DRC (KLayout deck and Magic), LVS | clean | 0 errors, LVS match | | | layout, signoff run of signoff/khumbu_pa_core.toml |
-| Model OP1dB error, model EVM | 0.5 dB, -28 dB | not measured | | | model bench not built |
-| Two-tone IMD3, stretch | <= -40 dBc | not measured | | | make imd3 not built |
+| Model against transistors, OP1dB difference (model) | <= 0.5 dB | 0.009 dB | tt | 0.002-0.009 dB | model fitted to the extracted core's compress run, signoff run |
+| Model EVM, 64-QAM OFDM at +5 dBm average (model) | <= -28 dB | -28.34 dB | ss_hot_lowrc | -34.47 to -28.34 dB | model, signoff run |
+| Two-tone IMD3 at +4 dBm a tone, stretch (twotone) | <= -40 dBc | -30.4 dBc | ss_hot | -38.9 to -30.4 dBc, missed at every corner | extracted core, make imd3 (doc/imd3.rst) |
 
-The sign-off of signoff/khumbu_pa_core.toml ends in SIGNOFF PASS. That of
-signoff/khumbu.toml ends in SIGNOFF OPEN, because the rows of the behavioural
-model (model_op1db, evm) and the parts that come with it stand in
-signoff/pending; CI prints that list. The last line of a sign-off run is its
-verdict, and only SIGNOFF PASS is signed off.
+The sign-offs of signoff/khumbu.toml and signoff/khumbu_pa_core.toml both end
+in SIGNOFF PASS. The last line of a sign-off run is its verdict, and only
+SIGNOFF PASS is signed off. signoff/pending still lists the design targets
+below and the stretch row imd3, which are printed but gate nothing; CI prints
+that list.
+
+The behavioural model (model/khumbu_pa.va, compiled by OpenVAF) is fitted at
+each corner to that corner's compress run on the transistors. Its EVM agrees
+with the table EVM of compress within 0.08 dB at every corner and its OP1dB
+with the transistors' within 0.01 dB. The datasheet (doc/datasheet.rst) gives
+every row at every corner, the main curves, the model's equations and the
+supply sequencing.
 
 Design targets that are printed but are no rows, from the same run:
 
@@ -90,8 +98,8 @@ The AM-PM and EVM targets are missed with three recorded attempts and more
 (doc/notes/am-pm-interstage.rst). The power gates lose 110-150 fF a side of
 capacitance by OP1dB, and biased MOS varactors across the driver outputs
 cancel it well at the hot corners but overshoot at the cold ones, where
-their C-V foot is sharper. The table EVM at ss_hot_lowrc (-28.4 dB) leaves
-little room under the model's -28 dB EVM limit.
+their C-V foot is sharper. The model's EVM at ss_hot_lowrc (-28.34 dB) meets
+its -28 dB limit with 0.34 dB to spare.
 
 The crossings (slow and cold at either supply, fast and hot at low and high
 supply, fast and cold with high RC, typical and hot at low supply, and slow
@@ -158,7 +166,7 @@ transmitter front-end thesis (section 4.2.2).
 ## Use
 
 The project needs these tools on PATH: `signoff` (the sign-off tool), ngspice
-45, Magic, netgen, KLayout and make, with the SKY130 PDK under $PDK_ROOT,
+45, OpenVAF, Magic, netgen, KLayout and make, with the SKY130 PDK under $PDK_ROOT,
 python3, and KLayout's Python module in $PYTHON_EXE. The Python packages
 (numpy, scipy, scikit-rf, matplotlib, pytest) are installed by the make
 targets from requirements.txt. Only a last line of SIGNOFF PASS from
@@ -175,7 +183,9 @@ targets from requirements.txt. Only a last line of SIGNOFF PASS from
 | `make mismatch` | splits the replica ratio's spread over 20 samples by its causes into doc/ratio_mismatch.rst |
 | `make compare` | runs compress, sparam and loop with the schematic and the extracted core into doc/extraction.csv |
 | `make touchstone` | runs sparam at the five corners into build/touchstone/run and writes Touchstone files into build/touchstone, one set for each corner: the whole amplifier (rf_inp, rf_inn, rf_out) and the drain-port instance (inp, inn, dp, dn), single-ended and mixed mode (about 15 s on 3 cores) |
-| `make datasheet-plots` | draws the datasheet curves into doc/datasheet from the run folders of the last sign-off run, build/signoff/khumbu/spec (DATASHEET_OPTIONS=--no-constellation until the model bench exists) |
+| `make model` | compiles model/khumbu_pa.va with OpenVAF into build/model (make test does this first) |
+| `make imd3` | runs the two-tone bench at the five corners with +4 dBm a tone at rf_out into doc/imd3.rst (about 6.5 minutes on 5 cores, 5.3 CPU minutes a corner) |
+| `make datasheet` | after `make test`, draws the datasheet curves into doc/datasheet from the run folders of the last sign-off run (`make datasheet-plots` alone) and writes the results table doc/datasheet/results.rst from the values tables of both sign-off runs |
 
 `signoff sim signoff/khumbu.toml BENCH --corner tt` runs one bench at one
 corner while designing.
@@ -186,9 +196,10 @@ corner while designing.
 |---|---|
 | spice/ | one subcircuit a file, and the top cell khumbu with its route loads and the drawn gate resistance |
 | layout/ | the klayout.db script of khumbu_pa_core and the finger merger of its extraction |
-| bench/ | ngspice decks: chain, compress (its stimulus in compress.inc, shared with core and compress_32ns), sparam, loop, idle, sequence, and the design benches balun and output |
-| khumbu/ | measurement code: ngspice output reading, tone power, compression and PAE, AM-PM and table EVM, mixed-mode S and stability factors, OFDM and EVM, mismatch splitting, worst-corner picking, Touchstone files, the curves of the datasheet, and the post scripts of compress and sparam |
+| bench/ | ngspice decks: chain, compress (its stimulus in compress.inc, shared with core, compress_32ns and the model bench), sparam, loop, idle, sequence, twotone, the model's stepped-drive and OFDM decks, and the design benches balun and output |
+| model/ | the Verilog-A behavioural model |
+| khumbu/ | measurement code: ngspice output reading, tone power, compression and PAE, AM-PM and table EVM, mixed-mode S and stability factors, OFDM and EVM, mismatch splitting, worst-corner picking, Touchstone files, the curves of the datasheet, the behavioural model's equations and fit, the model bench, and the post scripts of compress, sparam and twotone |
 | tests/ | known-answer tests (pytest), inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations (whole amplifier, drawn core), the locked limits and the pending list |
 | scripts/, mk/ | the load-pull, crossings, mismatch and comparison runs, the datasheet curves, their make targets, and mk/crossings.toml, which adds the crossings to the sign-off configuration for make crossings |
-| doc/ | design review, recorded runs (crossings, load-pull, ratio mismatch, extraction comparison), the datasheet curves, the layout picture and one note for each design failure met |
+| doc/ | datasheet with its curves and results table, design review, recorded runs (crossings, load-pull, ratio mismatch, extraction comparison, two-tone intermodulation), the layout picture and one note for each design failure met |
