@@ -175,7 +175,7 @@ targets from requirements.txt. Only a last line of SIGNOFF PASS from
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages, draws and extracts the core, then simulates the whole amplifier at tt (chain and compress benches) |
-| `make test` | installs the Python packages, runs the known-answer tests, then `signoff run` on every configuration in signoff/ (about 7 minutes on 8 cores, 32-34 CPU minutes, in two clean-clone runs of .ci/run) |
+| `make test` | installs the Python packages, runs the known-answer tests, then `signoff run` on every configuration in signoff/ (about 9.5 minutes on 8 cores, 40 CPU minutes, in a clean-clone run of .ci/run) |
 | `make layout` | draws khumbu_pa_core into build/gds (`make layout-picture` remakes doc/khumbu_pa_core.png) |
 | `make extract` | extracts the core with `signoff extract` and merges its fingers into build/merged |
 | `make crossings` | runs idle, loop, compress, sparam and the supply sequences at the five corners and seven crossings, and compress with 32 ns steps, into doc/crossings.rst (about 3 minutes on 8 cores) |
