@@ -17,7 +17,7 @@ The class-AB gain first falls by 0.1-0.5 dB as drive rises, and only then
 expands. A single expansion term cannot fall, so the fit smoothed the dip away,
 and with it part of the AM-AM distortion that sets the EVM (the table's AM-AM
 alone gives -33.4 dB at tt, the model's -35.5 dB). The dip is deepest at
-ss_cold. The lead term's knee also ran to its bound at three corners, because
+ss_cold. The phase-lead term's knee also ran to its bound at three corners, because
 the measured lead grows with drive power all the way to the knee.
 
 Fix
