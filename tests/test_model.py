@@ -178,3 +178,20 @@ def test_compiled_model_carries_quadrature(compiled):
     wanted = 1j * model.response(KNOWN, np.array([0.5]))[0]
     assert values["v(iout)"] == pytest.approx(wanted.real, rel=1e-9)
     assert values["v(qout)"] == pytest.approx(wanted.imag, rel=1e-9)
+
+
+# BENCH ARGUMENTS
+
+def test_model_bench_reads_compress_as_its_row_does():
+    # The fit must see the steps exactly as compress's post script reads them
+    import shlex
+    import tomllib
+
+    from khumbu.model_bench import COMPRESS_ARGS
+
+    config = tomllib.loads((ROOT / "signoff/khumbu.toml").read_text())
+    benches = {bench["name"]: bench for bench in config["bench"]}
+    post = shlex.split(benches["compress"]["post"])
+    assert post[:3] == ["python3", "-m", "khumbu.post.compress"]
+    assert post[3:] == COMPRESS_ARGS
+    assert "bench/compress.inc" in (ROOT / "bench/compress.spice").read_text()
