@@ -48,6 +48,7 @@ print driver_vdsat_v
 save v(srcp) v(srcn) v(rf_inp) v(rf_inn) v(rf_out) v(vdd_src) v(vdd_pa_src) i(vvdd) i(vvdd_pa)
 + v(xdut.xamp.vrail_d) v(xdut.xamp.xdrv.gp) v(xdut.xamp.gp) v(xdut.xamp.gn) v(xdut.xamp.gp_g) v(xdut.xamp.gn_g)
 + v(xdut.dp) v(xdut.dn) v(xdut.xamp.vcas_g) v(xdut.xamp.xcore.sp) v(xdut.xamp.xcore.sn) @r.xdut.xamp.rgp[i]
++ @m.xdut.xamp.xdrv.xmp.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xamp.xdrv.xmn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 tran 5p $&tstop 0 10p
 let esp = v(srcp)
 let esn = v(srcn)
@@ -70,7 +71,16 @@ let peak_cascode_dg = max(v(xdut.dp), v(xdut.dn)) - v(xdut.xamp.vcas_g)
 let peak_lvt_drain = max(v(xdut.xamp.xcore.sp), v(xdut.xamp.xcore.sn))
 let trough_driver_drain = min(v(xdut.xamp.gp), v(xdut.xamp.gn))
 let trough_lvt_drain = min(v(xdut.xamp.xcore.sp), v(xdut.xamp.xcore.sn))
+
+* DRIVER HEADROOM AT ITS TROUGH
+* Vdsat is read along the record, because at the drain trough the gate is at
+* its peak and Vdsat is well above its quiescent value.
+let headroom_driver_p = v(xdut.xamp.gp)
+let headroom_driver_n = v(xdut.xamp.gn)
+let vdsat_driver_p = @m.xdut.xamp.xdrv.xmp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let vdsat_driver_n = @m.xdut.xamp.xdrv.xmn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 set wr_singlescale
 set wr_vecnames
 wrdata compress.dat esp esn vinp vinn vout pdc vrail vgate igate amp_driver_vgs amp_gate amp_drain peak_lvt_gate peak_cascode_dg peak_lvt_drain trough_driver_drain trough_lvt_drain
++ headroom_driver_p headroom_driver_n vdsat_driver_p vdsat_driver_n
 .endc

@@ -99,6 +99,45 @@ def test_compress_figures(compress_folder):
     assert figures["trough_gate_v"] > np.min(vectors["trough_gate"]) + 0.05
 
 
+def test_compress_headroom_at_trough(tmp_path):
+    time, vectors = stepped_drive(DRIVE)
+    vd = vectors["vinp"] - vectors["vinn"]
+    # Side p: the drain dips as vd rises and Vdsat rises with it; side n mirrors it
+    vectors["headroom_drv_p"] = 0.5 - 0.3 * vd
+    vectors["vdsat_drv_p"] = 0.1 + 0.05 * vd
+    vectors["headroom_drv_n"] = 0.5 + 0.2 * vd
+    vectors["vdsat_drv_n"] = 0.1 - 0.04 * vd
+    write_wrdata(tmp_path / "compress.dat", ("time", time), vectors)
+    figures = figures_of(run_post("compress", COMPRESS_ARGS, tmp_path))
+
+    inside = (time >= 20e-9 + 29 * 8e-9 - 4e-9) & (time <= 20e-9 + 29 * 8e-9)
+    peak = np.max(vd[inside])
+    trough = np.min(vd[inside])
+    assert figures["drv_p_vdsat_trough_v"] == pytest.approx(0.1 + 0.05 * peak, rel=1e-5)
+    assert figures["drv_p_headroom_v"] == pytest.approx(0.4 - 0.35 * peak, rel=1e-5)
+    assert figures["drv_n_vdsat_trough_v"] == pytest.approx(0.1 - 0.04 * trough, rel=1e-5)
+    assert figures["drv_n_headroom_v"] == pytest.approx(0.4 + 0.24 * trough, rel=1e-5)
+
+    # The worse side is p, whose trough is deeper; Vdsat there is above its quiescent 0.1 V
+    assert figures["drv_headroom_v"] == figures["drv_p_headroom_v"]
+    assert figures["drv_vdsat_trough_v"] == figures["drv_p_vdsat_trough_v"] > 0.1 + 0.01
+
+
+def test_compress_headroom_needs_pairs(tmp_path):
+    time, vectors = stepped_drive(DRIVE)
+    vectors["headroom_drv_p"] = 0.5 + 0 * time
+    write_wrdata(tmp_path / "compress.dat", ("time", time), vectors)
+    assert_failed(run_post("compress", COMPRESS_ARGS, tmp_path), "do not pair up")
+
+
+def test_compress_headroom_needs_positive_vdsat(tmp_path):
+    time, vectors = stepped_drive(DRIVE)
+    vectors["headroom_drv_p"] = 0.5 + 0 * time
+    vectors["vdsat_drv_p"] = 0 * time
+    write_wrdata(tmp_path / "compress.dat", ("time", time), vectors)
+    assert_failed(run_post("compress", COMPRESS_ARGS, tmp_path), "not positive")
+
+
 def test_compress_am_pm(tmp_path):
     # Output phase steps by +0.5 deg a step from step 10, so step 28 leads by 9 deg
     phase = 0.5 * np.clip(np.arange(39) - 9, 0, None)

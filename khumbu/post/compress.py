@@ -128,6 +128,40 @@ def step_table(data, args):
                  drive_v=drive, gain=gain, gate=gate)
 
 
+def headroom(data, inside):
+    """Drain-source voltage less Vdsat at each device's own trough instant.
+
+    A pair of vectors headroom_NAME (the device's Vds) and vdsat_NAME, over
+    the samples marked by inside, gives NAME_vdsat_trough_v and
+    NAME_headroom_v. Names ending in _p and _n are the two sides of one
+    device, and its worse side is also printed under the shared stem.
+    """
+    names = sorted(name[len("headroom_"):] for name in data if name.startswith("headroom_"))
+    vdsats = sorted(name[len("vdsat_"):] for name in data if name.startswith("vdsat_"))
+    if names != vdsats:
+        raise PostError(f"headroom vectors {names} and vdsat vectors {vdsats} do not pair up")
+    if names and not np.any(inside):
+        raise PostError("no sample inside the OP1dB step for the headroom probes")
+    figures, sides = [], {}
+    for name in names:
+        vds = data[f"headroom_{name}"][inside]
+        vdsat = data[f"vdsat_{name}"][inside]
+        if not (np.all(np.isfinite(vds)) and np.all(np.isfinite(vdsat))):
+            raise PostError(f"headroom_{name} or vdsat_{name} holds NaN or inf")
+        if np.any(vdsat <= 0):
+            raise PostError(f"vdsat_{name} is not positive in the OP1dB step")
+        trough = int(np.argmin(vds))
+        margin, saturation = float(vds[trough] - vdsat[trough]), float(vdsat[trough])
+        figures += [(f"{name}_vdsat_trough_v", saturation), (f"{name}_headroom_v", margin)]
+        if name.endswith(("_p", "_n")):
+            sides.setdefault(name[:-2], []).append((margin, saturation))
+    for stem, pair in sides.items():
+        if len(pair) == 2:
+            margin, saturation = min(pair)
+            figures += [(f"{stem}_vdsat_trough_v", saturation), (f"{stem}_headroom_v", margin)]
+    return figures
+
+
 def measure(argv):
     args = arguments(argv)
     path = data_path(args.data)
@@ -185,6 +219,7 @@ def measure(argv):
     inside = (time >= start) & (time <= stop)
     for name in troughs:
         figures.append((f"trough_{name}_v", float(np.min(data[f"trough_{name}"][inside]))))
+    figures += headroom(data, inside)
 
     if args.table:
         _write_table(data_path(args.table), available, output, phase, gate, omega)
