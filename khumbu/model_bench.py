@@ -1,61 +1,23 @@
 import csv
 import math
-import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from khumbu import model
-from khumbu.errors import MeasurementError, ModelError
+from khumbu import burst_bench, model
+from khumbu.errors import ModelError
 from khumbu.linearity import am_pm_deg, record_scale, table_evm_db
 from khumbu.ofdm import OVERSAMPLE, SAMPLE_RATE, equalised, evm_db, ofdm_record
-from khumbu.post import compress as compress_post
 from khumbu.post.common import run
 from khumbu.spiceio import read_wrdata
+from khumbu.transistors import COMPRESS_ARGS, SPICEINIT, environment, ngspice, transistor_steps
 
 OSDI = Path("build/model/khumbu_pa.osdi")
-COMPRESS_ARGS = ["--data", "compress.dat", "--t0-ns", "20", "--step-ns", "8", "--steps", "39",
-                 "--f0", "2.5e9", "--ofdm-seed", "1", "--average-dbm", "5"]
 STEP_NS = 1.0  # model steps; the model has no memory, so any length will do
 EDGE_NS = 0.1
 AVERAGE_TOLERANCE_DB = 0.02
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=15
-set ngbehavior=hsa
-"""
-ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE | re.MULTILINE)
-
-
-def _environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise ModelError(f"{', '.join(missing)} not set; the model bench runs under signoff")
-    folder, header, netlist = (Path(os.environ[name]).resolve() for name in names)
-    if not folder.is_dir():
-        raise ModelError(f"run folder {folder} does not exist")
-    for path in (header, netlist):
-        if not path.is_file():
-            raise ModelError(f"{path} not found")
-    return folder, header, netlist
-
-
-def _ngspice(folder, deck, log):
-    with open(folder / log, "w") as output:
-        status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT).returncode
-    text = (folder / log).read_text()
-    if status != 0:
-        raise ModelError(f"ngspice {deck} exited with {status}, see {log}")
-    match = ERROR_LINE.search(text)
-    if match:
-        line = text[match.start():].splitlines()[0]
-        raise ModelError(f"ngspice {deck}: {line.strip()} (see {log})")
 
 
 def _pwl(name, node, times, values):
@@ -65,21 +27,6 @@ def _pwl(name, node, times, values):
         lines.append("+ " + " ".join(f"{time:.12e} {value:.12e}" for time, value in pairs))
     lines.append("+ )")
     return "\n".join(lines) + "\n"
-
-
-# TRANSISTORS
-
-def transistor_steps(folder, header, netlist, root):
-    deck = (f"model: compress stimulus on the transistors\n"
-            f".include {header}\n.include {netlist}\n"
-            f".include {root / 'spice/khumbu.spice'}\n.include {root / 'bench/compress.inc'}\n.end\n")
-    (folder / "compress.spice").write_text(deck)
-    _ngspice(folder, "compress.spice", "compress.log")
-
-    args = compress_post.arguments(COMPRESS_ARGS)
-    data = compress_post.read_record(folder / args.data)
-    steps = compress_post.step_table(data, args)
-    return steps.drive_v, steps.gain
 
 
 # MODEL RUNS
@@ -93,7 +40,7 @@ def model_steps(folder, root, drive):
     text = _pwl("vi", "iin", times, values) + f".csparam tstop = {times[-1]:.12e}\n"
     (folder / "steps.inc").write_text(text)
     (folder / "model_steps.spice").write_text((root / "bench/model_steps.spice").read_text())
-    _ngspice(folder, "model_steps.spice", "model_steps.log")
+    ngspice(folder, "model_steps.spice", "model_steps.log")
 
     data = read_wrdata(folder / "steps.dat", required=("drive_i", "out_i", "out_q"))
     time = data["time"]
@@ -123,7 +70,7 @@ def model_record(folder, root, params, largest, average_w, seed):
             + f".csparam tsample = {period:.12e}\n.csparam tstop = {times[-1] + period:.12e}\n")
     (folder / "record.inc").write_text(text)
     (folder / "model_ofdm.spice").write_text((root / "bench/model_ofdm.spice").read_text())
-    _ngspice(folder, "model_ofdm.spice", "model_ofdm.log")
+    ngspice(folder, "model_ofdm.spice", "model_ofdm.log")
 
     # Sample instants are breakpoints, so each is a simulated point
     data = read_wrdata(folder / "record.dat", required=("in_i", "in_q", "out_i", "out_q"))
@@ -160,7 +107,7 @@ def measure(argv):
     root = Path.cwd()
     if not (root / OSDI).is_file():
         raise ModelError(f"{OSDI} not found; make model compiles it")
-    folder, header, netlist = _environment()
+    folder, header, netlist = environment()
     (folder / ".spiceinit").write_text(SPICEINIT + f"osdi {(root / OSDI).resolve()}\n")
     seed = int(COMPRESS_ARGS[COMPRESS_ARGS.index("--ofdm-seed") + 1])
     average_w = 1e-3 * 10.0 ** (float(COMPRESS_ARGS[COMPRESS_ARGS.index("--average-dbm") + 1]) / 10)
@@ -198,6 +145,13 @@ def measure(argv):
     units = {"adip": "_v", "aexpand": "_v", "asat": "_v", "alag": "_v",
              "lead": "_deg", "lag": "_deg"}
     figures += [(f"fit_{name}{units.get(name, '')}", value) for name, value in fitted.params.items()]
+
+    # OFDM burst on the transistors, against the table and the fitted model
+    burst = burst_bench.measure_burst(folder, header, netlist, root, drive, gain, average_w)
+    burst_evm = dict(burst.figures)["burst_evm_db"]
+    model_evm = burst_bench.response_evm_db(burst, lambda amplitude: model.response(fitted.params, amplitude))
+    figures += burst.figures
+    figures += [("burst_model_evm_db", model_evm), ("model_burst_error_db", burst_evm - model_evm)]
     return figures
 
 
