@@ -115,11 +115,15 @@ def measure_burst(folder, header, netlist, root, drive, gain, average_w, backoff
         grid, source = envelope(time, data["esp"] - data["esn"], F0, *reach)
         _, output = envelope(time, data["vout"], F0, *reach)
         fit = in_band_evm(grid, source, output, start, stop)
-        table_evm = _played_evm_db(grid, source, start, stop,
-                                   lambda amplitude: table_response(drive, gain, amplitude))
+        inside = (grid >= start) & (grid <= stop)
+
+        # Below its first step the table is one gain, and its EVM is rounding
+        table_evm = None
+        if np.max(np.abs(source[inside])) > drive[0]:
+            table_evm = _played_evm_db(grid, source, start, stop,
+                                       lambda amplitude: table_response(drive, gain, amplitude))
 
         # Level and supplies
-        inside = (grid >= start) & (grid <= stop)
         output_dbm = 10.0 * math.log10(np.mean(np.abs(output[inside]) ** 2) / (2 * LOAD_OHMS) / 1e-3)
         supplies = [window_mean(time, data[name], F0, start, stop) for name in ("pdc_vdd", "pdc_vdd_pa")]
         ripples = [ripple(time, data[name], F0, start, stop, RIPPLE_MARGIN_S)
@@ -132,17 +136,17 @@ def measure_burst(folder, header, netlist, root, drive, gain, average_w, backoff
         raise BurstError(f"the burst's output averages {output_dbm:.3f} dBm, more than "
                          f"{LEVEL_TOLERANCE_DB:g} dB from the {target_dbm:.3f} dBm it was scaled for")
 
-    figures = [("burst_evm_db", fit.evm_db),
-               ("burst_table_evm_db", table_evm),
-               ("burst_memory_db", fit.evm_db - table_evm),
-               ("rail_ripple_mv", 1e3 * ripples[0]),
-               ("vcas_ripple_mv", 1e3 * ripples[1]),
-               ("gsense_ripple_mv", 1e3 * ripples[2]),
-               ("burst_pdc_vdd_mw", 1e3 * supplies[0]),
-               ("burst_pdc_vdd_pa_mw", 1e3 * supplies[1]),
-               ("burst_output_dbm", output_dbm),
-               ("burst_tilt_db", fit.tilt_db),
-               ("burst_delay_ns", 1e9 * fit.delay_s)]
+    figures = [("burst_evm_db", fit.evm_db)]
+    if table_evm is not None:
+        figures += [("burst_table_evm_db", table_evm), ("burst_memory_db", fit.evm_db - table_evm)]
+    figures += [("rail_ripple_mv", 1e3 * ripples[0]),
+                ("vcas_ripple_mv", 1e3 * ripples[1]),
+                ("gsense_ripple_mv", 1e3 * ripples[2]),
+                ("burst_pdc_vdd_mw", 1e3 * supplies[0]),
+                ("burst_pdc_vdd_pa_mw", 1e3 * supplies[1]),
+                ("burst_output_dbm", output_dbm),
+                ("burst_tilt_db", fit.tilt_db),
+                ("burst_delay_ns", 1e9 * fit.delay_s)]
     return Burst(figures=figures, grid=grid, source=source, start=start, stop=stop)
 
 

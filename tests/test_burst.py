@@ -183,8 +183,8 @@ def test_tilt_is_reported_and_counted(grid, signal):
 def test_memoryless_table_gives_its_ofdm_evm():
     samples, symbols = ofdm_record(seed=1)
     drive = 0.05 * 10 ** (np.arange(30) / 20)
-    gain = 5.0 * (1 - 0.25 * (drive / drive[-1]) ** 2) * np.exp(0.4j * (drive / drive[-1]) ** 2)
-    scale = 0.3 * drive[-1] / np.abs(samples).max()
+    gain = 5.0 * (1 - 0.4 * (drive / drive[-1]) ** 2) * np.exp(0.6j * (drive / drive[-1]) ** 2)
+    scale = 0.8 * drive[-1] / np.abs(samples).max()
     reference = scale * samples
     received = table_response(drive, gain, np.abs(reference)) * np.exp(1j * np.angle(reference))
     expected = evm_db(received, symbols)
@@ -192,8 +192,8 @@ def test_memoryless_table_gives_its_ofdm_evm():
     rate = SAMPLE_RATE * OVERSAMPLE
     time = np.arange(samples.size) / rate
     fit = in_band_evm(time, reference, received, 20e-9, time[-1] - 20e-9)
-    assert fit.evm_db == pytest.approx(expected, abs=0.2)
-    assert expected < -25
+    assert fit.evm_db == pytest.approx(expected, abs=0.1)
+    assert -30 < expected < -25
     assert abs(fit.delay_s) < 0.5e-9
 
 
