@@ -106,6 +106,11 @@ def measure_burst(folder, header, netlist, root, drive, gain, average_w, backoff
     """The burst on the transistors and compress's table played on its source."""
     times, values = record(drive, gain, average_w, backoff_db)
     data = simulate(folder, header, netlist, root, times, values)
+    return analyse(data, drive, gain, 10.0 * math.log10(average_w / 1e-3) - backoff_db)
+
+
+def analyse(data, drive, gain, target_dbm):
+    """Figures of a burst record (the vectors of NODES against time)."""
     time = data["time"]
     start, stop = window()
 
@@ -131,7 +136,6 @@ def measure_burst(folder, header, netlist, root, drive, gain, average_w, backoff
     except (LinearityError, ToneError) as error:
         raise BurstError(f"burst: {error}") from error
 
-    target_dbm = AVERAGE_DBM - backoff_db
     if abs(output_dbm - target_dbm) > LEVEL_TOLERANCE_DB:
         raise BurstError(f"the burst's output averages {output_dbm:.3f} dBm, more than "
                          f"{LEVEL_TOLERANCE_DB:g} dB from the {target_dbm:.3f} dBm it was scaled for")

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from khumbu import burst, burst_bench
+from khumbu import burst, burst_bench, model
 from khumbu.burst import BAND_HZ, BurstError, envelope, in_band_evm, ripple
 from khumbu.errors import MeasurementError, ModelError
 from khumbu.linearity import table_response
@@ -281,3 +281,81 @@ def test_clean_log_has_no_fault():
     text = ("Warning: Dynamic gmin stepping failed\nNote: Source stepping completed\n"
             "Initial Transient Solution\n")
     assert log_fault(text) is None
+
+
+# WHOLE BURST THROUGH A TABLE
+
+DELAY_S = 0.7e-9
+
+
+def table_burst(drive, gain, average_w, output_scale=1.0, stop=None):
+    """Burst vectors of a memoryless table behind a fixed delay, as burst.inc writes them."""
+    times, values = burst_bench.record(drive, gain, average_w, 0.0)
+    end = burst_bench.window()[1] + burst_bench.TAIL_S
+    time = jittered_time(end if stop is None else stop, F0, 40, np.random.default_rng(8))
+
+    def source(at):
+        ramp = 0.5 - 0.5 * np.cos(np.pi * np.clip((at - burst_bench.LEAD_S) / burst_bench.RAMP_S, 0, 1))
+        held = burst_bench.LEAD_S + times
+        return ramp * (np.interp(at, held, values.real) + 1j * np.interp(at, held, values.imag))
+
+    carrier = np.exp(2j * np.pi * F0 * time)
+    emf = source(time)
+    late = source(time - DELAY_S)
+    played = output_scale * table_response(drive, gain, np.abs(late)) * np.exp(1j * np.angle(late))
+    vectors = {
+        "esp": 0.5 * np.real(emf * carrier), "esn": -0.5 * np.real(emf * carrier),
+        "vout": np.real(played * carrier * np.exp(-2j * np.pi * F0 * DELAY_S)),
+        "vrail": 0.7 + 0.005 * np.sin(2 * np.pi * 3e6 * time) + 0.05 * np.real(carrier ** 2),
+        "vcas": 1.9 + 0.004 * np.sin(2 * np.pi * 11e6 * time) + 0.02 * np.real(carrier),
+        "gsense": 0.6 + 0.002 * np.sin(2 * np.pi * 17e6 * time + 0.5),
+        "pdc_vdd": 0.016 + 0.002 * np.real(carrier),
+        "pdc_vdd_pa": 0.05 + 0.01 * np.real(carrier ** 2),
+    }
+    return {"time": time, **vectors}
+
+
+@pytest.fixture(scope="module")
+def compress_table():
+    # The compress steps of a class-AB stage, gain expansion and AM-PM included
+    drive = np.sqrt(8 * 100 * 1e-6) * 10 ** (np.arange(39) / 20)
+    params = dict(g0=4.0, dip=0.25, adip=0.15, expand=0.8, aexpand=0.35, asat=0.45, sharpness=3.0,
+                  lead=30.0, lag=45.0, alag=0.42)
+    return drive, model.response(params, drive) / drive, 1e-3 * 10 ** 0.5
+
+
+def test_memoryless_burst_has_no_memory(compress_table):
+    drive, gain, average_w = compress_table
+    figures = dict(burst_bench.analyse(table_burst(drive, gain, average_w), drive, gain, 5.0).figures)
+    assert -40 < figures["burst_table_evm_db"] < -20
+    assert figures["burst_evm_db"] == pytest.approx(figures["burst_table_evm_db"], abs=0.05)
+    assert abs(figures["burst_memory_db"]) < 0.05
+    assert figures["burst_output_dbm"] == pytest.approx(5.0, abs=0.2)
+    assert figures["rail_ripple_mv"] == pytest.approx(10.0, rel=0.02)
+    assert figures["vcas_ripple_mv"] == pytest.approx(8.0, rel=0.02)
+    assert figures["gsense_ripple_mv"] == pytest.approx(4.0, rel=0.02)
+    assert figures["burst_pdc_vdd_mw"] == pytest.approx(16.0, rel=1e-3)
+    assert figures["burst_pdc_vdd_pa_mw"] == pytest.approx(50.0, rel=1e-3)
+
+
+def test_linear_burst_gives_its_delay(compress_table):
+    drive, _, average_w = compress_table
+    gain = np.full(drive.size, 4.0 * np.exp(-0.5j))
+    figures = dict(burst_bench.analyse(table_burst(drive, gain, average_w), drive, gain, 5.0).figures)
+    assert figures["burst_evm_db"] < -80
+    assert figures["burst_delay_ns"] == pytest.approx(0.7, abs=1e-3)
+    assert abs(figures["burst_tilt_db"]) < 1e-3
+
+
+def test_burst_off_its_level_fails(compress_table):
+    drive, gain, average_w = compress_table
+    data = table_burst(drive, gain, average_w, output_scale=10 ** (1.5 / 20))
+    with pytest.raises(BurstError, match="averages"):
+        burst_bench.analyse(data, drive, gain, 5.0)
+
+
+def test_burst_stopped_early_fails(compress_table):
+    drive, gain, average_w = compress_table
+    data = table_burst(drive, gain, average_w, stop=2.0e-6)
+    with pytest.raises(BurstError, match="not inside the record"):
+        burst_bench.analyse(data, drive, gain, 5.0)
