@@ -106,11 +106,17 @@ def measure_burst(folder, header, netlist, root, drive, gain, average_w, backoff
     """The burst on the transistors and compress's table played on its source."""
     times, values = record(drive, gain, average_w, backoff_db)
     data = simulate(folder, header, netlist, root, times, values)
-    return analyse(data, drive, gain, 10.0 * math.log10(average_w / 1e-3) - backoff_db)
+    return analyse(data, drive, gain, 10.0 * math.log10(average_w / 1e-3) - backoff_db,
+                   table_needed=backoff_db == 0)
 
 
-def analyse(data, drive, gain, target_dbm):
-    """Figures of a burst record (the vectors of NODES against time)."""
+def analyse(data, drive, gain, target_dbm, table_needed=True):
+    """Figures of a burst record (the vectors of NODES against time).
+
+    The table's figures are left out only where they are not needed, for the
+    backed-off floor run; elsewhere a record that stays under the table's
+    first step fails.
+    """
     time = data["time"]
     start, stop = window()
 
@@ -127,6 +133,9 @@ def analyse(data, drive, gain, target_dbm):
         if np.max(np.abs(source[inside])) > drive[0]:
             table_evm = _played_evm_db(grid, source, start, stop,
                                        lambda amplitude: table_response(drive, gain, amplitude))
+        elif table_needed:
+            raise BurstError("burst: the record never passes the table's first step, so the "
+                             "table's EVM has no value")
 
         # Level and supplies
         output_dbm = 10.0 * math.log10(np.mean(np.abs(output[inside]) ** 2) / (2 * LOAD_OHMS) / 1e-3)

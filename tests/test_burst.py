@@ -359,3 +359,14 @@ def test_burst_stopped_early_fails(compress_table):
     data = table_burst(drive, gain, average_w, stop=2.0e-6)
     with pytest.raises(BurstError, match="not inside the record"):
         burst_bench.analyse(data, drive, gain, 5.0)
+
+
+def test_burst_under_the_first_step_needs_no_table_only_when_backed_off(compress_table):
+    drive, gain, average_w = compress_table
+    # A table whose first step lies above every sample of the record
+    high = drive * 1e3
+    data = table_burst(drive, gain, average_w)
+    with pytest.raises(BurstError, match="first step"):
+        burst_bench.analyse(data, high, gain, 5.0)
+    figures = dict(burst_bench.analyse(data, high, gain, 5.0, table_needed=False).figures)
+    assert "burst_table_evm_db" not in figures and "burst_evm_db" in figures
