@@ -29,31 +29,54 @@ xdut rf_inp rf_inn rf_out en iref vdd vdd_pa 0 khumbu
 
 .control
 set num_threads=1
-save vdd_src vdd_pa_src i(vvdd_pa) xdut.xamp.vrail_d xdut.xamp.gp xdut.xamp.gn xdut.dp xdut.dn
+save vdd_src vdd_pa_src i(vvdd_pa) xdut.xamp.enq xdut.xamp.vrail_d xdut.xamp.gp xdut.xamp.gn xdut.dp xdut.dn
 + xdut.xamp.vcas_c xdut.xamp.xcore.sp xdut.xamp.xcore.sn
 
-* BOTH TOGETHER, THEN VDD_PA 5 US AHEAD
+* ORDERS
+* Both together, vdd_pa 5 us ahead, vdd 5 us ahead, then both together over
+* 100 us. Every run starts from both supplies at zero, so no nodeset is set.
 let run = 0
-foreach order together pa_first
+foreach order together pa_first vdd_first together_100us
   let run = run + 1
   if run = 2
     alterparam t_dd = 6u
     reset
   end
-  tran 2n 12u 0 2n
+  if run = 3
+    alterparam t_dd = 1u
+    alterparam t_pa = 6u
+    reset
+  end
+  let tstop = 20u
+  let tmax = 2n
+  if run = 4
+    alterparam t_pa = 1u
+    alterparam ramp = 100u
+    reset
+    let tstop = 140u
+    let tmax = 20n
+  end
+  let tfinal = tstop - 0.5u
+  tran $&tmax $&tstop 0 $&tmax
   let ipa = -i(vvdd_pa)
   let gate = v(xdut.xamp.gp)
   let drain = v(xdut.xamp.xcore.sp)
   let dg = v(xdut.dp) - v(xdut.xamp.vcas_c)
+  unlet t_enable
+  meas tran t_enable when v(xdut.xamp.enq)=0.8 rise=1 > /dev/null
   meas tran rail_peak max v(xdut.xamp.vrail_d) > /dev/null
-  meas tran rail_final avg v(xdut.xamp.vrail_d) from=11.5u to=12u > /dev/null
+  meas tran rail_final avg v(xdut.xamp.vrail_d) from=$&tfinal to=$&tstop > /dev/null
   meas tran ipa_peak max ipa > /dev/null
-  meas tran ipa_final avg ipa from=11.5u to=12u > /dev/null
+  meas tran ipa_final avg ipa from=$&tfinal to=$&tstop > /dev/null
   meas tran gate_peak max gate > /dev/null
   meas tran drain_peak max drain > /dev/null
   meas tran dg_peak max dg > /dev/null
+  * A run in which the IP never enables has no enable time, and the line below
+  * then stops the bench, because its small peaks would read as a pass.
+  let enable_us = t_enable*1e6
   let ipa_peak_ma = ipa_peak*1e3
   let ipa_final_ma = ipa_final*1e3
+  echo "{$order}_enable_us = $&enable_us"
   echo "{$order}_rail_peak_v = $&rail_peak"
   echo "{$order}_rail_final_v = $&rail_final"
   echo "{$order}_ipa_peak_ma = $&ipa_peak_ma"

@@ -11,8 +11,9 @@ cout rf_out vss 30f
 * own wiring comes with its extraction.
 .subckt khumbu_amp rf_inp rf_inn dp dn en iref vdd vdd_pa vss
 * BLOCKS
-xbias iref en vdd vdd_pa vss rep vbd vcas_b vref ibias khumbu_bias
-xreg en rep vref ibias vdd vss vrail_r khumbu_regulator
+xen en vcas_b vdd vss enq khumbu_enable
+xbias iref enq vdd vdd_pa vss rep vbd vcas_b vref ibias khumbu_bias
+xreg enq rep vref ibias vdd vss vrail_r khumbu_regulator
 xdrv rf_inp rf_inn gp gn vrail_d vbd gsense vss khumbu_driver
 xcore gp_g gn_g dp dn vcas_g gsense rep vss_c khumbu_pa_core
 
@@ -46,6 +47,7 @@ cgs gsense vss 20f
 crep rep vss 30f
 cvref vref vss 20f
 cvbd vbd vss 30f
+cenq enq vss 20f
 cin1 rf_inp vss 20f
 cin2 rf_inn vss 20f
 .ends
