@@ -1,14 +1,17 @@
 #!/usr/bin/env python3
 import argparse
-import concurrent.futures
 import os
+import re
 import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
+from khumbu.errors import MeasurementError  # noqa: E402
+from khumbu.runs import locked_corners  # noqa: E402
 from khumbu.simlog import sim_results  # noqa: E402
+from khumbu.spiceio import read_figures  # noqa: E402
 
 CONFIG = "mk/crossings.toml"
 
@@ -21,84 +24,248 @@ FIGURES = {
     "compress": ["op1db_dbm", "pae_pct", "psat_dbm", "am_pm_deg", "table_evm_db", "rail_drift_mv",
                  "peak_cascode_dg_v", "peak_lvt_gate_v", "peak_lvt_drain_v", "trough_driver_drain_v"],
     "sparam": ["s21_min_db", "k_dd_min", "b1_dd_min", "k_cc_min", "b1_cc_min"],
-    "sequence": ["together_rail_peak_v", "together_rail_final_v", "together_ipa_peak_ma",
-                 "together_ipa_final_ma", "together_gate_peak_v", "pa_first_rail_peak_v",
-                 "pa_first_ipa_peak_ma", "pa_first_lvt_drain_peak_v", "pa_first_cascode_dg_peak_v"],
 }
 
-# Records made at a few corners only
-CORNERS = {"compress_32ns": ["tt", "ss_hot"]}
-FIGURES["compress_32ns"] = FIGURES["compress"]
+# SUPPLY SEQUENCES
+ORDERS = {"together": "both in 2 us", "pa_first": "vdd_pa 5 us ahead",
+          "vdd_first": "vdd 5 us ahead", "together_100us": "both in 100 us"}
+SEQUENCE = ["enable_us", "rail_peak_v", "rail_final_v", "ipa_peak_ma", "ipa_final_ma", "gate_peak_v",
+            "lvt_drain_peak_v", "cascode_dg_peak_v"]
+RAIL_RISE_V = 0.1
+CURRENT_RATIO = 2.0
+
+# BAND
+# Carrier of each band bench, in GHz; compress itself runs at 2.5 GHz.
+BAND = {"compress_2496": 2.496, "compress_2600": 2.6, "compress_2690": 2.69}
+BAND_FIGURES = ["op1db_dbm", "pae_pct", "psat_dbm", "peak_cascode_dg_v", "peak_lvt_gate_v",
+                "peak_lvt_drain_v"]
+BAND_OP1DB_DBM = 14.0
+
+# Benches run at the locked corners only, the others at every corner of CONFIG
+LOCKED_ONLY = ["compress_32ns"] + list(BAND)
+GROUPS = {"idle": ["idle"], "loop": ["loop"], "compress": ["compress"], "sparam": ["sparam"],
+          "sequence": ["sequence"], "compress_32ns": ["compress_32ns"], "band": list(BAND)}
 
 
-def run_bench(bench, jobs, out):
-    if bench not in CORNERS:
-        command = ["signoff", "sim", CONFIG, bench, "-j", str(jobs), "--out", out]
-        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        return done.returncode, done.stdout + done.stderr
-    code, text = 0, ""
-    for corner in CORNERS[bench]:
-        command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", f"{out}_{corner}"]
-        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        code, text = code or done.returncode, text + done.stdout + done.stderr
-    return code, text
+def simulate(benches, corners, jobs, out):
+    command = ["signoff", "sim", CONFIG, *benches, "-j", str(jobs), "--out", out]
+    if corners:
+        command += ["--corner", ",".join(corners)]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    return done.returncode, done.stdout + done.stderr
 
 
-def table(bench, runs):
-    names = FIGURES[bench]
-    lines = [".. list-table::", "   :header-rows: 1", "",
-             "   * - corner"] + [f"     - {name}" for name in names]
+# signoff sim shows 30 figures of a run and then "and N more"
+TRUNCATED = re.compile(r".*=\S+ and \d+ more")
+
+
+def complete(runs, spec):
+    """Runs whose shown figures signoff cut short, read whole from their run.log."""
+    whole = {}
     for corner, result in runs.items():
-        lines.append(f"   * - {corner}")
-        if isinstance(result, str):
-            lines.append(f"     - failed: {result}")
-            lines += ["     -"] * (len(names) - 1)
-            continue
-        lines += [f"     - {result.get(name, 'not printed')}" for name in names]
+        if isinstance(result, str) and TRUNCATED.fullmatch(result):
+            path = os.path.join(spec, corner, "run.log")
+            try:
+                with open(path) as log:
+                    result = {name: f"{value:g}" for name, value in read_figures(log.read()).items()}
+            except (OSError, MeasurementError) as error:
+                result = f"{path}: {error}"
+        whole[corner] = result
+    return whole
+
+
+def number(figures, name):
+    """A printed figure as a float, or None where it is missing or no number."""
+    try:
+        return float(figures[name])
+    except (KeyError, TypeError, ValueError):
+        return None
+
+
+def list_table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}".rstrip() for cell in row[1:]]
     return lines
 
 
+def corner_table(bench, runs):
+    names = FIGURES[bench]
+    rows = []
+    for corner, result in runs.items():
+        if isinstance(result, str):
+            rows.append([corner, f"failed: {result}"] + [""] * (len(names) - 1))
+        else:
+            rows.append([corner] + [result.get(name, "not printed") for name in names])
+    return list_table(["corner"] + names, rows)
+
+
+def sequence_verdict(figures):
+    """Rail rise over its final value (V), current peak over final, and the verdict."""
+    peak, final = number(figures, "rail_peak_v"), number(figures, "rail_final_v")
+    current, current_final = number(figures, "ipa_peak_ma"), number(figures, "ipa_final_ma")
+    if None in (peak, final, current, current_final, number(figures, "enable_us")):
+        return None, None, "not decided"
+    if current_final <= 0:
+        return peak - final, None, "not decided"
+    rise, ratio = peak - final, current / current_final
+    met = rise <= RAIL_RISE_V and ratio <= CURRENT_RATIO
+    return rise, ratio, "met" if met else "missed"
+
+
+def sequence_table(runs):
+    header = ["corner", "order"] + SEQUENCE + ["rail rise (V)", "current ratio", "targets"]
+    rows = []
+    for corner, result in runs.items():
+        if isinstance(result, str):
+            rows.append([corner, "", f"failed: {result}"] + [""] * (len(SEQUENCE) + 2))
+            continue
+        for order, label in ORDERS.items():
+            figures = {name: result.get(f"{order}_{name}") for name in SEQUENCE}
+            rise, ratio, verdict = sequence_verdict(figures)
+            rows.append([corner, label] + [figures[name] or "not printed" for name in SEQUENCE]
+                        + ["" if rise is None else f"{rise:.3f}",
+                           "" if ratio is None else f"{ratio:.2f}", verdict])
+    return list_table(header, rows)
+
+
+def step_comparison(short, long, name):
+    """Figure of the 8 ns and 32 ns records and their difference (32 ns less 8 ns)."""
+    first, second = number(short, name), number(long, name)
+    if first is None or second is None:
+        return [short.get(name, "not run"), long.get(name, "not run"), ""]
+    return [f"{first:.2f}", f"{second:.2f}", f"{second - first:+.2f}"]
+
+
+def steps_table(compress, slow, corners):
+    header = ["corner", "table_evm_db, 8 ns", "32 ns", "difference (dB)",
+              "op1db_dbm, 8 ns", "32 ns", "difference (dB)"]
+    rows = []
+    for corner in corners:
+        short, long = compress.get(corner, {}), slow.get(corner, {})
+        if isinstance(short, str) or isinstance(long, str):
+            reason = short if isinstance(short, str) else long
+            rows.append([corner, f"failed: {reason}"] + [""] * 5)
+            continue
+        rows.append([corner] + step_comparison(short, long, "table_evm_db")
+                    + step_comparison(short, long, "op1db_dbm"))
+    return list_table(header, rows)
+
+
+def band_rows(compress, band, corners):
+    """Rows of corner, frequency (GHz) and figures, and the least OP1dB of each corner.
+
+    A corner with a run missing, failed or without its OP1dB has None.
+    """
+    rows, least = [], {}
+    carriers = [(2.5, compress)] + [(BAND[bench], band.get(bench, {})) for bench in
+                                    sorted(BAND, key=BAND.get)]
+    for corner in corners:
+        values = []
+        for ghz, runs in carriers:
+            result = runs.get(corner)
+            if result is None or isinstance(result, str):
+                reason = "not run" if result is None else f"failed: {result}"
+                rows.append([corner, f"{ghz:g}", reason] + [""] * (len(BAND_FIGURES) - 1))
+                values.append(None)
+                continue
+            rows.append([corner, f"{ghz:g}"] + [result.get(name, "not printed") for name in BAND_FIGURES])
+            values.append(number(result, "op1db_dbm"))
+        least[corner] = None if None in values else min(values)
+    return rows, least
+
+
+def band_table(compress, band, corners):
+    rows, least = band_rows(compress, band, corners)
+    lines = list_table(["corner", "GHz"] + BAND_FIGURES, rows) + [""]
+    for corner in corners:
+        value = least.get(corner)
+        if value is None:
+            lines.append(f"- {corner}: least OP1dB not decided, a run failed or was not made")
+        else:
+            verdict = "met" if value >= BAND_OP1DB_DBM else "missed"
+            lines.append(f"- {corner}: least OP1dB {value:.2f} dBm across the band, "
+                         f"target {BAND_OP1DB_DBM:g} dBm {verdict}")
+    return lines
+
+
+INTRO = {
+    "compress_32ns": ["The compress stimulus with 32 ns steps at the locked corners, beside the",
+                      "8 ns bench of the same make crossings run."],
+    "band": ["compress at 2.496, 2.6 and 2.69 GHz at the locked corners, with steps and start",
+             "on whole carrier periods, beside the 2.5 GHz bench of the same run. The device",
+             "ratings are judged by the post script in every run (cascode drain to gate 5.5 V,",
+             "LVT gate and drain 1.8 V), and a run past one fails."],
+    "sequence": ["Supply ramps with en tied high and no drive. The design targets are a rail",
+                 f"peak at most {RAIL_RISE_V:g} V over its final value and a vdd_pa current peak at",
+                 f"most {CURRENT_RATIO:g} times its final value. enable_us is the time at which the",
+                 "qualified enable of the bias and regulator rises."],
+}
+
+
 def main():
-    parser = argparse.ArgumentParser(description="Shortest benches at the crossings and supply sequences.")
+    parser = argparse.ArgumentParser(description="Shortest benches at the crossings, supply sequences, "
+                                                 "32 ns steps and the band.")
     parser.add_argument("--jobs", type=int, default=6)
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--doc", default="doc/crossings.rst")
-    parser.add_argument("--benches", nargs="+", default=list(FIGURES), choices=list(FIGURES))
+    parser.add_argument("--groups", nargs="+", default=list(GROUPS), choices=list(GROUPS))
     args = parser.parse_args()
+    try:
+        locked = locked_corners()
+    except MeasurementError as error:
+        sys.exit(f"crossings: {error}")
 
-    sections, failed = [], False
-    pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
-    # The slow 32 ns record runs beside the others, on one core of its own.
-    slow = {bench: pool.submit(run_bench, bench, 1, os.path.join(args.out, bench))
-            for bench in args.benches if bench in CORNERS}
-    for bench in args.benches:
-        if bench in slow:
-            code, text = slow[bench].result()
+    results, notes, failed = {}, {}, False
+    for group in args.groups:
+        benches = GROUPS[group]
+        corners = locked if benches[0] in LOCKED_ONLY else None
+        code, text = simulate(benches, corners, args.jobs, os.path.join(args.out, group))
+        for bench in benches:
+            try:
+                runs, rows = sim_results(text, bench)
+            except MeasurementError as error:
+                runs, rows = {}, [str(error)]
+            runs = complete(runs, os.path.join(args.out, group, "spec", bench))
+            if not runs:
+                failed = True
+                notes[bench] = [f"No run was read. signoff sim exited {code}:", "", "::", ""] + \
+                    ["   " + line for line in text.splitlines()]
+            failed |= code != 0 or any(isinstance(result, str) for result in runs.values())
+            results[bench] = runs
+            if rows:
+                notes.setdefault(bench, []).extend(
+                    ["", "signoff's reading of the locked rows:", ""] + [f"- {row}" for row in rows])
+        print(f"crossings: {group} done")
+
+    sections = []
+    for group in args.groups:
+        if group in FIGURES:
+            body = corner_table(group, results[group]) if results[group] else []
+        elif group == "sequence":
+            body = sequence_table(results["sequence"]) if results["sequence"] else []
+        elif group == "compress_32ns":
+            body = steps_table(results.get("compress", {}), results["compress_32ns"], locked)
         else:
-            code, text = run_bench(bench, args.jobs, os.path.join(args.out, bench))
-        runs, rows = sim_results(text, bench)
-        if not runs:
-            failed = True
-            sections.append((bench, [f"No run was read. signoff sim exited {code}:", "",
-                                     "::", ""] + ["   " + line for line in text.splitlines()]))
-            continue
-        failed |= code != 0 or any(isinstance(result, str) for result in runs.values())
-        body = table(bench, runs)
-        if rows:
-            body += ["", "signoff's reading of the locked rows:", ""] + [f"- {row}" for row in rows]
-        sections.append((bench, body))
-        print(f"crossings: {bench} done, {len(runs)} corners")
+            body = band_table(results.get("compress", {}), {bench: results[bench] for bench in BAND},
+                              locked)
+        if group in INTRO:
+            body = INTRO[group] + [""] + body
+        for bench in GROUPS[group]:
+            body += notes.get(bench, [])
+        sections.append((group, body))
 
     lines = ["Crossings and supply sequences",
              "==============================", "",
              "Generated by scripts/crossings.py (make crossings) from `signoff sim "
-             f"{CONFIG}` on each bench at every corner of that configuration: the five locked",
-             "corners and the crossings it adds, and the 32 ns step record of compress at tt",
-             "and ss_hot beside the 8 ns bench. The whole amplifier is simulated as the",
-             "models configuration has it (schematic, or the extracted core where its layout",
-             "key is set). Failed runs are kept in the tables.", ""]
-    for bench, body in sections:
-        lines += [bench, "-" * len(bench), ""] + body + [""]
+             f"{CONFIG}`: the shortest benches at the five locked corners and the crossings",
+             "that configuration adds, the supply sequences, compress with 32 ns steps and",
+             "compress across the band at the locked corners. The whole amplifier is simulated",
+             "as the models configuration has it (schematic, or the extracted core where its",
+             "layout key is set). Failed runs are kept in the tables.", ""]
+    for group, body in sections:
+        lines += [group, "-" * len(group), ""] + body + [""]
     with open(os.path.join(ROOT, args.doc), "w") as out:
         out.write("\n".join(lines))
     print(f"crossings: wrote {args.doc}")
