@@ -15,9 +15,13 @@ sys.path.insert(0, str(ROOT))
 from khumbu import datasheet  # noqa: E402
 from khumbu.corners import worst  # noqa: E402
 from khumbu.errors import MeasurementError  # noqa: E402
+from khumbu.post import compress  # noqa: E402
 from khumbu.runs import locked_corners  # noqa: E402
 
 SIZE = (5.0, 3.5)  # inches
+BAND_BENCHES = ("compress", "compress_2496", "compress_2600", "compress_2690")
+BAND_EDGES = (2.496e9, 2.69e9)
+BAND_OP1DB_DBM = 14.0
 DPI = 100
 COLOURS = ["#1f77b4", "#d62728", "#2ca02c", "#9467bd", "#ff7f0e"]
 
@@ -151,6 +155,45 @@ def startup(spec, corners, path):
     return finish(fig, note, path)
 
 
+def band_runs(crossings, corners):
+    """OP1dB against carrier frequency at each corner, from make crossings' compress runs.
+
+    Each bench's runs lie in CROSSINGS/GROUP/spec/BENCH/CORNER, and the carrier is
+    read from the post script's own --f0.
+    """
+    points = {corner: [] for corner in corners}
+    folders = {}
+    for bench in BAND_BENCHES:
+        found = sorted(Path(crossings).glob(f"*/spec/{bench}"))
+        if len(found) != 1:
+            raise MeasurementError(f"{crossings}: {len(found)} run folders of {bench}, one needed")
+        folders[bench] = found[0]
+        for corner in corners:
+            folder = found[0] / corner
+            args = compress.arguments(datasheet.post_arguments(folder, "compress"))
+            points[corner].append((args.f0, datasheet.compression_curves(folder).op1db_dbm))
+    return {corner: sorted(values) for corner, values in points.items()}, folders
+
+
+def band_op1db(crossings, corners, path):
+    points, folders = band_runs(crossings, corners)
+    last = folders[BAND_BENCHES[-1]]
+    note = datasheet.run_note(last.parent, last.name, corners).replace("signoff sim", "make crossings")
+    fig, axes = figure(1)
+    for corner, colour in zip(corners, COLOURS):
+        ghz = [frequency / 1e9 for frequency, _ in points[corner]]
+        op1db = [value for _, value in points[corner]]
+        axes[0, 0].plot(ghz, op1db, "o-", color=colour, markersize=3,
+                        label=f"{corner}, least {min(op1db):.1f} dBm")
+    axes[0, 0].axhline(BAND_OP1DB_DBM, color="k", linewidth=0.6)
+    band(axes[0, 0], *BAND_EDGES)
+    axes[0, 0].set_title("OP1dB across the band, stepped drive, 50 ohm load")
+    axes[0, 0].set_xlabel("frequency (GHz)")
+    axes[0, 0].set_ylabel("OP1dB (dBm)")
+    axes[0, 0].legend(loc="lower left", ncol=2)
+    return finish(fig, note, path)
+
+
 def constellation(spec, corner, evm, path):
     source = spec / "model" / corner / "constellation.csv"
     reference, received = datasheet.constellation(source)
@@ -177,6 +220,7 @@ def main():
                         help="corner of the constellation; default: the model's worst EVM")
     parser.add_argument("--no-constellation", action="store_true",
                         help="leave out the constellation, which needs the model bench's run")
+    parser.add_argument("--band", help="folder of a make crossings run, for OP1dB across the band")
     args = parser.parse_args()
 
     spec = Path(args.spec)
@@ -207,6 +251,8 @@ def main():
             if not args.no_constellation:
                 drawn.append(constellation(spec, worst_corner, evm[worst_corner],
                                            Path(staging) / "constellation.png"))
+            if args.band:
+                drawn.append(band_op1db(args.band, corners, Path(staging) / "band_op1db.png"))
             written = [path.replace(out / path.name) for path in drawn]
     except MeasurementError as error:
         sys.exit(f"datasheet_plots: {error}")

@@ -1,3 +1,4 @@
+import importlib.util
 import shutil
 import subprocess
 import sys
@@ -262,3 +263,63 @@ def test_script_fails_on_a_missing_folder_or_file(spec, tmp_path):
     assert done.returncode != 0 and "loop_gain.dat: file not found" in done.stderr
     assert [path.name for path in (tmp_path / "plots").iterdir()] == ["gain_am_pm.png"]
     assert (tmp_path / "plots" / "gain_am_pm.png").read_text() == "earlier set"
+
+
+# OP1DB ACROSS THE BAND
+
+# bench, make crossings group, carrier, start and step on whole periods
+BAND = [("compress", "compress", 2.5e9, 50, 20), ("compress_2496", "band", 2.496e9, 50, 20),
+        ("compress_2600", "band", 2.6e9, 52, 21), ("compress_2690", "band", 2.69e9, 54, 22)]
+
+
+@pytest.fixture(scope="module")
+def crossings(tmp_path_factory):
+    root = tmp_path_factory.mktemp("crossings")
+    for bench, group, f0, start, step in BAND:
+        t0_ns, step_ns = start / f0 * 1e9, step / f0 * 1e9
+        time, vectors = stepped_drive(DRIVE, t0_ns=t0_ns, step_ns=step_ns, f0=f0)
+        post = COMPRESS.replace("--t0-ns 20 --step-ns 8", f"--t0-ns {t0_ns:.9f} --step-ns {step_ns:.9f}")
+        post = post.replace("--f0 2.5e9", f"--f0 {f0:g}")
+        for corner in CORNERS:
+            folder = corner_folder(root / group / "spec", bench, corner, post=post)
+            write_wrdata(folder / "compress.dat", ("time", time), vectors)
+    return root
+
+
+@pytest.fixture(scope="module")
+def plots():
+    spec = importlib.util.spec_from_file_location("datasheet_plots", SCRIPT)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_band_runs(crossings, plots):
+    points, folders = plots.band_runs(crossings, CORNERS)
+    hand = stepped_drive_expected(DRIVE)
+    expected = compression(hand["pin_dbm"], hand["pout_dbm"], hand["pdc_w"], hand["delivered_w"])
+    for corner in CORNERS:
+        assert [frequency for frequency, _ in points[corner]] == [2.496e9, 2.5e9, 2.6e9, 2.69e9]
+        for _, op1db in points[corner]:
+            assert op1db == pytest.approx(expected.op1db_dbm, abs=0.005)
+    assert folders["compress_2690"] == crossings / "band" / "spec" / "compress_2690"
+
+
+def test_band_runs_faults(crossings, plots, tmp_path):
+    with pytest.raises(MeasurementError, match="0 run folders of compress, one needed"):
+        plots.band_runs(tmp_path, CORNERS)
+    broken = tmp_path / "broken"
+    shutil.copytree(crossings, broken)
+    (broken / "band" / "spec" / "compress_2600" / "ss_hot" / "compress.dat").unlink()
+    with pytest.raises(MeasurementError, match="compress_2600/ss_hot/compress.dat: file not found"):
+        plots.band_runs(broken, CORNERS)
+    shutil.copytree(broken / "band", broken / "again")
+    with pytest.raises(MeasurementError, match="2 run folders of compress_2496"):
+        plots.band_runs(broken, CORNERS)
+
+
+def test_script_draws_the_band(spec, crossings, tmp_path):
+    done = draw(str(spec), "--out", str(tmp_path), "--corners", *CORNERS, "--no-constellation",
+                "--band", str(crossings))
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "band_op1db.png").stat().st_size < 100_000
