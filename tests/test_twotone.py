@@ -19,8 +19,6 @@ T0_NS = 20.0
 LEVEL_NS = 400.0
 SETTLE_NS = 200.0
 TARGET_DBM = 4.0
-LOWER, UPPER = F0 - SPACING / 2, F0 + SPACING / 2
-IM3_LOWER, IM3_UPPER = F0 - 1.5 * SPACING, F0 + 1.5 * SPACING
 
 # Per-tone amplitude that gives +4 dBm into 50 ohm
 TARGET_V = math.sqrt(2 * 50.0 * 1e-3 * 10 ** (TARGET_DBM / 10))
@@ -33,7 +31,7 @@ def arguments(levels, **changes):
     return [str(item) for pair in values.items() for item in pair]
 
 
-def stepped_record(drive_dbm, shape, seed=3):
+def stepped_record(drive_dbm, shape, seed=3, spacing=SPACING, level_ns=LEVEL_NS):
     """Time, differential EMF and output of a two-tone drive stepped at envelope zeros.
 
     drive_dbm is the available power per tone of each level; shape maps the
@@ -41,12 +39,13 @@ def stepped_record(drive_dbm, shape, seed=3):
     """
     drive_dbm = np.asarray(drive_dbm, dtype=float)
     rng = np.random.default_rng(seed)
-    stop = (T0_NS + drive_dbm.size * LEVEL_NS) * 1e-9
+    stop = (T0_NS + drive_dbm.size * level_ns) * 1e-9
     time = jittered_time(stop, F0, 20, rng)
     tau = time - T0_NS * 1e-9
-    level = np.clip(np.floor(tau / (LEVEL_NS * 1e-9)), 0, drive_dbm.size - 1).astype(int)
+    level = np.clip(np.floor(tau / (level_ns * 1e-9)), 0, drive_dbm.size - 1).astype(int)
     amplitude = np.where(tau > 0, np.sqrt(800.0 * 1e-3 * 10 ** (drive_dbm[level] / 10)), 0.0)
-    emf = amplitude * (np.cos(2 * np.pi * LOWER * tau) - np.cos(2 * np.pi * UPPER * tau))
+    lower, upper = F0 - spacing / 2, F0 + spacing / 2
+    emf = amplitude * (np.cos(2 * np.pi * lower * tau) - np.cos(2 * np.pi * upper * tau))
     return time, emf, shape(emf, amplitude, tau)
 
 
@@ -106,11 +105,11 @@ STRONG = 40.0  # product amplitude over A^3
 WEAK = 20.0
 
 
-def products(lower, upper):
-    """Linear tones with products of lower A^3 and upper A^3, zero at the steps."""
+def products(lower, upper, spacing=SPACING):
+    """Linear tones with products of lower A^3 and upper A^3, zero at the steps at 10 MHz."""
     def shape(emf, amplitude, tau):
-        return (GAIN * emf + lower * amplitude ** 3 * np.sin(2 * np.pi * IM3_LOWER * tau + 0.0)
-                + upper * amplitude ** 3 * np.sin(2 * np.pi * IM3_UPPER * tau))
+        return (GAIN * emf + lower * amplitude ** 3 * np.sin(2 * np.pi * (F0 - 1.5 * spacing) * tau)
+                + upper * amplitude ** 3 * np.sin(2 * np.pi * (F0 + 1.5 * spacing) * tau))
     return shape
 
 
@@ -130,6 +129,47 @@ def test_asymmetric_products(tmp_path, lower, upper, reverse):
     assert figures["im3_upper_dbc"] == pytest.approx(product_dbc(upper), abs=0.01)
     assert figures["im3_asymmetry_db"] == pytest.approx(20 * math.log10(upper / lower), abs=0.01)
     assert figures["imd3_dbc"] == pytest.approx(product_dbc(STRONG), abs=0.01)
+
+
+# OTHER SPACINGS
+# 5 MHz tones repeat only every 400 ns, so its levels hold 600 ns.
+
+SPACED = [(5e6, 600.0), (20e6, 400.0)]
+
+
+def spaced(spacing, level_ns):
+    return {"--spacing": spacing, "--level-ns": level_ns}
+
+
+@pytest.mark.parametrize("spacing, level_ns", SPACED)
+def test_cubic_at_other_spacings(tmp_path, spacing, level_ns):
+    write_record(tmp_path, *stepped_record(CUBIC_DRIVE, cubic, spacing=spacing, level_ns=level_ns))
+    figures = figures_of(run_post("twotone", arguments(4, **spaced(spacing, level_ns)), tmp_path))
+    im3_dbc, input_dbm = cubic_at_target()
+
+    # A memoryless cubic gives the same products at every spacing
+    assert figures["imd3_dbc"] == pytest.approx(-39.72, abs=0.02)
+    assert figures["im3_lower_dbc"] == pytest.approx(im3_dbc, abs=0.02)
+    assert figures["im3_upper_dbc"] == pytest.approx(im3_dbc, abs=0.02)
+    assert figures["im3_asymmetry_db"] == pytest.approx(0.0, abs=0.01)
+    assert figures["input_tone_dbm"] == pytest.approx(input_dbm, abs=0.01)
+
+
+@pytest.mark.parametrize("spacing, level_ns", SPACED)
+def test_asymmetric_products_at_other_spacings(tmp_path, spacing, level_ns):
+    record = stepped_record(CUBIC_DRIVE, products(STRONG, WEAK, spacing), spacing=spacing, level_ns=level_ns)
+    write_record(tmp_path, *record)
+    figures = figures_of(run_post("twotone", arguments(4, **spaced(spacing, level_ns)), tmp_path))
+    assert figures["im3_lower_dbc"] == pytest.approx(product_dbc(STRONG), abs=0.01)
+    assert figures["im3_upper_dbc"] == pytest.approx(product_dbc(WEAK), abs=0.01)
+    assert figures["im3_asymmetry_db"] == pytest.approx(-6.02, abs=0.01)
+
+
+def test_window_of_broken_periods_fails_at_5_mhz(tmp_path):
+    write_record(tmp_path, *stepped_record(CUBIC_DRIVE, cubic, spacing=5e6, level_ns=600.0))
+    changes = spaced(5e6, 400.0)
+    assert_failed(run_post("twotone", arguments(4, **changes), tmp_path),
+                  "measured window of 200 ns holds 499.5 periods of 2497.5 MHz")
 
 
 # FAILURES
@@ -192,11 +232,11 @@ def test_crossing():
         crossing([1.0, 3.0, 4.0], 4.01)
 
 
-# BENCH AND ITS POST
+# BENCHES AND THEIR POSTS
 
 def test_bench_follows_compress():
     compress = elements((ROOT / "bench/compress.inc").read_text())
-    bench_text = (ROOT / "bench/twotone.spice").read_text()
+    bench_text = (ROOT / "bench/twotone.inc").read_text()
     bench = elements(bench_text)
     for name in ("vvdd", "rvdd", "lvdd", "vvdd_pa", "rvdd_pa", "lvdd_pa", "iiref", "riref", "ven",
                  "xbuf", "rsp", "rsn", "rload", "xdut"):
@@ -206,14 +246,20 @@ def test_bench_follows_compress():
     assert "set num_threads=1" in bench_text.splitlines()
 
 
-def test_post_follows_bench():
-    params = dict(re.findall(r"^\.param (\w+) = (\S+)$", (ROOT / "bench/twotone.spice").read_text(), re.M))
+PARAM = re.compile(r"^\.param (\w+) = (\S+)$", re.M)
+
+
+@pytest.mark.parametrize("name, spacing", [("twotone", 10e6), ("twotone_5mhz", 5e6), ("twotone_20mhz", 20e6)])
+def test_post_follows_bench(name, spacing):
     config = tomllib.loads((ROOT / "mk/imd3.toml").read_text())
-    (bench,) = [entry for entry in config["bench"] if entry["name"] == "twotone"]
+    (bench,) = [entry for entry in config["bench"] if entry["name"] == name]
+    deck = (ROOT / bench["deck"]).read_text()
+    assert deck.splitlines()[1:3] == [".include spice/khumbu.spice", ".include bench/twotone.inc"]
+    params = dict(PARAM.findall((ROOT / "bench/twotone.inc").read_text()))
+    params.update(PARAM.findall(deck))
     words = shlex.split(bench["post"])
     post = dict(zip(words[3::2], words[4::2]))
     assert words[:3] == ["python3", "-m", "khumbu.post.twotone"]
-    assert bench["deck"] == "bench/twotone.spice"
 
     def seconds(value):
         return float(value.replace("n", "e-9"))
@@ -222,13 +268,16 @@ def test_post_follows_bench():
     assert float(post["--level-ns"]) * 1e-9 == pytest.approx(seconds(params["tlevel"]))
     assert int(post["--levels"]) == int(params["levels"])
     assert float(post["--f0"]) == float(params["f0"])
-    assert float(post["--spacing"]) == float(params["fspace"])
+    assert float(post["--spacing"]) == float(params["fspace"]) == spacing
     assert float(post["--target-dbm"]) == 4.0
+    # levels change on envelope zeros, one every beat
+    beats = seconds(params["tlevel"]) * spacing
+    assert beats == pytest.approx(round(beats)) and round(beats) >= 2
 
 
 def test_main_configuration_leaves_twotone_out():
     config = tomllib.loads((ROOT / "signoff/khumbu.toml").read_text())
-    assert "twotone" not in [entry["name"] for entry in config["bench"]]
+    assert not [entry["name"] for entry in config["bench"] if entry["name"].startswith("twotone")]
 
 
 # TABLE OF CORNERS
@@ -247,39 +296,50 @@ GOOD = ("twotone tt: imd3_dbc=-36.2, im3_lower_dbc=-39.3, im3_upper_dbc=-36.2, i
 
 
 def test_table_reads_a_corner(table_script):
-    result, rows = table_script.result_of("tt", 0, GOOD)
+    result, rows = table_script.result_of("twotone", "tt", 0, GOOD)
     assert result["imd3_dbc"] == -36.2 and result["im3_asymmetry_db"] == 3.1
     assert rows == ["row imd3, missed: -36.2 dBc (at most -40) at tt"]
 
 
 @pytest.mark.parametrize("text, reason", [
-    (GOOD.replace("twotone tt", "twotone ss_hot"), "no result line for tt"),
+    (GOOD.replace("twotone tt", "twotone ss_hot"), "no result line for twotone at tt"),
+    (GOOD.replace("twotone tt", "twotone_5mhz tt"), "no result line for twotone at tt"),
     (GOOD.replace("im3_upper_dbc=-36.2, ", ""), "not printed: im3_upper_dbc"),
     ("twotone tt: ngspice: exit code 1; see run.log\n", "ngspice: exit code 1"),
     (GOOD + GOOD, "reported twice"),
 ])
 def test_table_corner_without_figures(table_script, text, reason):
-    result, _ = table_script.result_of("tt", 1, text)
+    result, _ = table_script.result_of("twotone", "tt", 1, text)
     assert isinstance(result, str) and reason in result
 
 
 def test_table_keeps_failures(table_script):
-    good, _ = table_script.result_of("tt", 0, GOOD)
+    good, _ = table_script.result_of("twotone", "tt", 0, GOOD)
     results = {"tt": (good, 250.0), "ss_hot": ("ngspice: exit code 1", 12.0)}
     params = {"p_first": -23.0, "levels": 11, "tlevel_ns": 400.0, "fspace_mhz": 10.0, "settle_ns": 200.0}
-    text = table_script.document(results, [], -40.0, params)
+    wide = dict(params, tlevel_ns=600.0, fspace_mhz=5.0)
+    text = table_script.document({5: (wide, {"tt": ("timestep too small", 40.0)}), 10: (params, results)},
+                                 [], -40.0)
     assert text.startswith("Two-tone intermodulation\n")
     assert "Generated by scripts/imd3.py" in text.splitlines()[3]
-    rows = text.split("   * - ")[2:]
+    assert "600 ns at 5 MHz, 400 ns at 10 MHz" in " ".join(text.split())
+    five, ten = text.split("5 MHz spacing\n")[1], text.split("10 MHz spacing\n")[1]
+    assert "failed: timestep too small" in five.split("10 MHz spacing")[0]
+    assert "No corner gave figures at this spacing." in " ".join(five.split("10 MHz spacing")[0].split())
+    rows = ten.split("   * - ")[2:]
     assert rows[0].split("\n     - ")[1:4] == ["-36.20", "-39.30", "-36.20"]
     assert "     - miss" in rows[0]
     assert rows[1].startswith("ss_hot") and "failed: ngspice: exit code 1" in rows[1]
+    assert "misses the limit at 1 of 2 corners, and the worst is tt at -36.20 dBc" in " ".join(ten.split())
 
 
 def test_table_reads_the_locked_row(table_script):
     corners, limit = table_script.locked_row()
     assert corners == ["tt", "ss_hot", "ss_cold", "ss_hot_lowrc", "ff_cold"]
     assert limit == -40.0
-    params = table_script.bench_params()
+    params = table_script.bench_params("twotone")
     assert params == {"p_first": -23.0, "levels": 11, "tlevel_ns": 400.0, "fspace_mhz": 10.0,
                       "settle_ns": 200.0}
+    assert table_script.bench_params("twotone_5mhz") == dict(params, tlevel_ns=600.0, fspace_mhz=5.0)
+    assert table_script.bench_params("twotone_20mhz") == dict(params, fspace_mhz=20.0)
+    assert set(table_script.SPACINGS) == {5, 10, 20}
