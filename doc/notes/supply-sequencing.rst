@@ -1,0 +1,124 @@
+Rail overshoot when the supplies ramp under en
+==============================================
+
+With en tied high and vdd ramped 5 us ahead of vdd_pa (both in 2 us), the rail
+peaked at 0.89 V at tt against a final 0.63 V, and the vdd_pa current reached
+89 mA against a final 10.5 mA (sequence bench, tt, extracted core). The other
+two orders of the bench did little better, with rail peaks of 0.83-0.84 V and
+73-76 mA at tt.
+
+Cause
+-----
+- With vdd_pa absent there is no vcas, so the vref follower gives no vref. The
+  loop then sees a replica drain above its reference, drives the pass device
+  fully on and pulls the rail up to vdd. When vdd_pa arrives, the power devices
+  conduct hard until the OTA slews the rail back.
+- The same happens, more briefly, when en follows a ramping vdd with vdd_pa
+  already up. The start-up preset and the hand-over to the OTA run at a vdd too
+  low for the loop to regulate, and the rail follows vdd up.
+
+Fix
+---
+khumbu_enable sits between the pin en and the en ports of khumbu_bias and
+khumbu_regulator. It passes en only once vcas has been valid for 1-3 us.
+
+- vcas is sensed rather than vdd_pa, because vcas needs both vdd_pa and the
+  iref mirror on vdd, and vref follows it. A thick-oxide NMOS on vcas over an
+  LVT diode pulls a node against a long PMOS of 0.3-1.2 uA. It trips at 1.37 V
+  (ss_hot) to 1.66 V (ss_cold), under the 1.9-2.0 V of a valid vcas at every
+  corner.
+- The trip may come while vdd is still ramping, so a second long PMOS then
+  charges 1 pF before the enable is passed. The capacitor is held discharged
+  while vcas is short.
+- With both supplies up, the delay node rests charged, so an en edge reaches
+  the blocks through one and2 cell and settling from en is unchanged.
+
+The detect adds 0.3-0.7 uA to the en-low vdd current and nothing to vdd_pa
+(idle bench, extracted core): 42.2 uA from vdd and 57.2 uA from vdd_pa at tt
+against 41.5 and 57.2 uA before, 39.2 and 52.0 uA at ss_cold against 38.9 and
+52.0 uA. settle_us is 0.458 us at tt and 0.640 us at ss_cold, as before.
+
+Results
+-------
+Sequence bench from make crossings' configuration, extracted core. Every run
+starts from both supplies at zero, and the final values are the averages over
+the last 0.5 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Order
+     - Enable (us)
+     - Rail peak / final (V)
+     - vdd_pa current peak / final (mA)
+   * - tt
+     - both in 2 us
+     - 4.37
+     - 0.626 / 0.625
+     - 10.62 / 10.54
+   * - tt
+     - vdd_pa 5 us ahead
+     - 9.36
+     - 0.626 / 0.625
+     - 10.62 / 10.54
+   * - tt
+     - vdd 5 us ahead
+     - 8.90
+     - 0.626 / 0.625
+     - 10.62 / 10.54
+   * - tt
+     - both in 100 us
+     - 69.9
+     - 0.635 / 0.625
+     - 10.57 / 10.54
+   * - ss_cold
+     - both in 2 us
+     - 5.50
+     - 0.714 / 0.712
+     - 10.77 / 10.49
+   * - ss_cold
+     - vdd_pa 5 us ahead
+     - 10.50
+     - 0.714 / 0.712
+     - 10.77 / 10.49
+   * - ss_cold
+     - vdd 5 us ahead
+     - 10.07
+     - 0.714 / 0.712
+     - 10.77 / 10.49
+   * - ss_cold
+     - both in 100 us
+     - 81.3
+     - 0.718 / 0.712
+     - 10.55 / 10.49
+   * - ss_hot_lowrc
+     - both in 2 us
+     - 5.21
+     - 0.647 / 0.645
+     - 10.83 / 10.57
+   * - ss_hot_lowrc
+     - vdd_pa 5 us ahead
+     - 10.19
+     - 0.647 / 0.645
+     - 10.83 / 10.57
+   * - ss_hot_lowrc
+     - vdd 5 us ahead
+     - 9.69
+     - 0.647 / 0.645
+     - 10.83 / 10.57
+   * - ss_hot_lowrc
+     - both in 100 us
+     - 74.0
+     - 0.658 / 0.645
+     - 10.72 / 10.57
+
+Every order meets the design targets at the three corners, a rail peak within
+0.1 V of its final value and a vdd_pa current at most twice its final value.
+The LVT gate peaks at the rail, under 0.72 V, the LVT drain at 1.50 V and the
+cascode drain to gate at 2.93 V.
+
+A first cut with a 1.8 pF delay capacitor had not enabled by the end of the
+12 us record at ss_cold and ss_hot_lowrc, where the charging current is
+0.3 uA. Its tiny rail and current peaks read as a pass. The bench now prints
+the enable time, and a run with no enable edge stops with a failed measure.
