@@ -133,6 +133,13 @@ compress. The class-AB gain first dips by up to 0.5 dB, then expands by
 0.2-1.2 dB before it compresses. The phase leads by 1.4-6.7 deg near the
 expansion peak and then lags.
 
+.. image:: datasheet/band_op1db.png
+
+OP1dB across the band, from compress at 2.5 GHz and its runs at 2.496, 2.6 and
+2.69 GHz in make crossings (steps on whole carrier periods), which the picture
+names in its footnote. The line marks the 14 dBm design target. OP1dB falls
+toward the upper edge, where the class-AB gain expansion weakens.
+
 .. image:: datasheet/s21_s11.png
 
 S21 from the differential input to rf_out and the differential S11 from 0.1 to
@@ -254,14 +261,15 @@ corners, which matters in the receive slots of a TDD frame. At fast devices,
 crossings).
 
 When en rises, the pass device's gate is preset to the bias of a
-diode-connected copy, so the rail does not overshoot. With both supplies
-ramping together in 2 us and en tied high, the rail peaks at 0.67-1.01 V
-against 0.54-0.71 V final and the vdd_pa current peaks at up to 107 mA
-against 10.6 mA final (ss_hot_lowrc) before it settles. The LVT gates stay at
-1.0 V or less, under their 1.8 V rating. Bringing vdd_pa up 5 us ahead of vdd
-is safe: the LVT drain peaks at 0.99 V and the cascode drain-to-gate at 3.3 V.
-Where the supply ramp cannot be ordered, en should be held low until vdd is
-up (sequence bench, make crossings, extracted core).
+diode-connected copy, so the rail does not overshoot. The en pin reaches the
+bias cell and the regulator only once vcas has been valid for 1-3 us
+(khumbu_enable), so en may be tied high while the supplies ramp, in any order.
+With vdd_pa 5 us ahead of vdd, vdd 5 us ahead of vdd_pa (both in 2 us), or
+both together in 2 us or 100 us, the rail peaks at most 13 mV over its final
+0.63-0.71 V and the vdd_pa current at most 1.03 times its final 10.5-10.6 mA at
+tt, ss_cold and ss_hot_lowrc. The LVT drain peaks at 1.50 V and the cascode
+drain to gate at 2.93 V (sequence bench, make crossings' configuration,
+extracted core).
 
 Changes from the 0.18 um original
 ---------------------------------

@@ -145,6 +145,8 @@ def document(spacings, rows, limit):
     settle, (first, levels) = settle.pop(), p_first.pop()
     cpu = [seconds for _, results in spacings.values() for _, seconds in results.values()]
     timing = ", ".join(f"{params['tlevel_ns']:g} ns at {mhz:g} MHz" for mhz, (params, _) in spacings.items())
+    listed = [f"{mhz:g}" for mhz in spacings]
+    listed = listed[0] if len(listed) == 1 else ", ".join(listed[:-1]) + " and " + listed[-1]
 
     lines = ["Two-tone intermodulation", "========================", ""]
     lines += paragraph(f"""
@@ -155,7 +157,7 @@ def document(spacings, rows, limit):
     lines += ["Bench", "-----", ""]
     lines += paragraph(f"""
         The testbench drives rf_inp and rf_inn with two equal tones centred on 2.5 GHz, from
-        the settled quiescent bias, at spacings of {', '.join(f'{mhz:g}' for mhz in spacings)} MHz.
+        the settled quiescent bias, {listed} MHz apart.
         Every spacing's beat lies above the 2-3 MHz bias-loop crossover and within the OFDM
         envelope's spectrum. The drive rises in 1 dB levels from {first:g} to
         {first + levels - 1:g} dBm available per tone. Each level starts at a zero of the
