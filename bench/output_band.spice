@@ -93,7 +93,8 @@ while k < steps
   let k = k + 1
 end
 let psat_dbm = 10*log10(1e3*vecmax(prf))
-* A carrier whose gain never falls 1 dB has no op1db_dbm, which stops the bench
+* A carrier whose gain never falls 1 dB has no op1db_dbm, so the line below
+* fails and voids the run.
 let op1db = op1db_dbm
 echo "op1db_{$carrier}_dbm = $&op1db"
 echo "op1db_drain_{$carrier}_dbm = $&op1db_drain_dbm"

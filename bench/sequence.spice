@@ -71,8 +71,8 @@ foreach order together pa_first vdd_first together_100us
   meas tran gate_peak max gate > /dev/null
   meas tran drain_peak max drain > /dev/null
   meas tran dg_peak max dg > /dev/null
-  * A run in which the IP never enables has no enable time, and the line below
-  * then stops the bench, because its small peaks would read as a pass.
+  * A run in which the IP never enables has no enable time, so the line below
+  * fails and voids the run. Its small peaks would otherwise read as a pass.
   let enable_us = t_enable*1e6
   let ipa_peak_ma = ipa_peak*1e3
   let ipa_final_ma = ipa_final*1e3
