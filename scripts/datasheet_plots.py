@@ -178,8 +178,10 @@ def band_runs(crossings, corners):
 def band_op1db(crossings, corners, path):
     points, folders = band_runs(crossings, corners)
     last = folders[BAND_BENCHES[-1]]
-    note = datasheet.run_note(last.parent, last.name, corners).replace("signoff sim", "make crossings")
+    note = datasheet.run_note(last.parent, last.name, corners)
+    note = note.replace(f"signoff sim, {last}", f"make crossings, {crossings}")
     fig, axes = figure(1)
+    lowest = min(value for values in points.values() for _, value in values)
     for corner, colour in zip(corners, COLOURS):
         ghz = [frequency / 1e9 for frequency, _ in points[corner]]
         op1db = [value for _, value in points[corner]]
@@ -187,10 +189,13 @@ def band_op1db(crossings, corners, path):
                         label=f"{corner}, least {min(op1db):.1f} dBm")
     axes[0, 0].axhline(BAND_OP1DB_DBM, color="k", linewidth=0.6)
     band(axes[0, 0], *BAND_EDGES)
-    axes[0, 0].set_title("OP1dB across the band, stepped drive, 50 ohm load")
+    axes[0, 0].set_xlim(2.47, 2.72)
+    # room under the curves for the legend
+    axes[0, 0].set_ylim(bottom=min(lowest, BAND_OP1DB_DBM) - 3.0)
+    axes[0, 0].set_title("OP1dB across the band (shaded), stepped drive, 50 ohm load")
     axes[0, 0].set_xlabel("frequency (GHz)")
     axes[0, 0].set_ylabel("OP1dB (dBm)")
-    axes[0, 0].legend(loc="lower left", ncol=2)
+    axes[0, 0].legend(loc="lower left", ncol=3)
     return finish(fig, note, path)
 
 
