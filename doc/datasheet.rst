@@ -265,11 +265,10 @@ diode-connected copy, so the rail does not overshoot. The en pin reaches the
 bias cell and the regulator only once vcas has been valid for 1-3 us
 (khumbu_enable), so en may be tied high while the supplies ramp, in any order.
 With vdd_pa 5 us ahead of vdd, vdd 5 us ahead of vdd_pa (both in 2 us), or
-both together in 2 us or 100 us, the rail peaks at most 13 mV over its final
-0.63-0.71 V and the vdd_pa current at most 1.03 times its final 10.5-10.6 mA at
-tt, ss_cold and ss_hot_lowrc. The LVT drain peaks at 1.50 V and the cascode
-drain to gate at 2.93 V (sequence bench, make crossings' configuration,
-extracted core).
+both together in 2 us or 100 us, the rail peaks at most 12 mV over its final
+0.61-0.71 V and the vdd_pa current at most 1.03 times its final 10.5-10.6 mA at
+the five corners. The LVT drain peaks at 1.50 V and the cascode drain to gate
+at 3.15 V (sequence bench, make crossings' configuration, extracted core).
 
 Changes from the 0.18 um original
 ---------------------------------

@@ -33,16 +33,16 @@ khumbu_regulator. It passes en only once vcas has been valid for 1-3 us.
 - With both supplies up, the delay node rests charged, so an en edge reaches
   the blocks through one and2 cell and settling from en is unchanged.
 
-The detect adds 0.3-0.7 uA to the en-low vdd current and nothing to vdd_pa
-(idle bench, extracted core): 42.2 uA from vdd and 57.2 uA from vdd_pa at tt
-against 41.5 and 57.2 uA before, 39.2 and 52.0 uA at ss_cold against 38.9 and
-52.0 uA. settle_us is 0.458 us at tt and 0.640 us at ss_cold, as before.
+The detect adds 0.3-1.2 uA to the en-low vdd current and nothing to vdd_pa
+(idle bench, extracted core, five locked corners). The IP now draws 39.2-42.2 uA
+from vdd with en low, against 38.9-41.8 uA before, and 50.3-59.1 uA from
+vdd_pa as before. settle_us stays at 0.32-0.64 us.
 
 Results
 -------
 Sequence bench from make crossings' configuration, extracted core. Every run
 starts from both supplies at zero, and the final values are the averages over
-the last 0.5 us.
+the last 0.5 us. Enable is the time at which the qualified enable rises.
 
 .. list-table::
    :header-rows: 1
@@ -72,6 +72,26 @@ the last 0.5 us.
      - 69.9
      - 0.635 / 0.625
      - 10.57 / 10.54
+   * - ss_hot
+     - both in 2 us
+     - 5.90
+     - 0.647 / 0.645
+     - 10.74 / 10.57
+   * - ss_hot
+     - vdd_pa 5 us ahead
+     - 10.89
+     - 0.647 / 0.645
+     - 10.74 / 10.57
+   * - ss_hot
+     - vdd 5 us ahead
+     - 10.44
+     - 0.647 / 0.645
+     - 10.74 / 10.57
+   * - ss_hot
+     - both in 100 us
+     - 76.3
+     - 0.654 / 0.645
+     - 10.60 / 10.57
    * - ss_cold
      - both in 2 us
      - 5.50
@@ -112,13 +132,36 @@ the last 0.5 us.
      - 74.0
      - 0.658 / 0.645
      - 10.72 / 10.57
+   * - ff_cold
+     - both in 2 us
+     - 3.56
+     - 0.614 / 0.608
+     - 10.51 / 10.48
+   * - ff_cold
+     - vdd_pa 5 us ahead
+     - 8.55
+     - 0.615 / 0.608
+     - 10.51 / 10.48
+   * - ff_cold
+     - vdd 5 us ahead
+     - 8.06
+     - 0.613 / 0.608
+     - 10.51 / 10.48
+   * - ff_cold
+     - both in 100 us
+     - 66.3
+     - 0.616 / 0.608
+     - 10.51 / 10.48
 
-Every order meets the design targets at the three corners, a rail peak within
-0.1 V of its final value and a vdd_pa current at most twice its final value.
-The LVT gate peaks at the rail, under 0.72 V, the LVT drain at 1.50 V and the
-cascode drain to gate at 2.93 V.
+Every order meets the design targets at the five locked corners. The rail rises
+at most 12 mV over its final value and the vdd_pa current peaks at most 1.03
+times its final value. The LVT gate peaks at 0.71 V, the LVT drain at 1.50 V
+and the cascode drain to gate at 3.15 V. At the crossing ff_hot_high (fast,
+1.98 V, 85 C, vdd_pa 3.6 V) the earliest enable comes 0.8 us after vdd is up,
+and the rail rises 25 mV and the current peaks at 1.32 times final, as on the
+idle bench's own en edge there.
 
 A first cut with a 1.8 pF delay capacitor had not enabled by the end of the
 12 us record at ss_cold and ss_hot_lowrc, where the charging current is
 0.3 uA. Its tiny rail and current peaks read as a pass. The bench now prints
-the enable time, and a run with no enable edge stops with a failed measure.
+the enable time, and a run with no enable edge fails on its missing measure.
