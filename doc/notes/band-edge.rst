@@ -39,6 +39,53 @@ periods (54 and 22).
 The device peaks at 2.69 GHz stay well inside their ratings: cascode drain to
 gate 3.14 V, LVT gate 1.09 V and LVT drain 1.09 V.
 
+Across the band at the five corners (compress and the band group of
+make crossings, extracted core), only ss_hot misses the target:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 2.496 GHz
+     - 2.5 GHz
+     - 2.6 GHz
+     - 2.69 GHz
+     - PAE at 2.69 GHz (%)
+   * - tt
+     - 18.07
+     - 18.07
+     - 17.46
+     - 15.94
+     - 25.9
+   * - ss_hot
+     - 15.90
+     - 15.90
+     - 15.07
+     - 13.02
+     - 17.6
+   * - ss_cold
+     - 17.91
+     - 17.92
+     - 17.20
+     - 15.49
+     - 24.7
+   * - ss_hot_lowrc
+     - 16.54
+     - 16.54
+     - 16.16
+     - 15.14
+     - 26.1
+   * - ff_cold
+     - 19.55
+     - 19.55
+     - 19.08
+     - 17.93
+     - 32.5
+
+OP1dB is in dBm. Over all these runs the cascode drain to gate peaks at 4.94 V
+(ff_cold, 2.496 GHz), the LVT gate at 1.31 V and the LVT drain at 1.18 V, all
+under their ratings.
+
 Cause
 -----
 The output network is not what limits the upper edge.
@@ -83,8 +130,8 @@ Status
 ------
 The target is missed. With the committed design the least OP1dB across the band
 at ss_hot is 13.02 dBm at 2.69 GHz, and no change of the output network raises
-it. The cure lies in the interstage: a load inductor near 1.01 nH a side, or an
-interstage whose gain expansion does not depend on the carrier's place in the
-band. Either must be confirmed at every corner and across the band, together
-with AM-PM and table EVM, before it lands with the driver. make crossings
-records the band at all five corners.
+it. The other four corners meet it with at least 1.14 dB to spare. The cure
+lies in the interstage: a load inductor near 1.01 nH a side, or an interstage
+whose gain expansion does not depend on the carrier's place in the band. Either
+must be confirmed at every corner and across the band, together with AM-PM and
+table EVM, before it lands with the driver.
