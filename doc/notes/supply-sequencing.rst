@@ -156,10 +156,11 @@ the last 0.5 us. Enable is the time at which the qualified enable rises.
 Every order meets the design targets at the five locked corners. The rail rises
 at most 12 mV over its final value and the vdd_pa current peaks at most 1.03
 times its final value. The LVT gate peaks at 0.71 V, the LVT drain at 1.50 V
-and the cascode drain to gate at 3.15 V. At the crossing ff_hot_high (fast,
-1.98 V, 85 C, vdd_pa 3.6 V) the earliest enable comes 0.8 us after vdd is up,
-and the rail rises 25 mV and the current peaks at 1.32 times final, as on the
-idle bench's own en edge there.
+and the cascode drain to gate at 3.15 V. The seven crossings of make crossings
+meet them too (scripts/crossings.py, sequence group). The worst is ff_hot_high
+(fast, 1.98 V, 85 C, vdd_pa 3.6 V), where the enable comes 0.8 us after the
+supplies are up, the rail rises 25 mV and the current peaks at 1.32 times
+final, as on the idle bench's own en edge there.
 
 A first cut with a 1.8 pF delay capacitor had not enabled by the end of the
 12 us record at ss_cold and ss_hot_lowrc, where the charging current is
