@@ -13,9 +13,9 @@ xdio tap tap vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd
 xpd delay vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42       ; 0.3-1 uA into the delay capacitor
 xnd delay sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; holds the delay low while vcas is short
 xcd delay vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                     ; 1 pF, 1-3 us to the trip of xi1
-xi1 delay vss vss vdd vdd pgb sky130_fd_sc_hd__inv_1
+xi1 delay vss vss vdd vdd pgb sky130_fd_sc_hd__inv_1                                                  ; smallest kit logic, squares the slow delay edge
 xi2 pgb vss vss vdd vdd pg sky130_fd_sc_hd__inv_1
 
 * QUALIFIED ENABLE
-xand en pg vss vss vdd vdd enq sky130_fd_sc_hd__and2_1
+xand en pg vss vss vdd vdd enq sky130_fd_sc_hd__and2_1                                           ; drives the few gates of both en ports
 .ends
