@@ -20,7 +20,9 @@ xbuf en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 .param t0 = 20n
 .param tstep = 8n
 .param e_first = {sqrt(8*100*1e-6)/2}
-.param tstop = {t0 + 39*tstep}
+* The control block reads tstop to six digits, which can fall short of the
+* last step's end by a fraction of a picosecond, so the run goes 10 ps on.
+.param tstop = {t0 + 39*tstep + 10p}
 .csparam tstop = {tstop}
 von on 0 pwl(0 0 {t0} 0 {t0 + 1p} 1)
 bsp srcp 0 v = {e_first} * v(on) * pow(10, min(max(floor((time - t0)/tstep), 0), 38)/20) * sin(2*pi*f0*time)
