@@ -35,6 +35,10 @@ xout dp dn vdd_pa 0 rf_out khumbu_output
 vinj rep_ota rep dc 0 ac 1
 iinj 0 rep_ota dc 0 ac 0
 
+* IMPEDANCE PROBES
+irz 0 vrail_d dc 0 ac 0
+icz 0 vcas_g dc 0 ac 0
+
 * ROUTES
 rrail vrail_r vrail_m 0.4
 lrail vrail_m vrail_d 0.3n
@@ -61,7 +65,7 @@ cout rf_out 0 30f
 
 .control
 set num_threads=1
-save vrail_d rep rep_ota vref vcas_b i(vinj) xreg.ta xreg.tb
+save vrail_d rep rep_ota vref vcas_b vcas_g i(vinj) xreg.ta xreg.tb
 
 * OPERATING POINT
 * Power devices are read in their feed inductors and the replica at rep, so
@@ -138,5 +142,43 @@ if f180 > 0
 else
   echo "loop: phase stays above -180 deg up to 1 GHz"
 end
+
+* RAIL AND VCAS IMPEDANCE
+* 1 A into each node in turn with the loop closed, so |v| reads in ohm.
+alter iinj ac = 0
+alter vinj ac = 0
+alter irz ac = 1
+ac dec 40 0.1meg 40meg
+let rail_z = mag(v(vrail_d))
+meas ac rail_z_1mhz_ohm find rail_z at=1e6
+meas ac rail_z_5mhz_ohm find rail_z at=5e6
+meas ac rail_z_10mhz_ohm find rail_z at=10e6
+meas ac rail_z_20mhz_ohm find rail_z at=20e6
+meas ac rail_z_40mhz_ohm find rail_z at=40e6
+meas ac rail_z_max_ohm max rail_z
+meas ac rail_z_min_ohm min rail_z
+if rail_z_min_ohm <= 0
+  echo "loop: no rail impedance"
+  quit 1
+end
+let rail_z_flatness_db = 20*log10(rail_z_max_ohm/rail_z_min_ohm)
+print rail_z_1mhz_ohm rail_z_5mhz_ohm rail_z_10mhz_ohm rail_z_20mhz_ohm rail_z_40mhz_ohm rail_z_max_ohm rail_z_min_ohm rail_z_flatness_db
+alter irz ac = 0
+alter icz ac = 1
+ac dec 40 0.1meg 40meg
+let vcas_z = mag(v(vcas_g))
+meas ac vcas_z_1mhz_ohm find vcas_z at=1e6
+meas ac vcas_z_5mhz_ohm find vcas_z at=5e6
+meas ac vcas_z_10mhz_ohm find vcas_z at=10e6
+meas ac vcas_z_20mhz_ohm find vcas_z at=20e6
+meas ac vcas_z_40mhz_ohm find vcas_z at=40e6
+meas ac vcas_z_max_ohm max vcas_z
+meas ac vcas_z_min_ohm min vcas_z
+if vcas_z_min_ohm <= 0
+  echo "loop: no vcas impedance"
+  quit 1
+end
+let vcas_z_flatness_db = 20*log10(vcas_z_max_ohm/vcas_z_min_ohm)
+print vcas_z_1mhz_ohm vcas_z_5mhz_ohm vcas_z_10mhz_ohm vcas_z_20mhz_ohm vcas_z_40mhz_ohm vcas_z_max_ohm vcas_z_min_ohm vcas_z_flatness_db
 .endc
 .end
