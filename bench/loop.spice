@@ -24,9 +24,9 @@ rout rf_out 0 50
 
 * BLOCKS, WIRED AS IN THE TOP CELL
 xbias iref en vdd vdd_pa 0 rep vbd vcas_b vref ibias khumbu_bias
-xreg en rep_ota vref ibias vdd 0 vrail_r khumbu_regulator
-xdrv rf_inp rf_inn gp gn vrail_d vbd gsense 0 khumbu_driver
-xcore gp_g gn_g dp dn vcas_g gsense rep vss_c khumbu_pa_core
+xreg en rep_ota vref ibias vbd vdd 0 vrail_r vcopy khumbu_regulator
+xdrv rf_inp rf_inn gp gn vrail_d vbd 0 khumbu_driver
+xcore gp_g gn_g dp dn vcas_g vcopy rep vss_c khumbu_pa_core
 xout dp dn vdd_pa 0 rf_out khumbu_output
 
 * LOOP PROBE
@@ -55,7 +55,7 @@ cgp gp 0 25f
 cgn gn 0 25f
 cdp dp 0 60f
 cdn dn 0 60f
-cgs gsense 0 20f
+cgs vcopy 0 20f
 crep rep 0 30f
 cvref vref 0 20f
 cvbd vbd 0 30f
@@ -85,7 +85,8 @@ print vrail_v rep_v vref_v vcas_v iq_ma irep_ma
 let tail_v = min(v(xreg.ta), v(xreg.tb))
 let tail_margin_v = min(@m.xreg.xta.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xreg.xta.msky130_fd_pr__nfet_01v8_lvt[vdsat], @m.xreg.xtb.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xreg.xtb.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let mirror_margin_v = abs(@m.xbias.xm1c.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbias.xm1c.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-print tail_v tail_margin_v mirror_margin_v
+let pass_margin_v = abs(@m.xreg.xmp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xreg.xmp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+print tail_v tail_margin_v mirror_margin_v pass_margin_v
 
 * VOLTAGE INJECTION
 ac dec 40 1k 1g

@@ -12,9 +12,9 @@ cout rf_out vss 30f
 .subckt khumbu_amp rf_inp rf_inn dp dn en iref vdd vdd_pa vss
 * BLOCKS
 xbias iref en vdd vdd_pa vss rep vbd vcas_b vref ibias khumbu_bias
-xreg en rep vref ibias vdd vss vrail_r khumbu_regulator
-xdrv rf_inp rf_inn gp gn vrail_d vbd gsense vss khumbu_driver
-xcore gp_g gn_g dp dn vcas_g gsense rep vss_c khumbu_pa_core
+xreg en rep vref ibias vbd vdd vss vrail_r vcopy khumbu_regulator
+xdrv rf_inp rf_inn gp gn vrail_d vbd vss khumbu_driver
+xcore gp_g gn_g dp dn vcas_g vcopy rep vss_c khumbu_pa_core
 
 * RAIL ROUTE
 rrail vrail_r vrail_m 0.4                       ; 300 um of 10 um metal 3
@@ -42,7 +42,7 @@ rgcas vcas_c vcas_g 0.7                         ; 1.4 ohm a side, two sides in p
 * SIGNAL ROUTES
 cgp gp vss 25f                                  ; 100 um driver to core
 cgn gn vss 25f
-cgs gsense vss 20f
+cgs vcopy vss 20f
 crep rep vss 30f
 cvref vref vss 20f
 cvbd vbd vss 30f

@@ -37,18 +37,28 @@ xcf vref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20                               
 
 * VCAS GENERATOR
 * A 1.5 V drain step on the follower moves vref by 40 mV, so it shares the
-* cascodes' vdd_pa. The generator itself is cascoded so vcas moves 5 mV/V.
-* vx sits on a diode rather than a poly resistor, because I R from the fixed
-* reference follows the poly corner and would take vref with it.
+* cascodes' vdd_pa. vx sits on a diode rather than a poly resistor, because
+* I R from the fixed reference follows the poly corner and would take vref with it.
+* The stack ends in a native diode one follower Vgs above vcas, so its source
+* sits at vcas with the follower's body bias. The source is left uncascoded,
+* because vg stands within 0.3 V of vdd_pa at ss_cold. vdd_pa reaches vref
+* through vg, and from there the rail loop, so the source must stay saturated.
 xnc nc nc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16            ; 20 uA
-xnk nk nc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 nf=3 ad=0.58 as=1.74 pd=4.58 ps=13.74           ; 30 uA
-xnkc pb vdd nk vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 nf=3 ad=0.58 as=1.74 pd=4.58 ps=13.74          ; holds the sink drain near 0.5 V
-xpa ps0 pa vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74   ; wide so 0.45 V of drain keeps it saturated
-xpac pa pb ps0 vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xpr pa pb vss sky130_fd_pr__res_high_po w=0.35 l=19                                                  ; 20 kohm
-xpo ps1 pa vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xpoc vcas pb ps1 vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xvd vcas vcas vx vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58     ; cascode density, so vcas is one cascode Vgs over vx
+xnk pa nc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 nf=3 ad=0.58 as=1.74 pd=4.58 ps=13.74           ; 30 uA
+xpa pa pa vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=256 l=2 nf=32 ad=37.12 as=39.44 pd=265.3 ps=281.9  ; deep weak inversion, saturated on 0.15 V of drain
+xpo vg pa vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=256 l=2 nf=32 ad=37.12 as=39.44 pd=265.3 ps=281.9
+xvn vg vg vgn vss sky130_fd_pr__nfet_05v0_nvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16             ; 1.5 uA/um like the follower, low for headroom
+xvd vgn vgn vx vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58        ; cascode density, so vcas is one cascode Vgs over vx
 xvz vx vx vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16               ; 10 uA a square sits near the zero-TC point, 0.82-0.89 V over corners
-xcv vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                    ; 1.8 pF next to the generator
+xcg vg vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100                                                    ; 20 pF, several times the follower Cgs
+
+* VCAS BUFFER
+* A native follower holds vcas at 50-75 ohm from DC to well past 40 MHz,
+* so the cascode gates do not move with the envelope. Only 20 uA of its sink
+* stays on while disabled, and vcas then rests about 0.15 V high.
+xfv vdd_pa vg vcas vss sky130_fd_pr__nfet_05v0_nvt w=1000 l=1 nf=100 ad=145 as=147.9 pd=1029 ps=1049.6     ; 1.5 mA at the diode's density
+xfs vcas en fs vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5    ; enable switch, also cascodes the sink
+xfk fs nc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=296 l=2 nf=148 ad=42.92 as=43.5 pd=338.9 ps=343.5    ; 74 units, 1.48 mA
+xfa vcas nc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16            ; 20 uA, always on
+xcv vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                    ; 1.8 pF next to the buffer
 .ends

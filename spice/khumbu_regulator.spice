@@ -1,4 +1,4 @@
-.subckt khumbu_regulator en rep vref ibias vdd vss vrail
+.subckt khumbu_regulator en rep vref ibias vbd vdd vss vrail vcopy
 * START-UP SEQUENCE
 * The driver gates settle behind their own 2 kohm feed, so the rail stays clamped
 * for about 130 ns (up low) while the pass gate already rests on the copy. The rail
@@ -62,7 +62,27 @@ xpu2 o1 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.
 * After the preset the copy current is steered into the rail, so its large sink
 * never leaves saturation and the OTA bias line is not kicked.
 xrl vrail vss sky130_fd_pr__res_generic_po w=4 l=21                                                   ; 250 ohm, 3.1 mA of rail load with the copy current
-xcr vrail vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100                                                 ; 20 pF, rail pole near 60 MHz with the driver
 xcl vrail upb vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74         ; holds the rail under 0.2 V against the preset current
 xrr rep vref sky130_fd_pr__res_generic_po w=1 l=40                                                    ; 2 kohm, replica gain near 15 with its own output resistance
+
+* RAIL COPY
+* The loop regulates a quarter-scale copy of the pass device and of every rail
+* load, and the replica gate hangs on the copy. The rail follows the pass gate
+* open loop, so its droop under drive is the rail load alone at every envelope
+* rate and the loop never undoes it. The rail carries no capacitor of its own
+* for the same reason; the centre tap keeps its RF decoupling in the driver.
+xrq1 vdd q1 sky130_fd_pr__res_generic_po w=16 l=10                                                    ; four degeneration units in series
+xrq2 q1 q2 sky130_fd_pr__res_generic_po w=16 l=10
+xrq3 q2 q3 sky130_fd_pr__res_generic_po w=16 l=10
+xrq4 q3 qs sky130_fd_pr__res_generic_po w=16 l=10
+xmq vcopy_r pg qs vdd sky130_fd_pr__pfet_01v8_lvt w=250 l=0.35 nf=50 ad=36.25 as=37.7 pd=264.5 ps=275.1 ; a quarter of the pass
+xlq1 vcopy_r l1 sky130_fd_pr__res_generic_po w=4 l=21                                                  ; four rail load units in series
+xlq2 l1 l2 sky130_fd_pr__res_generic_po w=4 l=21
+xlq3 l2 l3 sky130_fd_pr__res_generic_po w=4 l=21
+xlq4 l3 vss sky130_fd_pr__res_generic_po w=4 l=21
+xmcq vcopy_r ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=66 l=2 nf=33 ad=9.57 as=10.15 pd=75.57 ps=80.15 ; a quarter of the copy current
+xcq vcopy_r vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55                                                 ; 6 pF, copy pole near 60 MHz like the old rail's
+xclq vcopy_r upb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58       ; clamped with the rail
+xsq vcopy_r vcopy sky130_fd_pr__res_generic_po w=8 l=1                                                ; 6 ohm, the route and load-inductor drop to the power gates
+xdq vcopy vbd vss vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5  ; a quarter of the driver pair
 .ends
