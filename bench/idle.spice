@@ -29,7 +29,7 @@ xdut rf_inp rf_inn rf_out en iref vdd vdd_pa 0 khumbu
 .control
 set num_threads=1
 save vdds vpas en i(vdds) i(vpas)
-save xdut.xamp.vrail_d xdut.xamp.gp xdut.xamp.gn xdut.xamp.vcopy xdut.xamp.rep xdut.xamp.vref xdut.xamp.xcore.sp xdut.xamp.xcore.sn
+save xdut.xamp.vrail_d xdut.xamp.gp xdut.xamp.gn xdut.xamp.gsense xdut.xamp.rep xdut.xamp.vref xdut.xamp.xcore.sp xdut.xamp.xcore.sn
 
 * DEVICE CURRENTS
 * The core is renumbered once extracted, so each power device is read in its
@@ -44,7 +44,7 @@ let ipa = -i(vpas)
 let idd = -i(vdds)
 let pdc = v(vdds)*idd + v(vpas)*ipa
 let gmean = (v(xdut.xamp.gp) + v(xdut.xamp.gn))/2
-let goff = v(xdut.xamp.vcopy) - gmean
+let goff = v(xdut.xamp.gsense) - gmean
 let ip = l.xdut.xout.lfp#branch
 let in = l.xdut.xout.lfn#branch
 let ir = @m.xdut.xamp.xbias.xs1.msky130_fd_pr__pfet_01v8_lvt[id] - @r.xdut.xamp.xreg.xrr.rsky130_fd_pr__res_generic_po[i]

@@ -26,7 +26,7 @@ rout rf_out 0 50
 xbias iref en vdd vdd_pa 0 rep vbd vcas_b vref ibias khumbu_bias
 xreg en rep_ota vref ibias vbd vdd 0 vrail_r vcopy khumbu_regulator
 xdrv rf_inp rf_inn gp gn vrail_d vbd 0 khumbu_driver
-xcore gp_g gn_g dp dn vcas_g vrg rep vss_c khumbu_pa_core
+xcore gp_g gn_g dp dn vcas_g gsense rep vss_c khumbu_pa_core
 xout dp dn vdd_pa 0 rf_out khumbu_output
 
 * LOOP PROBE
@@ -48,8 +48,8 @@ lvcas vcas_m vcas_c 0.5n
 cvcas vcas_c 0 40f
 rvss vss_c vss_m 0.05
 lvss vss_m 0 0.1n
-xrrg vcopy vrg sky130_fd_pr__res_generic_po w=1 l=21
-xcrg vrg vss_c sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xrrg vcopy gsense sky130_fd_pr__res_generic_po w=1 l=21
+xcrg gsense vss_c sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xcrp rep vss_c sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 rgp gp gp_g 1.0
 rgn gn gn_g 1.0

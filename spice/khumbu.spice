@@ -14,7 +14,7 @@ cout rf_out vss 30f
 xbias iref en vdd vdd_pa vss rep vbd vcas_b vref ibias khumbu_bias
 xreg en rep vref ibias vbd vdd vss vrail_r vcopy khumbu_regulator
 xdrv rf_inp rf_inn gp gn vrail_d vbd vss khumbu_driver
-xcore gp_g gn_g dp dn vcas_g vrg rep vss_c khumbu_pa_core
+xcore gp_g gn_g dp dn vcas_g gsense rep vss_c khumbu_pa_core
 
 * RAIL ROUTE
 rrail vrail_r vrail_m 0.4                       ; 300 um of 10 um metal 3
@@ -34,8 +34,8 @@ lvss vss_m vss 0.1n
 * The core ground bounces by up to 90 mV at 2f0 under drive, which the replica
 * would rectify into the loop as a slow extra droop. Its gate and drain are
 * therefore held to the core ground at RF.
-xrrg vcopy vrg sky130_fd_pr__res_generic_po w=1 l=21     ; 1 kohm, no DC current
-xcrg vrg vss_c sky130_fd_pr__cap_mim_m3_1 w=32 l=32     ; 2 pF
+xrrg vcopy gsense sky130_fd_pr__res_generic_po w=1 l=21     ; 1 kohm, no DC current
+xcrg gsense vss_c sky130_fd_pr__cap_mim_m3_1 w=32 l=32     ; 2 pF
 xcrp rep vss_c sky130_fd_pr__cap_mim_m3_1 w=22 l=22     ; 1 pF, pole near 80 MHz with the replica-drain resistor
 
 * GATE RESISTANCE
