@@ -45,7 +45,7 @@ xrz cz pg sky130_fd_pr__res_generic_po w=1 l=31                                 
 
 * PASS DEVICE
 xrs vdd ps sky130_fd_pr__res_generic_po w=16 l=10                                                     ; 30 ohm, 0.3 V at 10 mA
-xmp vrail pg ps vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=0.35 nf=200 ad=145 as=146.4 pd=1058 ps=1069  ; 9 mA saturated at ss_cold, 1.62 V
+xmp vrail pg ps vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=0.35 nf=200 ad=145 as=146.4 pd=1058 ps=1069  ; 10 mA saturated at ss_cold, 1.62 V
 
 * PASS GATE PRESET
 xrsc vdd cs sky130_fd_pr__res_generic_po w=2 l=25                                                     ; 20 times the degeneration
@@ -61,7 +61,7 @@ xpu2 o1 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.
 * RAIL
 * After the preset the copy current is steered into the rail, so its large sink
 * never leaves saturation and the OTA bias line is not kicked.
-xrl vrail vss sky130_fd_pr__res_generic_po w=4 l=21                                                   ; 250 ohm, 3.1 mA of rail load with the copy current
+xrl vrail vss sky130_fd_pr__res_generic_po w=4 l=14                                                   ; 170 ohm sets the droop; with more the gain dips 1 dB at ss_cold
 xcl vrail upb vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74         ; holds the rail under 0.2 V against the preset current
 xrr rep vref sky130_fd_pr__res_generic_po w=1 l=40                                                    ; 2 kohm, replica gain near 15 with its own output resistance
 
@@ -76,10 +76,10 @@ xrq2 q1 q2 sky130_fd_pr__res_generic_po w=16 l=10
 xrq3 q2 q3 sky130_fd_pr__res_generic_po w=16 l=10
 xrq4 q3 qs sky130_fd_pr__res_generic_po w=16 l=10
 xmq vcopy_r pg qs vdd sky130_fd_pr__pfet_01v8_lvt w=250 l=0.35 nf=50 ad=36.25 as=37.7 pd=264.5 ps=275.1 ; a quarter of the pass
-xlq1 vcopy_r l1 sky130_fd_pr__res_generic_po w=4 l=21                                                  ; four rail load units in series
-xlq2 l1 l2 sky130_fd_pr__res_generic_po w=4 l=21
-xlq3 l2 l3 sky130_fd_pr__res_generic_po w=4 l=21
-xlq4 l3 vss sky130_fd_pr__res_generic_po w=4 l=21
+xlq1 vcopy_r l1 sky130_fd_pr__res_generic_po w=4 l=14                                                  ; four rail load units in series
+xlq2 l1 l2 sky130_fd_pr__res_generic_po w=4 l=14
+xlq3 l2 l3 sky130_fd_pr__res_generic_po w=4 l=14
+xlq4 l3 vss sky130_fd_pr__res_generic_po w=4 l=14
 xmcq vcopy_r ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=66 l=2 nf=33 ad=9.57 as=10.15 pd=75.57 ps=80.15 ; a quarter of the copy current
 xcq vcopy_r vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55                                                 ; 6 pF, copy pole near 60 MHz like the old rail's
 xclq vcopy_r upb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58       ; clamped with the rail
