@@ -53,7 +53,7 @@ xvz vx vx vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=2 ad=0.87 as=1.74 pd=6.58 p
 xcg vg vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100                                                    ; 20 pF, several times the follower Cgs
 
 * VCAS BUFFER
-* A native follower holds vcas at 50-75 ohm from DC to well past 40 MHz,
+* A native follower holds vcas at 40-60 ohm from DC to well past 40 MHz,
 * so the cascode gates do not move with the envelope. Only 20 uA of its sink
 * stays on while disabled, and vcas then rests about 0.15 V high.
 xfv vdd_pa vg vcas vss sky130_fd_pr__nfet_05v0_nvt w=1000 l=1 nf=100 ad=145 as=147.9 pd=1029 ps=1049.6     ; 1.5 mA at the diode's density

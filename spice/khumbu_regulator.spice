@@ -48,8 +48,8 @@ xrs vdd ps sky130_fd_pr__res_generic_po w=16 l=10                               
 xmp vrail pg ps vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=0.35 nf=200 ad=145 as=146.4 pd=1058 ps=1069  ; 10 mA saturated at ss_cold, 1.62 V
 
 * PASS GATE PRESET
-xrsc vdd cs sky130_fd_pr__res_generic_po w=2 l=25                                                     ; 20 times the degeneration
-xmpc vc vc cs vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48       ; 1/20 of the pass, 6.6 mA preset, under the least need at 5 mA a side
+xrsc vdd cs sky130_fd_pr__res_generic_po w=2 l=31                                                     ; 25 times the degeneration
+xmpc vc vc cs vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9        ; 1/25 of the pass, 8.3 mA preset, under the least need of the rail at 170 ohm
 xpgn pg runb vc vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58      ; NMOS only, so it opens before the copy loses its sink
 xmsc vc runb vcs vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58     ; under 30 mV at 330 uA
 xmsr vrail run vcs vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58

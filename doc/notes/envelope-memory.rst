@@ -20,6 +20,9 @@ gate sits at the DC of the power gates. The replica gate hangs on the copy.
 The rail itself follows the pass gate open loop, so the droop under drive is
 the rail load and nothing else, and the loop never sees it.
 
+- The rail load is 170 ohm, which with the driver's output resistance gives
+  a droop impedance of 66-117 ohm over the corners. It sets how far the rail
+  falls under drive, and so the linearisation (attempt 6).
 - The 20 pF rail capacitor is removed. The centre tap keeps its 5 pF and
   10 ohm snubber in the driver for the RF.
 - The copy node has 6 pF, which puts its pole near 60 MHz like the old rail's.
@@ -298,6 +301,40 @@ Each attempt names its runs: bench and corner, extracted core.
    core ground, OP1dB is 17.97 and 17.96 dBm and the table EVM -36.75 and
    -36.94 dB with 8 and 32 ns steps (compress and compress_32ns, tt), with the
    original 2 kohm gate feed, which we kept for its clean start-up.
+
+6. With the rail load at 250 ohm the gain at ss_cold dipped 0.99 dB below its
+   small-signal value at mid drive before it expanded again, 0.01 dB short of
+   the 1 dB that would put OP1dB at 7.4 dBm. compress_32ns at ss_cold, whose
+   dip was 0.01 dB deeper, printed exactly that. The droop sets the dip, so we
+   lowered the rail load (compress, ss_cold and tt, with ss_hot_lowrc from the
+   final runs):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Rail load
+        - Dip at ss_cold (dB)
+        - Table EVM tt (dB)
+        - Table EVM ss_cold (dB)
+        - Table EVM ss_hot_lowrc (dB)
+      * - 250 ohm
+        - 0.99
+        - -36.75
+        - -32.16
+        - -32.57
+      * - 170 ohm
+        - 0.76
+        - -34.26
+        - -33.80
+        - -30.37
+      * - 130 ohm
+        - 0.63
+        - not run
+        - -34.03
+        - not run
+
+   We chose 170 ohm. It costs the table EVM target at ss_hot_lowrc, which
+   is a target, to keep the OP1dB row away from the dip.
 
 Still open
 ----------
