@@ -21,11 +21,15 @@ The rail itself follows the pass gate open loop, so the droop under drive is
 the rail load and nothing else, and the loop never sees it.
 
 - The rail load is 170 ohm, which with the driver's output resistance gives
-  a droop impedance of 66-117 ohm over the corners. It sets how far the rail
+  a droop impedance of 66-98 ohm over the corners. It sets how far the rail
   falls under drive, and so the linearisation (attempt 6).
 - The 20 pF rail capacitor is removed. The centre tap keeps its 5 pF and
   10 ohm snubber in the driver for the RF.
 - The copy node has 6 pF, which puts its pole near 60 MHz like the old rail's.
+- The pass-gate preset is 1/25 of the pass device, 8.3 mA, which stays under
+  the least the rail needs with its 170 ohm load. With the old 6.6 mA the
+  settling from en took 0.87-0.88 us at ss_hot and ss_cold (idle), against
+  0.71-0.73 us now.
 - The driver's gate-sense network is removed. Nothing senses the power gates.
 - The replica gate is fed from the copy through 1 kohm with 2 pF to the core
   ground, and the replica drain has 1 pF to the core ground. The core ground
@@ -65,63 +69,83 @@ hazard of the scheme, shown under mismatch below.
 Results
 -------
 
-Figures from `signoff sim` on the final design, extracted core, one bench and
-one corner a run. The tt runs of compress, compress_32ns and loop were made
-before the replica-gate net was renamed gsense, on the same circuit.
+Every figure below comes from `signoff sim` at one corner on the final
+design, extracted core. compress, compress_32ns, loop and the model bench were
+run before the preset was raised to 8.3 mA. The preset carries no current once
+the loop runs, so those figures stand. idle, chain, sparam and burst_floor
+were run on the final files.
 
-.. list-table:: Compress, 8 ns and 32 ns steps
+.. list-table:: compress and compress_32ns
    :header-rows: 1
 
    * - Corner
      - OP1dB 8 ns (dBm)
      - OP1dB 32 ns (dBm)
-     - PAE 8 ns (%)
+     - PAE (%)
+     - Psat (dBm)
      - Table EVM 8 ns (dB)
      - Table EVM 32 ns (dB)
      - AM-PM max (deg)
+     - Rail drift (mV)
      - Cascode D-G peak (V)
    * - tt
-     - 17.97
-     - 17.96
-     - 31.3
-     - -36.75
-     - -36.94
-     - 12.0
-     - 3.88
+     - 18.20
+     - 18.20
+     - 31.6
+     - 18.67
+     - -34.26
+     - -34.31
+     - 13.5
+     - -45.1
+     - 3.91
    * - ss_hot
-     - 15.12
-     - 14.89
-     - 22.9
+     - 16.00
+     - 15.95
+     - 25.3
+     - 17.00
+     - -33.47
      - -33.59
-     - -33.20
-     - 5.7
-     - 3.11
+     - 5.1
+     - -60.0
+     - 3.13
    * - ss_cold
-     - 17.67
-     - SS_COLD_OP32
-     - 32.4
-     - -32.16
-     - SS_COLD_EVM32
-     - 14.4
-     - 3.25
+     - 18.08
+     - 18.06
+     - 33.1
+     - 18.68
+     - -33.80
+     - -33.58
+     - 17.4
+     - -66.2
+     - 3.31
    * - ss_hot_lowrc
-     - 16.38
-     - 16.38
-     - 27.6
-     - -32.57
-     - -32.84
-     - 4.6
-     - 3.40
+     - 16.65
+     - 16.64
+     - 27.9
+     - 17.17
+     - -30.37
+     - -30.46
+     - 7.9
+     - -45.9
+     - 3.43
    * - ff_cold
-     - 19.64
-     - 19.64
-     - 35.5
-     - -37.09
-     - -36.92
-     - 26.6
+     - 19.71
+     - 19.71
+     - 35.2
+     - 19.97
+     - -34.88
+     - -34.67
+     - 27.8
+     - -30.0
      - 4.87
 
-.. list-table:: Loop bench, rail and vcas impedance in the enabled idle state
+The table EVMs with 8 ns and 32 ns steps agree within 0.22 dB and the
+OP1dB figures within 0.06 dB at every corner. Before this change the table
+EVM was -31.9 and -29.4 dB at tt with the two step lengths, and the design
+review (case V1) gives -28.4 and -26.0 dB at ss_hot_lowrc. The table EVM meets -31 dB at every
+corner but ss_hot_lowrc (-30.37 dB, attempt 6).
+
+.. list-table:: loop: phase margin and impedance in ohm, 0.1-40 MHz
    :header-rows: 1
 
    * - Corner
@@ -132,67 +156,155 @@ before the replica-gate net was renamed gsense, on the same circuit.
      - Rail 10 MHz
      - Rail 20 MHz
      - Rail 40 MHz
-     - Rail max, min 0.1-40 MHz
+     - Rail max
+     - Rail min
      - vcas max, min
    * - tt
-     - 76.4
-     - 2.17
-     - 95.9
-     - 88.0
-     - 83.9
-     - 82.3
-     - 79.4
-     - 96.5, 79.4
-     - 47.8, 46.5
+     - 78.6
+     - 1.87
+     - 80.4
+     - 74.7
+     - 71.8
+     - 70.5
+     - 68.5
+     - 80.8
+     - 68.5
+     - 47.8, 46.6
    * - ss_hot
-     - 76.2
-     - 1.98
-     - 116.1
-     - 104.8
-     - 100.4
-     - 98.2
-     - 93.0
-     - 117.2, 93.0
+     - 78.8
+     - 1.68
+     - 96.8
+     - 88.7
+     - 85.6
+     - 84.0
+     - 80.1
+     - 97.6
+     - 80.1
      - 57.2, 55.7
    * - ss_cold
-     - 78.1
-     - 2.60
-     - 98.9
-     - 89.2
-     - 84.9
-     - 82.9
-     - 79.7
-     - 99.9, 79.7
+     - 80.2
+     - 2.23
+     - 83.2
+     - 76.0
+     - 73.0
+     - 71.5
+     - 69.0
+     - 83.9
+     - 69.0
      - 42.3, 41.5
    * - ss_hot_lowrc
-     - 69.1
-     - 2.68
-     - 102.2
-     - 95.7
-     - 89.9
-     - 87.2
-     - 83.5
-     - 102.5, 83.5
-     - 57.5, 55.6
+     - 73.0
+     - 2.24
+     - 83.1
+     - 78.5
+     - 74.8
+     - 72.8
+     - 70.2
+     - 83.3
+     - 70.2
+     - 57.5, 55.7
    * - ff_cold
-     - 76.9
-     - 2.49
-     - 78.1
-     - 73.1
-     - 69.4
-     - 67.7
-     - 66.2
-     - 78.4, 66.2
+     - 78.9
+     - 2.16
+     - 65.5
+     - 61.9
+     - 59.2
+     - 58.0
+     - 56.9
+     - 65.8
+     - 56.9
      - 40.2, 39.2
 
 Impedances are in ohm. Before this change the rail read 4.3 ohm at 0.1 MHz,
 42 ohm at 1 MHz and 106 ohm at 5 MHz at tt (loop, tt), and vcas 9.0 kohm at
-0.1 MHz falling to 560 ohm at 40 MHz. The rail still falls by 1.5-2.0 dB from
-DC to 40 MHz. The rest is the driver's Cgd: the rail reaches the driver gates,
-which sit behind their 2 kohm feed, and the driver's gm turns that into
-conductance (attempt 4).
+0.1 MHz falling to 560 ohm at 40 MHz. The rail still falls by 1.2-1.7 dB from
+DC to 40 MHz. Most of that is the driver's Cgd: the rail reaches the driver
+gates, which sit behind their 2 kohm feed, and the driver's gm turns that into
+conductance (attempt 4). The rest, above 20 MHz, is mostly the 5 pF
+snubber at the centre tap.
 
-.. list-table:: Idle and sparam
+.. list-table:: model, with the burst through the transistors, and burst_floor
+   :header-rows: 1
+
+   * - Corner
+     - Burst EVM (dB)
+     - Table on the burst (dB)
+     - Model on the burst (dB)
+     - Burst 20 dB lower (dB)
+     - Model EVM row (dB)
+     - OP1dB error (dB)
+     - Rail ripple (mV)
+     - vcas ripple (mV)
+     - gsense ripple (mV)
+   * - tt
+     - -37.17
+     - -39.71
+     - -39.81
+     - -42.92
+     - -34.25
+     - 0.003
+     - 12.6
+     - 0.57
+     - 0.33
+   * - ss_hot
+     - -34.64
+     - -35.27
+     - -35.23
+     - not run
+     - -33.41
+     - 0.003
+     - 22.3
+     - 0.71
+     - 0.50
+   * - ss_cold
+     - -34.12
+     - -34.63
+     - -34.65
+     - not run
+     - -33.67
+     - 0.004
+     - 12.8
+     - 0.49
+     - 0.41
+   * - ss_hot_lowrc
+     - -32.45
+     - -33.68
+     - -33.69
+     - -42.82
+     - -30.31
+     - 0.004
+     - 17.0
+     - 1.13
+     - 0.42
+   * - ff_cold
+     - -37.58
+     - -44.98
+     - -44.84
+     - -38.91
+     - -34.82
+     - 0.029
+     - 8.5
+     - 0.77
+     - 0.32
+
+The burst rows come from the model bench (a 2.6 us seeded burst at +5 dBm,
+2 us measured, one gain and one delay removed) and from burst_floor, the same
+burst 20 dB lower, where the transistors are linear and what is left is the
+small-signal tilt across the band. Before this change the burst EVM was
+-31.7 dB at tt and -27.7 dB at ss_hot_lowrc, 3.2-8.6 dB worse than the table
+on the same window, with 10-28 mV of rail ripple and 13-23 mV of vcas ripple
+(model bench on the previous design, same seed). The burst now meets -31 dB
+at every corner. It is within 1 dB of the table and the model at ss_hot and
+ss_cold and 1.2 dB off at ss_hot_lowrc. At tt and ff_cold the table on the
+burst window lies at -39.7 and -45.0 dB, near or below the linear floor
+(-42.9 and -38.9 dB), so
+the burst cannot come within 1 dB of it there without a flatter gain across
+the band. Adding the floor's error power to the table's gives -38.0 dB at
+tt, -33.2 dB at ss_hot_lowrc and -38.0 dB at ff_cold, and the burst lies
+0.8, 0.7 and 0.4 dB beyond that. What remains of the memory is below 1 dB at
+those corners.
+
+.. list-table:: idle, chain and sparam
    :header-rows: 1
 
    * - Corner
@@ -200,60 +312,64 @@ conductance (attempt 4).
      - Quiescent power (mW)
      - Iq a side (mA)
      - Replica gate less power gates (mV)
+     - Chain gain (dB)
      - S21 min (dB)
      - K, B1 diff
      - K, B1 cm
    * - tt
-     - 0.50
-     - 60.1
-     - 5.08
-     - -0.03
-     - 22.10
+     - 0.53
+     - 62.8
+     - 5.09
+     - -0.10
+     - 21.71
+     - 22.09
      - 799, 0.084
-     - 5.76, 0.085
+     - 5.82, 0.085
    * - ss_hot
-     - 0.70
-     - 53.9
-     - 5.15
-     - -0.68
-     - 20.02
-     - 609, 0.104
-     - 8.84, 0.105
+     - 0.71
+     - 56.1
+     - 5.17
+     - -0.98
+     - 20.27
+     - 20.04
+     - 607, 0.104
+     - 8.82, 0.105
    * - ss_cold
-     - 0.70
-     - 54.4
-     - 5.07
-     - -0.01
-     - 24.85
-     - 360, 0.104
-     - 3.90, 0.105
+     - 0.73
+     - 57.1
+     - 5.09
+     - -0.22
+     - 24.00
+     - 24.88
+     - 359, 0.104
+     - 3.93, 0.105
    * - ss_hot_lowrc
-     - 0.46
-     - 54.6
-     - 5.04
-     - 0.74
-     - 19.56
+     - 0.51
+     - 57.3
+     - 5.05
+     - 0.64
+     - 19.37
+     - 19.57
      - 374, 0.067
-     - 12.8, 0.067
+     - 12.87, 0.067
    * - ff_cold
-     - IDLE_FF_SETTLE
-     - IDLE_FF_PDC
-     - IDLE_FF_IQ
-     - IDLE_FF_OFF
-     - 23.17
+     - 0.39
+     - 69.4
+     - 5.00
+     - 0.44
+     - 22.69
+     - 23.14
      - 225, 0.067
-     - 3.51, 0.067
+     - 3.62, 0.067
 
-Under mismatch (idle, tt, 20 samples) the quiescent power spans 45.9-74.3 mW
+Under mismatch (idle, tt, 20 samples) the quiescent power spans 49.2-77.3 mW
 against the 170 mW limit, but the replica gate stands off the power gates by
-13.7 mV rms, the quiescent current a side spans 2.87-7.05 mA, and the replica
-ratio error has a 3 sigma of 66 %, against 12.9 % with the rail in the loop.
-One sample worked through shows the pass device 0.3 % above four copies, the
-driver pair 0.5 % under four copies and the rail load 0.6 % off, each worth
-15-30 uA at the rail. Every copy element would need several times its area to
+12.8 mV rms, the quiescent current a side spans 2.97-7.01 mA, and the replica
+ratio error has a 3 sigma of 62 %, against 12.9 % with the rail in the loop.
+The operating point of one sample of attempt 2, worked through, showed the
+pass device 0.3 % above four copies, the driver pair 0.5 % under four copies
+and the rail load 0.6 % off, each worth 15-30 uA at the rail. Every copy element would need several times its area to
 halve this.
-
-BURST_SECTION
 
 Attempts
 --------
@@ -276,7 +392,7 @@ Each attempt names its runs: bench and corner, extracted core.
    turned that into a vdd_pa step, and the generator's PMOS source, at
    0.26 V of drain against 0.23 V of Vdsat, passed 0.14 V/V of it to vcas and
    so to vref. The source was made 256/2, deep in weak inversion, and the
-   loop shows -96 deg at 1 kHz and 78 deg of margin (loop, ss_cold).
+   loop shows -96 deg at 1 kHz and 83 deg of margin (loop, ss_cold).
 4. compress and compress_32ns still disagreed at tt (OP1dB 17.29 against
    15.22 dBm, table EVM -38.9 against -37.3 dB). We flattened the rail
    impedance at the driver gates in three ways (loop, compress,
@@ -333,13 +449,18 @@ Each attempt names its runs: bench and corner, extracted core.
         - -34.03
         - not run
 
-   We chose 170 ohm. It costs the table EVM target at ss_hot_lowrc, which
-   is a target, to keep the OP1dB row away from the dip.
+   We chose 170 ohm. It gives up the -31 dB table EVM target at ss_hot_lowrc
+   to keep the OP1dB row well away from the dip.
 
 Still open
 ----------
 
-- The rail falls 1.5-2.0 dB from DC to 40 MHz (attempt 4 shows two ways to
-  flatten it that cost start-up).
+- The table EVM at ss_hot_lowrc is -30.37 dB against the -31 dB target
+  (attempt 6). The burst there meets it at -32.45 dB.
+- The burst is 1.2 dB off the table at ss_hot_lowrc and 2.5 and 7.4 dB off at
+  tt and ff_cold, where the linear floor of the band's tilt sets it.
+- The rail falls 1.2-1.7 dB from DC to 40 MHz. Attempt 4 shows two ways to
+  flatten it, and both cost start-up.
 - The spread of the quiescent current under mismatch.
-- AM-PM at ff_cold (26.6 deg) is unchanged by this work.
+- AM-PM at ff_cold is 27.8 deg, against 25.0 deg before.
+- IM3 asymmetry has not been run (make imd3).
