@@ -23,9 +23,10 @@ rinn rf_inn 0 50
 rout rf_out 0 50
 
 * BLOCKS, WIRED AS IN THE TOP CELL
-xbias iref en vdd vdd_pa 0 rep vbd vcas_b vref ibias khumbu_bias
-xreg en rep_ota vref ibias vdd 0 vrail_r khumbu_regulator
-xdrv rf_inp rf_inn gp gn vrail_d vbd gsense 0 khumbu_driver
+xen en vcas_b vdd 0 enq khumbu_enable
+xbias iref enq vdd vdd_pa 0 rep vbd vcas_b vref ibias khumbu_bias
+xreg enq rep_ota vref ibias vbd vdd 0 vrail_r vcopy khumbu_regulator
+xdrv rf_inp rf_inn gp gn vrail_d vbd 0 khumbu_driver
 xcore gp_g gn_g dp dn vcas_g gsense rep vss_c khumbu_pa_core
 xout dp dn vdd_pa 0 rf_out khumbu_output
 
@@ -34,6 +35,10 @@ xout dp dn vdd_pa 0 rf_out khumbu_output
 * regulator pin, which carries the OTA input and the replica-drain resistor.
 vinj rep_ota rep dc 0 ac 1
 iinj 0 rep_ota dc 0 ac 0
+
+* IMPEDANCE PROBES
+irz 0 vrail_d dc 0 ac 0
+icz 0 vcas_g dc 0 ac 0
 
 * ROUTES
 rrail vrail_r vrail_m 0.4
@@ -44,6 +49,9 @@ lvcas vcas_m vcas_c 0.5n
 cvcas vcas_c 0 40f
 rvss vss_c vss_m 0.05
 lvss vss_m 0 0.1n
+xrrg vcopy gsense sky130_fd_pr__res_generic_po w=1 l=21
+xcrg gsense vss_c sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcrp rep vss_c sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 rgp gp gp_g 1.0
 rgn gn gn_g 1.0
 rgcas vcas_c vcas_g 0.7
@@ -51,17 +59,18 @@ cgp gp 0 25f
 cgn gn 0 25f
 cdp dp 0 60f
 cdn dn 0 60f
-cgs gsense 0 20f
+cgs vcopy 0 20f
 crep rep 0 30f
 cvref vref 0 20f
 cvbd vbd 0 30f
+cenq enq 0 20f
 cin1 rf_inp 0 20f
 cin2 rf_inn 0 20f
 cout rf_out 0 30f
 
 .control
 set num_threads=1
-save vrail_d rep rep_ota vref vcas_b i(vinj) xreg.ta xreg.tb
+save vrail_d rep rep_ota vref vcas_b vcas_g i(vinj) xreg.ta xreg.tb
 
 * OPERATING POINT
 * Power devices are read in their feed inductors and the replica at rep, so
@@ -81,7 +90,8 @@ print vrail_v rep_v vref_v vcas_v iq_ma irep_ma
 let tail_v = min(v(xreg.ta), v(xreg.tb))
 let tail_margin_v = min(@m.xreg.xta.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xreg.xta.msky130_fd_pr__nfet_01v8_lvt[vdsat], @m.xreg.xtb.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xreg.xtb.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let mirror_margin_v = abs(@m.xbias.xm1c.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbias.xm1c.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-print tail_v tail_margin_v mirror_margin_v
+let pass_margin_v = abs(@m.xreg.xmp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xreg.xmp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+print tail_v tail_margin_v mirror_margin_v pass_margin_v
 
 * VOLTAGE INJECTION
 ac dec 40 1k 1g
@@ -138,5 +148,43 @@ if f180 > 0
 else
   echo "loop: phase stays above -180 deg up to 1 GHz"
 end
+
+* RAIL AND VCAS IMPEDANCE
+* 1 A into each node in turn with the loop closed, so |v| reads in ohm.
+alter iinj ac = 0
+alter vinj ac = 0
+alter irz ac = 1
+ac dec 40 0.1meg 40meg
+let rail_z = mag(v(vrail_d))
+meas ac rail_z_1mhz_ohm find rail_z at=1e6
+meas ac rail_z_5mhz_ohm find rail_z at=5e6
+meas ac rail_z_10mhz_ohm find rail_z at=10e6
+meas ac rail_z_20mhz_ohm find rail_z at=20e6
+meas ac rail_z_40mhz_ohm find rail_z at=40e6
+meas ac rail_z_max_ohm max rail_z
+meas ac rail_z_min_ohm min rail_z
+if rail_z_min_ohm <= 0
+  echo "loop: no rail impedance"
+  quit 1
+end
+let rail_z_flatness_db = 20*log10(rail_z_max_ohm/rail_z_min_ohm)
+print rail_z_1mhz_ohm rail_z_5mhz_ohm rail_z_10mhz_ohm rail_z_20mhz_ohm rail_z_40mhz_ohm rail_z_max_ohm rail_z_min_ohm rail_z_flatness_db
+alter irz ac = 0
+alter icz ac = 1
+ac dec 40 0.1meg 40meg
+let vcas_z = mag(v(vcas_g))
+meas ac vcas_z_1mhz_ohm find vcas_z at=1e6
+meas ac vcas_z_5mhz_ohm find vcas_z at=5e6
+meas ac vcas_z_10mhz_ohm find vcas_z at=10e6
+meas ac vcas_z_20mhz_ohm find vcas_z at=20e6
+meas ac vcas_z_40mhz_ohm find vcas_z at=40e6
+meas ac vcas_z_max_ohm max vcas_z
+meas ac vcas_z_min_ohm min vcas_z
+if vcas_z_min_ohm <= 0
+  echo "loop: no vcas impedance"
+  quit 1
+end
+let vcas_z_flatness_db = 20*log10(vcas_z_max_ohm/vcas_z_min_ohm)
+print vcas_z_1mhz_ohm vcas_z_5mhz_ohm vcas_z_10mhz_ohm vcas_z_20mhz_ohm vcas_z_40mhz_ohm vcas_z_max_ohm vcas_z_min_ohm vcas_z_flatness_db
 .endc
 .end

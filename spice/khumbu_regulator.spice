@@ -1,4 +1,4 @@
-.subckt khumbu_regulator en rep vref ibias vdd vss vrail
+.subckt khumbu_regulator en rep vref ibias vbd vdd vss vrail vcopy
 * START-UP SEQUENCE
 * The driver gates settle behind their own 2 kohm feed, so the rail stays clamped
 * for about 130 ns (up low) while the pass gate already rests on the copy. The rail
@@ -45,11 +45,11 @@ xrz cz pg sky130_fd_pr__res_generic_po w=1 l=31                                 
 
 * PASS DEVICE
 xrs vdd ps sky130_fd_pr__res_generic_po w=16 l=10                                                     ; 30 ohm, 0.3 V at 10 mA
-xmp vrail pg ps vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=0.35 nf=200 ad=145 as=146.4 pd=1058 ps=1069  ; 9 mA saturated at ss_cold, 1.62 V
+xmp vrail pg ps vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=0.35 nf=200 ad=145 as=146.4 pd=1058 ps=1069  ; 10 mA saturated at ss_cold, 1.62 V
 
 * PASS GATE PRESET
-xrsc vdd cs sky130_fd_pr__res_generic_po w=2 l=25                                                     ; 20 times the degeneration
-xmpc vc vc cs vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48       ; 1/20 of the pass, 6.6 mA preset, under the least need at 5 mA a side
+xrsc vdd cs sky130_fd_pr__res_generic_po w=2 l=31                                                     ; 25 times the degeneration
+xmpc vc vc cs vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9        ; 1/25 of the pass, 8.3 mA preset, under the least need of the rail at 170 ohm
 xpgn pg runb vc vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58      ; NMOS only, so it opens before the copy loses its sink
 xmsc vc runb vcs vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58     ; under 30 mV at 330 uA
 xmsr vrail run vcs vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -61,8 +61,28 @@ xpu2 o1 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.
 * RAIL
 * After the preset the copy current is steered into the rail, so its large sink
 * never leaves saturation and the OTA bias line is not kicked.
-xrl vrail vss sky130_fd_pr__res_generic_po w=4 l=21                                                   ; 250 ohm, 3.1 mA of rail load with the copy current
-xcr vrail vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100                                                 ; 20 pF, rail pole near 60 MHz with the driver
+xrl vrail vss sky130_fd_pr__res_generic_po w=4 l=14                                                   ; 170 ohm sets the droop; with more the gain dips 1 dB at ss_cold
 xcl vrail upb vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74         ; holds the rail under 0.2 V against the preset current
 xrr rep vref sky130_fd_pr__res_generic_po w=1 l=40                                                    ; 2 kohm, replica gain near 15 with its own output resistance
+
+* RAIL COPY
+* The loop regulates a quarter-scale copy of the pass device and of every rail
+* load, and the replica gate hangs on the copy. The rail follows the pass gate
+* open loop, so its droop under drive is the rail load alone at every envelope
+* rate and the loop never undoes it. The rail carries no capacitor of its own
+* for the same reason; the centre tap keeps its RF decoupling in the driver.
+xrq1 vdd q1 sky130_fd_pr__res_generic_po w=16 l=10                                                    ; four degeneration units in series
+xrq2 q1 q2 sky130_fd_pr__res_generic_po w=16 l=10
+xrq3 q2 q3 sky130_fd_pr__res_generic_po w=16 l=10
+xrq4 q3 qs sky130_fd_pr__res_generic_po w=16 l=10
+xmq vcopy_r pg qs vdd sky130_fd_pr__pfet_01v8_lvt w=250 l=0.35 nf=50 ad=36.25 as=37.7 pd=264.5 ps=275.1 ; a quarter of the pass
+xlq1 vcopy_r l1 sky130_fd_pr__res_generic_po w=4 l=14                                                  ; four rail load units in series
+xlq2 l1 l2 sky130_fd_pr__res_generic_po w=4 l=14
+xlq3 l2 l3 sky130_fd_pr__res_generic_po w=4 l=14
+xlq4 l3 vss sky130_fd_pr__res_generic_po w=4 l=14
+xmcq vcopy_r ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=66 l=2 nf=33 ad=9.57 as=10.15 pd=75.57 ps=80.15 ; a quarter of the copy current
+xcq vcopy_r vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55                                                 ; 6 pF, copy pole near 60 MHz like the old rail's
+xclq vcopy_r upb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58       ; clamped with the rail
+xsq vcopy_r vcopy sky130_fd_pr__res_generic_po w=8 l=1                                                ; 6 ohm, the route and load-inductor drop to the power gates
+xdq vcopy vbd vss vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5  ; a quarter of the driver pair
 .ends

@@ -42,7 +42,7 @@ def test_sparam_feed_follows_output_cell(cell, copy):
 # LOOP BENCH WIRING
 
 ROUTES = ["rrail", "lrail", "crail", "rvcas", "lvcas", "cvcas", "rvss", "lvss", "rgp", "rgn", "rgcas",
-          "cgp", "cgn", "cgs", "crep", "cvref", "cvbd", "cin1", "cin2"]
+          "cgp", "cgn", "cgs", "crep", "cvref", "cvbd", "cenq", "cin1", "cin2", "xrrg", "xcrg", "xcrp"]
 
 
 @pytest.mark.parametrize("name", ROUTES)
