@@ -15,10 +15,23 @@ test: unit signoff
 unit: $(STAMP)
 	$(PYTHON) -m pytest -q tests --junitxml=build/pytest.xml
 
+# The configurations run side by side, each on every core, and their logs are
+# printed whole one after the other once all have ended.
+SIGNOFF_JOBS ?= $(shell nproc)
+
 signoff: $(STAMP) extract model
+	@mkdir -p build/signoff-logs && rm -f build/signoff-logs/*.status build/signoff-logs/*.log
+	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( $(SIGNOFF) run $$config -j $(SIGNOFF_JOBS) > build/signoff-logs/$$name.log 2>&1; \
+		  echo $$? > build/signoff-logs/$$name.status ) & \
+	done; wait
 	@status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "signoff run $$config"; \
-		$(SIGNOFF) run $$config || status=1; \
+		cat build/signoff-logs/$$name.log; \
+		code=$$(cat build/signoff-logs/$$name.status 2>/dev/null || echo missing); \
+		[ "$$code" = 0 ] || { echo "signoff run $$config exited $$code"; status=1; }; \
 	done; exit $$status
 
 # PYTHON PACKAGES
