@@ -29,18 +29,19 @@ Serious findings
      - serious
      - Rail load resistor, replica-drain resistor to vref, degenerated pass
        device, so the Miller pole is the only low pole.
-     - loop.pm_deg (64.0 deg or more) and idle.settle_us (0.64 us or less) at
-       every corner in the signoff run. Crossover is 1.96-2.67 MHz, under its
-       2.5 MHz target at tt, ss_hot, ss_cold and ff_cold, and is listed.
+     - loop.pm_deg (73.0 deg or more) and idle.settle_us (0.73 us or less) at
+       every corner in the signoff run. The loop now closes through the copy
+       of the rail (V1). Crossover is 1.68-2.24 MHz, under its 2.5 MHz
+       target at every corner, and is listed.
    * - R2
      - Enable at ff_cold: the pass gate starts at vdd, the OTA saturates and
        the rail slews to vdd, so the power stage draws about 0.4 A.
      - serious
      - Pass gate preset to a diode-connected copy at enable, rail clamp
        while disabled.
-     - idle prints rail_peak_mv (2.1 mV or less), gate_peak_v (0.71 V or
-       less) and spike_ratio (1.03 or less) at every corner, and spike_ratio
-       1.32 at the worst crossing (make crossings).
+     - idle prints rail_peak_mv, gate_peak_v and spike_ratio at every corner
+       (signoff run: under 1 mV, 0.71 V or less, 1.00) and at the crossings
+       (make crossings).
    * - R3
      - Quiescent current 35-45 % below its ratio at ss_cold from the
        inductor DC drop, vref tied to vdd_pa and the mirror's compliance.
@@ -48,7 +49,11 @@ Serious findings
      - Replica gate from gsense, vref from a g5v0d10v5 follower on vcas,
        vcas from the reference current.
      - idle.ratio_error_pct (stretch row, mismatch) and gate_offset_mv at
-       every corner.
+       every corner. The replica gate now hangs on the rail's copy (V1), so
+       the ratio rests on the copy's matching: -0.6 to +1.8 % over the
+       corners, but a 3 sigma of 53 % over 20 mismatch samples at tt
+       (signoff run), against 12.9 % with the rail in the loop. Listed as
+       replica_ratio_spread.
    * - R4
      - OP1dB at ss_hot near 13.2 dBm with a 200 ohm load and a 0.5 mm
        cascode.
@@ -77,13 +82,12 @@ Serious findings
      - Rail drift of 16-80 mV over a few 8 ns steps near OP1dB.
      - serious
      - Rail stiffened by its load, local centre-tap capacitor, drift printed.
-     - compress.rail_drift_mv at every corner: 29-67 mV, over the 5 mV target,
-       listed. The driver DC current rises with drive faster than the loop
-       follows, so the 250 ohm rail load alone holds the rail over those
-       steps. With 32 ns steps (make crossings) OP1dB reads 0.40 dB higher at
-       tt and 0.94 dB higher at ss_hot, and the table EVM 2.5 and 1.9 dB
-       worse. make imd3 bounds the memory by the IM3 asymmetry: the upper
-       product is up to 5.2 dB stronger than the lower (doc/imd3.rst).
+     - compress.rail_drift_mv at every corner: 30-66 mV, over the 5 mV
+       target, listed. Since V1 the droop is deliberate and flat: the loop
+       no longer sees it, so it no longer depends on the step length.
+       compress_32ns against compress at the five corners (make crossings)
+       measures what is left, and the burst in the model bench and make
+       imd3's asymmetry at three spacings bound the memory.
    * - R8
      - A sweep set from tt ends short of compression at ss_hot, and a failed
        measure prints a false OP1dB.
@@ -107,22 +111,22 @@ Serious findings
        before 14 dBm.
      - serious
      - Partly holds. See the note below the table.
-     - compress prints trough_driver_drain_v, driver_vdsat_v, gate_amp_mv and
-       op1db_dbm at every corner; listed as driver_headroom in
-       signoff/pending.
+     - compress prints trough_driver_drain_v, driver_vdsat_trough_v (V3),
+       driver_headroom_v, gate_amp_mv and op1db_dbm at every corner; listed
+       as driver_headroom in signoff/pending.
 
 The rail does not sit at 0.35 V in this design. The replica loop holds it at
 0.61-0.71 V over the five corners, and the power-stage gate swing at OP1dB is
-0.46-0.51 V (signoff run, extracted core). Raising the quiescent current, as the case suggests, lowered OP1dB
+0.46-0.51 V (signoff run of the previous revision, extracted core). Raising the quiescent current, as the case suggests, lowered OP1dB
 instead (13.7 dBm at 12 mA a side at tt), because the LVT transconductance
 already flattens there. The power stage therefore runs at 5 mA a side, where
 class-AB expansion offsets its compression, and the driver was widened to
-240 um to lower its Vdsat. OP1dB is 15.9 dBm or more at every corner (signoff
-run, extracted core). The mechanism of the case is real, however. At the OP1dB
-step the driver drain trough (0.06-0.12 V) reaches or passes the driver's
-Vdsat (0.08-0.14 V), and the driver, not the power stage, sets the 1-dB point.
-The rail drift of 29-67 mV by that step takes part of the headroom. This stays listed until the
-rail is stiffer or the swing smaller.
+240 um to lower its Vdsat. OP1dB is 16.0 dBm or more at every corner (signoff
+run, extracted core). The mechanism of the case is real, however. Read at its
+own trough (V3), the driver drain falls 0.04-0.11 V under the driver's Vdsat
+there (0.10-0.19 V) at every corner but ss_cold, and the driver, not the
+power stage, sets the 1-dB point. The rail's droop of 30-66 mV by that step
+takes part of the headroom. This stays listed until the swing is smaller.
 
 Minor findings
 --------------
@@ -202,12 +206,12 @@ A second reading of the plan for the drawn core added the cases D and d.
      - compress prints am_pm_deg, am_pm_max_deg and table_evm_db at every
        corner (signoff run); khumbu/linearity.py with
        tests/test_linearity.py. The targets are missed and listed:
-       am_pm_max_deg 6.6-25.0 deg and table_evm_db -28.4 to -34.5 dB at the
-       five corners, with the attempts in doc/notes/am-pm-interstage.rst.
-       The model's evm row holds at every corner, -28.34 dB at worst
-       (ss_hot_lowrc), within 0.08 dB of the table EVM, and the planted
-       fault varactor_tap, a wrong tap of the varactor bias, fails it
-       (signoff run).
+       am_pm_max_deg 5.1-27.8 deg and table_evm_db -30.4 to -34.9 dB at the
+       five corners, with the attempts in doc/notes/am-pm-interstage.rst and
+       doc/notes/envelope-memory.rst. The model's evm row holds at every
+       corner, -30.29 dB at worst (ss_hot_lowrc), within 0.07 dB of the
+       table EVM, and the planted fault varactor_tap, a wrong tap of the
+       varactor bias, fails it (signoff run).
    * - L2
      - ss_hot_lowrc: OP1dB 13.5 dBm, because vref, the LVT drain level the
        loop copies, was 30 uA through a poly resistor and fell to 0.63 V.
@@ -240,21 +244,23 @@ A second reading of the plan for the drawn core added the cases D and d.
      - OP1dB depends on the step length (8 ns against 32 ns).
      - moderate
      - The row keeps the 8 ns bench. The 32 ns run is recorded.
-     - compress_32ns at tt and ss_hot (make crossings). With 32 ns steps OP1dB reads 0.40 dB
-       higher at tt and 0.94 dB higher at ss_hot.
+     - compress_32ns at the five corners (make crossings). Since the loop
+       no longer sees the rail's droop (V1), OP1dB agrees within 0.05 dB and
+       the table EVM within 0.22 dB between 32 ns and 8 ns steps.
    * - L6
      - Both supplies ramping together with en tied high: rail overshoot and
        a vdd_pa current six times quiescent.
      - minor
-     - Recorded, not mended. The overshoot is harmless to the devices (LVT
-       gate at most 1.02 V).
-     - sequence bench at every corner and crossing (make crossings).
+     - Mended by the power-good enable of V4.
+     - sequence bench at every corner and crossing (make crossings), see
+       V4.
    * - L7
      - Current drawn with en low.
      - minor
      - Printed for the receive slots of a TDD frame.
      - idle prints idis_vdd_ua and idis_vdd_pa_ua (signoff run, make
-       crossings).
+       crossings): 39-43 uA and 74-83 uA at the five corners, the latter
+       with 20 uA kept by the vcas follower while disabled.
    * - D1
      - A finger-by-finger extraction (731 devices) slows every bench eight
        to ten times.
@@ -319,3 +325,118 @@ A second reading of the plan for the drawn core added the cases D and d.
    * - d5
      - ss, 1.62 V, -40 C, 3.0 V, low RC was missing from the crossings.
      - ss_cold_low in make crossings.
+
+Review of the built specification
+---------------------------------
+
+With both sign-offs passing at the five corners, the revision was read
+netlist by netlist, its CI repeated on a clean clone, and the transistors
+driven by an OFDM burst, compress run at the upper band edge, and the supply
+sequence run with vdd first. The cases below were found, each shown by such
+a run. Figures in the last column are from this revision unless marked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Envelope-rate memory. On a +5 dBm OFDM burst the transistors' in-band
+       EVM was 0.9-4.1 dB worse than compress's own memoryless table on the
+       same window, because the rail (the power-stage gate bias), vcas and
+       the replica gate moved at envelope rates, and the rail's impedance
+       ran from 30-55 ohm at 1 MHz (the loop) to 88-127 ohm near 5 MHz and
+       59-73 ohm at 40 MHz. The droop of the rail under drive is part of the
+       class-AB linearisation, so a stiff rail alone is worse.
+     - serious
+     - The droop is kept and made flat. The replica loop regulates a
+       quarter-scale copy of the rail (pass device, rail load, driver pair
+       and route drop copied), the replica gate hangs on the copy, and the
+       rail follows the pass gate open loop with its 20 pF capacitor
+       removed, so the droop is set by the 170 ohm rail load alone. vcas is
+       driven by a native follower. The replica's gate and drain are filtered
+       to the core ground, whose 2f0 bounce it used to rectify. The attempts
+       are in doc/notes/envelope-memory.rst.
+     - The model bench runs the burst on the transistors at every corner
+       (signoff run): burst EVM -32.4 dB (ss_hot_lowrc) to -37.6 dB, within
+       0.5-0.6 dB of the table and the model at ss_hot and ss_cold, 1.2 dB at
+       ss_hot_lowrc, and 2.5 and 7.4 dB at tt and ff_cold, where the
+       burst's linear floor (burst_floor, make crossings) lies near the
+       table. Rail ripple 8.5-22 mV and vcas ripple under 1.2 mV (13-23 mV
+       before). The loop bench prints the rail impedance, 57-98 ohm and
+       1.25-1.71 dB from its largest to its least value between 0.1 and
+       40 MHz (27.9 dB before), and vcas 39-58 ohm. The burst target
+       (within 1 dB) and a flat rail stay listed.
+   * - V2
+     - The AM-PM varactors take their channel DC from a divider of the
+       rail, so their foot tracks the power device rather than their own
+       threshold, and AM-PM spreads over the corners.
+     - moderate
+     - Not changed in this revision. A replica of their own at a fixed
+       current density stays the candidate.
+     - compress am_pm_max_deg at every corner (signoff run): 5.1-27.8 deg,
+       listed as am_pm.
+   * - V3
+     - The driver's Vdsat was read at the quiescent point, where it is
+       smaller than at the drain trough.
+     - moderate
+     - compress saves both driver devices' Vdsat along the record and reads
+       it at each side's own drain trough in the OP1dB step.
+     - compress prints driver_vdsat_trough_v and driver_headroom_v at every
+       corner (signoff run): the trough sits 0.11 V under Vdsat at
+       ss_hot_lowrc and 0.005 V over it at ss_cold, listed as
+       driver_headroom; tests/test_post.py.
+   * - V4
+     - vdd first, vdd_pa 5 us late, en tied high: with no vcas there is no
+       vref, the loop drives the rail up, and the power stage drew 8.5-10
+       times its final current when vdd_pa arrived.
+     - serious
+     - khumbu_enable qualifies en with a power-good detect on vcas and a
+       1-3 us delay, so the bias and regulator start only once vcas is
+       valid. The sequence bench adds vdd first and a 100 us ramp of both
+       supplies.
+     - sequence bench at every corner and crossing (make crossings,
+       doc/crossings.rst), both targets judged in every order: met at the
+       five corners (rail at most 28 mV over final, vdd_pa current at most
+       1.92 times final at ff_cold) and missed at the crossing ff_cold_high
+       (2.21 times), listed as sequence_current; see
+       doc/notes/supply-sequencing.rst.
+   * - V5
+     - OP1dB at the upper band edge: 13.0 dBm at 2.69 GHz and ss_hot
+       against 15.9 dBm at 2.5 GHz.
+     - moderate
+     - Band benches at 2.496, 2.6 and 2.69 GHz on whole carrier periods.
+       The output network is not the cause. Retuning the interstage
+       inductors to 1.01 nH met 14 dBm at both edges at ss_hot in a
+       diagnostic, but is not yet proven at every corner.
+     - make crossings (band table): 13.46 dBm at 2.69 GHz and ss_hot, 14.84
+       dBm or more elsewhere; the datasheet curve of OP1dB against frequency;
+       listed as band_op1db with three attempts in doc/notes/band-edge.rst.
+   * - V6
+     - 2f0 at 2.69 GHz lies above the 5.0 GHz drain traps, so the device
+       ratings could bind at the band edge.
+     - minor
+     - Ratings judged in every band run by the compress post script.
+     - make crossings band table: cascode drain to gate 4.88 V at most
+       (ff_cold, 2.496 GHz), LVT gate 1.28 V, LVT drain 1.17 V.
+   * - V7
+     - The small-signal S21 tilts across the occupied band, a linear EVM
+       floor near -36 dB.
+     - minor
+     - The burst estimator removes one complex gain and one delay only, so
+       the tilt counts as error. It prints the tilt it sees.
+     - model bench burst_tilt_db at every corner (signoff run), 0.18-0.37 dB;
+       burst_floor in make crossings; khumbu/burst.py with
+       tests/test_burst.py.
+   * - V8
+     - A burst from PWL sources of about 1,900 breakpoints stopped with
+       "timestep too small" in four of eight runs.
+     - minor
+     - The burst is held in behavioural sources, pwl(time, ...), which set
+       no breakpoints. A run that stops, or whose record ends early, fails.
+     - The burst at every corner (signoff run) and at 20 dB lower (make
+       crossings); tests/test_burst.py.

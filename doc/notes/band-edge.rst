@@ -126,11 +126,57 @@ Attempts
    24.4 %, Psat 16.88 dBm, AM-PM up to 8.4 deg, table EVM -30.3 dB). Both edges
    then meet the target at ss_hot, with 0.02 dB to spare at 2.69 GHz.
 
+With the rail copy
+------------------
+
+The attempts above were made before the loop was moved onto a copy of the
+rail (doc/notes/envelope-memory.rst). make crossings on this revision gives
+the band at the five corners (band group of doc/crossings.rst, extracted
+core):
+
+.. list-table:: OP1dB (dBm)
+   :header-rows: 1
+
+   * - Corner
+     - 2.496 GHz
+     - 2.5 GHz
+     - 2.6 GHz
+     - 2.69 GHz
+   * - tt
+     - 18.21
+     - 18.20
+     - 17.59
+     - 15.95
+   * - ss_hot
+     - 15.99
+     - 16.00
+     - 15.29
+     - 13.46
+   * - ss_cold
+     - 18.07
+     - 18.08
+     - 17.66
+     - 16.61
+   * - ss_hot_lowrc
+     - 16.65
+     - 16.65
+     - 16.19
+     - 14.84
+   * - ff_cold
+     - 19.72
+     - 19.71
+     - 19.24
+     - 18.06
+
+ss_hot at 2.69 GHz rose from 13.02 to 13.46 dBm and still misses the target.
+PAE there is 17.0 %, and the device peaks stay inside their ratings at every
+corner and frequency (cascode drain to gate 4.88 V at most, ff_cold).
+
 Status
 ------
 The target is missed. With the committed design the least OP1dB across the band
-at ss_hot is 13.02 dBm at 2.69 GHz, and no change of the output network raises
-it. The other four corners meet it with at least 1.14 dB to spare. The cure
+at ss_hot is 13.46 dBm at 2.69 GHz, and no change of the output network raises
+it. The other four corners meet it with at least 0.84 dB to spare. The cure
 lies in the interstage: a load inductor near 1.01 nH a side, or an interstage
 whose gain expansion does not depend on the carrier's place in the band. Either
 must be confirmed at every corner and across the band, together with AM-PM and

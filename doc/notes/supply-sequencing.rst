@@ -40,6 +40,10 @@ vdd_pa as before. settle_us stays at 0.32-0.64 us.
 
 Results
 -------
+The runs below were made before the loop was moved onto a copy of the rail
+(doc/notes/envelope-memory.rst), on the revision whose loop regulated the rail
+itself. The section after them gives this revision's make crossings run.
+
 Sequence bench from make crossings' configuration, extracted core. Every run
 starts from both supplies at zero, and the final values are the averages over
 the last 0.5 us. Enable is the time at which the qualified enable rises.
@@ -166,3 +170,16 @@ A first cut with a 1.8 pF delay capacitor had not enabled by the end of the
 12 us record at ss_cold and ss_hot_lowrc, where the charging current is
 0.3 uA. Its tiny rail and current peaks read as a pass. The bench now prints
 the enable time, and a run with no enable edge fails on its missing measure.
+
+With the rail copy
+------------------
+
+make crossings on this revision (doc/crossings.rst, sequence group, extracted
+core) meets both targets at the five locked corners in every order, and the
+rail rises at most 28 mV over its final value. The vdd_pa current now peaks
+higher at fast devices, 1.92 times final at ff_cold with the 2 us ramps,
+against 1.03 before. Its cause has not been traced yet. At the crossing ff_cold_high the current reaches
+2.16-2.21 times final in the three 2 us orders, over the design target of 2,
+and the rail 48 mV over its final value. The 100 us ramp stays within 1.05
+times everywhere. No attempt has been made at this crossing yet. A slower
+preset, or the en edge held until the copy has settled, are the candidates.
