@@ -156,13 +156,13 @@ alter vinj ac = 0
 alter irz ac = 1
 ac dec 40 0.1meg 40meg
 let rail_z = mag(v(vrail_d))
-meas ac rail_z_1mhz_ohm find rail_z at=1e6
-meas ac rail_z_5mhz_ohm find rail_z at=5e6
-meas ac rail_z_10mhz_ohm find rail_z at=10e6
-meas ac rail_z_20mhz_ohm find rail_z at=20e6
-meas ac rail_z_40mhz_ohm find rail_z at=40e6
-meas ac rail_z_max_ohm max rail_z
-meas ac rail_z_min_ohm min rail_z
+meas ac rail_z_1mhz_ohm find rail_z at=1e6 > /dev/null
+meas ac rail_z_5mhz_ohm find rail_z at=5e6 > /dev/null
+meas ac rail_z_10mhz_ohm find rail_z at=10e6 > /dev/null
+meas ac rail_z_20mhz_ohm find rail_z at=20e6 > /dev/null
+meas ac rail_z_40mhz_ohm find rail_z at=40e6 > /dev/null
+meas ac rail_z_max_ohm max rail_z > /dev/null
+meas ac rail_z_min_ohm min rail_z > /dev/null
 if rail_z_min_ohm <= 0
   echo "loop: no rail impedance"
   quit 1
@@ -173,13 +173,13 @@ alter irz ac = 0
 alter icz ac = 1
 ac dec 40 0.1meg 40meg
 let vcas_z = mag(v(vcas_g))
-meas ac vcas_z_1mhz_ohm find vcas_z at=1e6
-meas ac vcas_z_5mhz_ohm find vcas_z at=5e6
-meas ac vcas_z_10mhz_ohm find vcas_z at=10e6
-meas ac vcas_z_20mhz_ohm find vcas_z at=20e6
-meas ac vcas_z_40mhz_ohm find vcas_z at=40e6
-meas ac vcas_z_max_ohm max vcas_z
-meas ac vcas_z_min_ohm min vcas_z
+meas ac vcas_z_1mhz_ohm find vcas_z at=1e6 > /dev/null
+meas ac vcas_z_5mhz_ohm find vcas_z at=5e6 > /dev/null
+meas ac vcas_z_10mhz_ohm find vcas_z at=10e6 > /dev/null
+meas ac vcas_z_20mhz_ohm find vcas_z at=20e6 > /dev/null
+meas ac vcas_z_40mhz_ohm find vcas_z at=40e6 > /dev/null
+meas ac vcas_z_max_ohm max vcas_z > /dev/null
+meas ac vcas_z_min_ohm min vcas_z > /dev/null
 if vcas_z_min_ohm <= 0
   echo "loop: no vcas impedance"
   quit 1
