@@ -3,32 +3,38 @@ khumbu-driver datasheet
 
 khumbu-driver is a differential class-AB power-amplifier driver for the
 2.496-2.69 GHz band of a TDD OFDM transmitter on SKY130. It takes a 100 ohm
-differential input from the modulator and delivers +15.9 dBm or more output
+differential input from the modulator and delivers +16.0 dBm or more output
 1-dB compression into a single-ended 50 ohm load at every corner.
 
 A differential LVT common-source driver feeds a cascode power stage through a
 DC-coupled interstage. The driver drains are the power-stage gates, so the
 driver rail at the centre tap of the driver's load inductor is the power-stage
-gate bias. A regulator holds that rail with a replica of one power device in
+gate bias. A regulator sets that rail with a replica of one power device in
 its loop, which keeps the power-stage quiescent current at a fixed multiple of
-the reference current. An LC lattice balun combines the two drains into
-rf_out.
+the reference current. The loop regulates a quarter-scale copy of the rail
+(copies of the pass device, the rail load, the driver pair and the route
+drop), and the replica's gate hangs on the copy. The rail itself follows the
+pass device's gate, so under drive it droops through its 170 ohm load alone,
+by the same amount at every envelope frequency, and that droop is part of the
+class-AB linearisation. vcas is held by a native source follower. An LC
+lattice balun combines the two drains into rf_out.
 
 ::
 
              vdd 1.62-1.98 V                                      vdd_pa 3.0-3.6 V
                   |                                                      |
-  iref --> [khumbu_bias: mirror, vbd, vcas, vref follower] --- vcas ---+ |
+  iref --> [khumbu_bias: mirror, vbd, vcas and follower, vref] -- vcas --+ |
                   | irep          | vref                               | |
                   v               v                                    v v
-           replica drain --> [khumbu_regulator: OTA, pass, rail load] --> vrail
-                  ^                                             | centre tap
-                  | gsense                                      v
+           replica drain --> [khumbu_regulator: OTA, pass and copy, rail load] --> vrail
+                  ^                   | vcopy (regulated)      | centre tap (open loop)
+                  | gsense (filtered) |                        v
   rf_inp --> [khumbu_driver: L-match, shunt R, LVT pair, varactors, CT load] --> gp/gn
   rf_inn -->                                                                       |
                                [khumbu_pa_core, drawn: LVT CS, 5 V cascode, replica] --> dp/dn
                                                                                    |
-  en --> bias and regulator       [khumbu_output: feed L, 5 GHz traps, lattice balun] --> rf_out
+  en --> [khumbu_enable] --> bias and regulator
+                                  [khumbu_output: feed L, 5 GHz traps, lattice balun] --> rf_out
 
 Pins
 ----
@@ -51,7 +57,8 @@ Pins
    * - en
      - CMOS input, vdd domain
      - 0 or vdd
-     - transmit enable, high active
+     - transmit enable, high active; reaches the bias and regulator once vcas
+       is valid
    * - iref
      - current input
      - 20 uA drawn out of the pin
@@ -112,12 +119,11 @@ samples.
 .. include:: datasheet/results.rst
 
 The stretch row imd3 is not in these runs, because its bench runs only under
-`make imd3`. Its recorded table, Two-tone intermodulation, gives
--36.2 dBc at tt and -30.4 dBc at worst (ss_hot) against -40 dBc, on
-transistors with the extracted core, so it is missed at every corner. The
-upper third-order product is up to 5.2 dB stronger than the lower one. That
-asymmetry is the envelope-rate memory of the driver rail, which the
-memoryless model leaves out.
+`make imd3`. Its recorded table, Two-tone intermodulation, gives -36.9 dBc at
+tt and -31.4 dBc at worst (ss_hot_lowrc) against -40 dBc with the tones
+10 MHz apart, on transistors with the extracted core, so it is met at ff_cold
+alone. The two third-order products differ by 0.1-2.6 dB at that spacing,
+against up to 5.2 dB before the loop moved onto the rail's copy.
 
 Main curves
 -----------
@@ -129,9 +135,9 @@ core, or the model where marked). Each picture names its run in its footnote.
 .. image:: datasheet/gain_am_pm.png
 
 Gain and AM-PM against output power at 2.5 GHz, from the stepped drive of
-compress. The class-AB gain first dips by up to 0.5 dB, then expands by
-0.2-1.2 dB before it compresses. The phase leads by 1.4-6.7 deg near the
-expansion peak and then lags.
+compress. The class-AB gain first dips, by up to 0.8 dB at ss_cold, then
+expands before it compresses. The phase leads by a few degrees near the
+expansion peak and then lags, by up to 28 deg at ff_cold by OP1dB.
 
 .. image:: datasheet/band_op1db.png
 
@@ -159,7 +165,7 @@ probe.
 .. image:: datasheet/startup.png
 
 Start-up from en: the rail and the power-stage current. The current settles
-within 5 % of final in 0.32-0.64 us.
+within 5 % of final in 0.39-0.73 us.
 
 .. image:: datasheet/constellation.png
 
@@ -169,6 +175,84 @@ corner, +5 dBm average output.
 .. image:: khumbu_pa_core.png
 
 The drawn power core, 295.9 x 44.7 um.
+
+OFDM burst on the transistors
+-----------------------------
+
+The model bench drives a 2.6 us burst of the seeded OFDM record through the
+transistors at +5 dBm average output: I and Q on the 2.5 GHz carrier, a
+200 ns raised-cosine ramp-in, 400 ns to settle, then 2 us measured. The
+estimator takes the complex envelopes of the source and of rf_out, removes
+one complex gain and one delay, and gives the EVM in the occupied
+subcarriers (+-9.19 MHz). It removes no other linear channel, so the gain's
+tilt across the band counts as error. Compress's table and the fitted model
+are played on the same source envelope and judged the same way.
+
+.. list-table:: Burst at +5 dBm (signoff run of signoff/khumbu.toml, schematic with extracted core; table and model columns played on the burst's source)
+   :header-rows: 1
+
+   * - Corner
+     - Transistors (dB)
+     - Table (dB)
+     - Model (dB)
+     - Tilt (dB)
+     - Rail ripple (mV)
+     - vcas ripple (mV)
+     - vdd, vdd_pa power (mW)
+   * - tt
+     - -37.15
+     - -39.69
+     - -39.79
+     - 0.27
+     - 12.6
+     - 0.57
+     - 23.3, 53.9
+   * - ss_hot
+     - -34.62
+     - -35.25
+     - -35.21
+     - 0.18
+     - 22.3
+     - 0.71
+     - 20.2, 49.8
+   * - ss_cold
+     - -34.12
+     - -34.63
+     - -34.65
+     - 0.18
+     - 12.8
+     - 0.49
+     - 21.5, 48.9
+   * - ss_hot_lowrc
+     - -32.44
+     - -33.66
+     - -33.68
+     - 0.37
+     - 17.0
+     - 1.13
+     - 22.2, 48.8
+   * - ff_cold
+     - -37.58
+     - -44.99
+     - -44.87
+     - 0.35
+     - 8.5
+     - 0.78
+     - 26.7, 58.2
+
+The transistors meet -31 dB at every corner. At ss_hot and ss_cold they lie
+within 0.6 dB of the table, so what is left of the envelope-rate memory is
+small. At tt and ff_cold the table on this window lies near or below the
+burst's linear floor, -42.9 dB at tt and -38.9 dB at ff_cold with the same burst 20 dB lower (burst_floor,
+make crossings), and the transistors cannot come within 1 dB of it without a
+flatter gain across the band. The ripple is the peak-to-peak of each node
+below 60 MHz over the window.
+
+The bias nodes are held as follows, in the enabled idle state (loop bench,
+signoff run). The rail's impedance is 57-98 ohm and varies by 1.25-1.71 dB
+from 0.1 to 40 MHz, where the previous revision's loop took it from 4 ohm at
+0.1 MHz to over 100 ohm at 5 MHz. vcas is 39-58 ohm, flat, against several
+kilo-ohms before its follower.
 
 Behavioural model
 -----------------
@@ -211,42 +295,41 @@ times oversampled) runs through it as PWL I and Q for EVM.
      - Model EVM (dB)
      - Table EVM of compress (dB)
    * - tt
-     - 18.06
-     - 18.07
-     - -31.89
-     - -31.93
+     - 18.20
+     - 18.21
+     - -34.24
+     - -34.25
    * - ss_hot
-     - 15.90
-     - 15.90
-     - -30.55
-     - -30.61
+     - 16.00
+     - 16.00
+     - -33.38
+     - -33.44
    * - ss_cold
-     - 17.92
-     - 17.92
-     - -33.91
-     - -33.99
+     - 18.08
+     - 18.07
+     - -33.67
+     - -33.80
    * - ss_hot_lowrc
-     - 16.54
-     - 16.54
-     - -28.34
-     - -28.40
+     - 16.65
+     - 16.65
+     - -30.29
+     - -30.36
    * - ff_cold
-     - 19.55
-     - 19.54
-     - -34.47
-     - -34.49
+     - 19.71
+     - 19.68
+     - -34.82
+     - -34.88
 
-The model's EVM agrees with the table EVM of compress within 0.08 dB at every
-corner, and its OP1dB with the transistors' within 0.01 dB. The worst corner
-is ss_hot_lowrc, with 0.34 dB of margin under the -28 dB limit. At ff_cold the
+The model's EVM agrees with the table EVM of compress within 0.07 dB at every
+corner, and its OP1dB with the transistors' within 0.03 dB. The worst corner
+is ss_hot_lowrc, with 2.29 dB of margin under the -28 dB limit. At ff_cold the
 dip term sits on its upper bound of 0.9, where it and the expansion term
 nearly cancel. Neither the OP1dB nor the EVM agreement suffers there.
 
-The model has no memory. The driver rail drifts by 29-67 mV over the steps of
-compress, so OP1dB reads 0.4-0.9 dB higher with 32 ns steps than with 8 ns,
-and the two-tone products differ by up to 5.2 dB. The EVM of a real OFDM burst
-can therefore differ from the model's by an amount that these two records
-bound but do not give.
+The model has no memory. The burst above checks it on the transistors: on
+the same window the model's EVM follows the table's within 0.12 dB, and the
+transistors' lies 0.5-1.2 dB above it at ss_hot, ss_cold and ss_hot_lowrc
+(model_burst_error_db).
 
 The planted fault varactor_tap takes the AM-PM varactors' channel bias from the
 wrong tap of its divider. The model EVM then reads -21.4 to -26.3 dB and the
@@ -255,20 +338,25 @@ evm row fails, as the sign-off's fault check shows.
 Enable, supplies and sequencing
 -------------------------------
 
-With en low the IP draws 39-42 uA from vdd and 50-59 uA from vdd_pa at the five
-corners, which matters in the receive slots of a TDD frame. At fast devices,
-85 C and 1.62-1.98 V the vdd current rises to 250-300 uA (idle, make
-crossings).
+With en low the IP draws 39-43 uA from vdd and 74-83 uA from vdd_pa at the five
+corners (idle, signoff run), which matters in the receive slots of a TDD
+frame. The vdd_pa figure includes 20 uA that the vcas follower keeps while
+disabled. At fast devices and 85 C the vdd current rises to 295-354 uA
+(ff_hot_low and ff_hot_high, idle, make crossings).
 
 When en rises, the pass device's gate is preset to the bias of a
 diode-connected copy, so the rail does not overshoot. The en pin reaches the
 bias cell and the regulator only once vcas has been valid for 1-3 us
 (khumbu_enable), so en may be tied high while the supplies ramp, in any order.
 With vdd_pa 5 us ahead of vdd, vdd 5 us ahead of vdd_pa (both in 2 us), or
-both together in 2 us or 100 us, the rail peaks at most 12 mV over its final
-0.61-0.71 V and the vdd_pa current at most 1.03 times its final 10.5-10.6 mA at
-the five corners. The LVT drain peaks at 1.50 V and the cascode drain to gate
-at 3.15 V (sequence bench, make crossings' configuration, extracted core).
+both together in 2 us or 100 us, the rail peaks at most 28 mV over its final
+value and the vdd_pa current at most 1.92 times its final value at the five
+corners (ff_cold, 2 us ramps, sequence bench, make crossings, extracted core).
+The previous revision, whose loop regulated the rail itself, held it to
+1.03 times. At the crossing ff_cold_high the current reaches 2.21
+times final, over the design target of 2, with the rail 48 mV over final.
+The LVT gate peaks at 0.72 V, the LVT drain at 1.60 V and the cascode drain
+to gate at 3.50 V over every order and crossing.
 
 Changes from the 0.18 um original
 ---------------------------------
@@ -279,12 +367,13 @@ transmitter front-end thesis (section 4.2.2), with three changes.
 - Thin-oxide LVT power devices under 5 V cascodes. SKY130's thin oxide stands
   1.8 V while the drains swing past 5 V at Psat. The 1 mm LVT common-source
   devices give the transconductance, and nfet_g5v0d10v5 cascodes of 1 mm take
-  the swing. The cascode drain-to-gate peak is 4.93 V at ff_cold against its
+  the swing. The cascode drain-to-gate peak is 4.87 V at ff_cold against its
   5.5 V rating, held down by 5 GHz traps on the drains.
 - A closed replica loop in place of the open-loop gate-control buffer. The
   regulator copies the power devices' drain level onto a replica inside its
-  loop, so the quiescent current holds at 5.05-5.11 mA a side over the five
-  corners instead of following the LVT threshold.
+  loop, so the quiescent current holds at 5.00-5.17 mA a side over the five
+  corners instead of following the LVT threshold. The loop closes through a
+  copy of the rail, so that it does not undo the rail's droop under drive.
 - Balun inductors with a Q of 8. The PDK has no inductor model, so every
   inductor is ideal L with a series resistance of omega L / 8 at 2.5 GHz. The
   lattice and the load it presents were chosen by load-pull through the real
@@ -294,12 +383,22 @@ transmitter front-end thesis (section 4.2.2), with three changes.
 Open items
 ----------
 
-- AM-PM reaches 6.6-25 deg up to OP1dB against a design target of 8 deg, and
-  the table EVM of compress is -28.4 to -34.5 dB against a target of -31 dB.
-- The driver's drain trough reaches its Vdsat at the OP1dB step, so the driver
-  sets the 1-dB point.
-- The rail drifts 29-67 mV by the OP1dB step against a target of 5 mV.
-- The bias loop crosses over at 1.96-2.67 MHz against 2.5-5 MHz.
-- Two-tone IMD3 misses its stretch limit at every corner.
+- On the burst, the transistors lie 2.5 and 7.4 dB above the table at tt and
+  ff_cold, where the linear floor of the band's gain tilt sets them, and
+  1.2 dB at ss_hot_lowrc, against a design target of 1 dB.
+- The rail's impedance varies by 1.25-1.71 dB from 0.1 to 40 MHz.
+- The replica ratio's 3 sigma under mismatch is 53 %, since the rail's
+  static point rests on the matching of its copy.
+- OP1dB falls to 13.46 dBm at 2.69 GHz and ss_hot, against a design target
+  of 14 dBm across the band.
+- Two-tone IMD3 misses its stretch limit at four corners, and the IM3
+  asymmetry reaches 2.8 dB against a design target of 1 dB.
+- AM-PM reaches 5.1-27.8 deg up to OP1dB against a design target of 8 deg, and
+  the table EVM of compress is -30.4 dB at ss_hot_lowrc against -31 dB.
+- The driver's drain trough falls under its Vdsat at the OP1dB step at four
+  corners, so the driver sets the 1-dB point.
+- The rail droops 30-66 mV by the OP1dB step against the old target of 5 mV,
+  now by design.
+- The bias loop crosses over at 1.68-2.24 MHz against 2.5-5 MHz.
 
 signoff/pending lists these with their figures.

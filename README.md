@@ -6,10 +6,13 @@ output 1-dB compression or more into 50 ohm at 2.5 GHz. A differential LVT
 common-source driver feeds a cascode power stage through a DC-coupled
 interstage: the driver drains are the power-stage gates, so the driver rail,
 brought in at the centre tap of its load inductor, is the power-stage gate
-bias. A regulator with a replica of one power device inside its loop holds that
+bias. A regulator with a replica of one power device inside its loop sets that
 rail, and with it the power-stage quiescent current, at a fixed multiple of a
-reference current over process, supply and temperature. An LC lattice balun
-combines the two drains into the single-ended output.
+reference current over process, supply and temperature. The loop regulates a
+scaled copy of the rail, and the rail itself follows the pass device, so the
+rail droops under drive by the same amount at every envelope frequency and the
+power-stage bias is a function of the instantaneous envelope. An LC lattice
+balun combines the two drains into the single-ended output.
 
 Every circuit is a hand-written SPICE subcircuit of transistors and PDK
 passives under spice/. Inductors are ideal L with a series resistance of
@@ -20,20 +23,22 @@ bench simulates its extraction.
 ## Block diagram
 
 ```
-            vdd 1.62-1.98 V                                        vdd_pa 3.0-3.6 V
-                 |                                                        |
- iref --> [khumbu_bias: cascode mirror, vbd, vcas on a zero-TC diode, vref follower] -- vcas --+
-                 | irep             | vref                            |     |
-                 v                  v                                 v     v
-          replica drain --> [khumbu_regulator: Miller OTA, PMOS pass, rail load, preset] --> vrail
-                 ^                                                    |
-                 | gsense                                    centre tap
+            vdd 1.62-1.98 V                                           vdd_pa 3.0-3.6 V
+                 |                                                           |
+ iref --> [khumbu_bias: cascode mirror, vbd, vcas generator and native follower, vref follower] -- vcas
+                 | irep             | vref                                   |
+                 v                  v                                        v
+          replica drain --> [khumbu_regulator: Miller OTA, PMOS pass and its rail copy, rail load, preset]
+                 ^                       |                        |
+                 | gsense (filtered)     +-- vcopy (regulated)    +-- vrail (open loop)
+                 +-----------------------+                        |  centre tap
  rf_inp --> [khumbu_driver: L-match, 29 ohm shunt, LVT pair, AM-PM varactors, CT load] --> gp/gn
  rf_inn -->                                                                                  |
                                        gate R (drawn) --> [khumbu_pa_core, drawn: LVT CS, 5 V cascode,
                                                            common-centroid replica] --> dp/dn
                                                                                          |
- en --> bias and regulator enable     [khumbu_output: feed L, 5 GHz traps, lattice balun] --> rf_out
+ en --> [khumbu_enable: vcas power-good] --> bias and regulator enable
+                                      [khumbu_output: feed L, 5 GHz traps, lattice balun] --> rf_out
 ```
 
 ## Results
@@ -50,25 +55,25 @@ blocks are schematics with estimated route loads. The tables call this
 
 | Row | Limit | Worst | Corner | Range over corners | Source |
 |---|---|---|---|---|---|
-| Whole amplifier from enable, gain at -20 dBm (chain) | >= 16 dB | 19.72 dB | ss_hot_lowrc | 19.72-24.56 dB (22.06 dB at tt) | extracted core, signoff run |
-| OP1dB at 2.5 GHz (compress) | >= 14 dBm | 15.90 dBm | ss_hot | 15.90-19.55 dBm | extracted core, signoff run |
-| PAE at OP1dB (compress) | >= 12 % | 26.7 % | ss_hot | 26.7-36.6 % | extracted core, signoff run |
-| Psat, stretch, tt only (compress) | >= 17 dBm | 18.66 dBm | tt | | extracted core, signoff run |
-| S21, 2.496-2.69 GHz (sparam) | >= 16 dB | 19.63 dB | ss_hot_lowrc | 19.63-24.81 dB | extracted core, signoff run |
-| Differential K, 0.1-10 GHz (sparam) | > 1 | 227 | ff_cold | 227-809 | extracted core, signoff run |
+| Whole amplifier from enable, gain at -20 dBm (chain) | >= 16 dB | 19.37 dB | ss_hot_lowrc | 19.37-24.00 dB (21.71 dB at tt) | extracted core, signoff run |
+| OP1dB at 2.5 GHz (compress) | >= 14 dBm | 16.00 dBm | ss_hot | 16.00-19.71 dBm | extracted core, signoff run |
+| PAE at OP1dB (compress) | >= 12 % | 25.3 % | ss_hot | 25.3-35.2 % | extracted core, signoff run |
+| Psat, stretch, tt only (compress) | >= 17 dBm | 18.67 dBm | tt | | extracted core, signoff run |
+| S21, 2.496-2.69 GHz (sparam) | >= 16 dB | 19.57 dB | ss_hot_lowrc | 19.57-24.88 dB | extracted core, signoff run |
+| Differential K, 0.1-10 GHz (sparam) | > 1 | 225 | ff_cold | 225-799 | extracted core, signoff run |
 | Differential B1 (sparam) | > 0 | 0.067 | ss_hot_lowrc | 0.067-0.104 | extracted core, signoff run |
-| Common-mode K, rf_out and drain ports (sparam) | > 1 | 5.54 | ff_cold | 5.54-10.8 | extracted core, signoff run |
-| Common-mode B1 (sparam) | > 0 | 0.067 | ff_cold | 0.067-0.105 | extracted core, signoff run |
-| Bias-loop phase margin (loop) | >= 45 deg | 64.0 deg | ss_hot_lowrc | 64.0-71.1 deg | extracted core, signoff run |
-| Settling from en to 5 % (idle) | <= 1 us | 0.64 us | ss_cold | 0.32-0.64 us | extracted core, signoff run |
-| Quiescent power, tt (idle) | <= 170 mW | 51.5 mW | tt | | extracted core, signoff run |
-| Quiescent power, 20 mismatch samples (idle) | <= 170 mW | 56.8 mW | tt, sample 18 | 44.2-56.8 mW | extracted core, signoff run |
-| Replica ratio error, 3 sigma, stretch (idle) | none | -14.5 to +11.4 % | tt | | extracted core, signoff run |
-| Drawn core alone, OP1dB (core) | >= 14 dBm | 16.06 dBm | ss_hot | 16.06-19.53 dBm | core finger by finger, signoff run of signoff/khumbu_pa_core.toml |
+| Common-mode K, rf_out and drain ports (sparam) | > 1 | 3.68 | ff_cold | 3.68-13.0 | extracted core, signoff run |
+| Common-mode B1 (sparam) | > 0 | 0.067 | ss_hot_lowrc | 0.067-0.105 | extracted core, signoff run |
+| Bias-loop phase margin (loop) | >= 45 deg | 73.0 deg | ss_hot_lowrc | 73.0-80.2 deg | extracted core, signoff run |
+| Settling from en to 5 % (idle) | <= 1 us | 0.73 us | ss_cold | 0.39-0.73 us | extracted core, signoff run |
+| Quiescent power, tt (idle) | <= 170 mW | 62.8 mW | tt | | extracted core, signoff run |
+| Quiescent power, 20 mismatch samples (idle) | <= 170 mW | 85.4 mW | tt, sample 10 | 53.6-85.4 mW | extracted core, signoff run |
+| Replica ratio error, 3 sigma, stretch (idle) | none | -52.9 to +53.6 % | tt | | extracted core, signoff run |
+| Drawn core alone, OP1dB (core) | >= 14 dBm | 16.20 dBm | ss_hot | 16.20-19.70 dBm | core finger by finger, signoff run of signoff/khumbu_pa_core.toml |
 | Drawn core, DRC (KLayout deck and Magic), LVS | clean | 0 errors, LVS match | | | layout, signoff run of signoff/khumbu_pa_core.toml |
-| Model against transistors, OP1dB difference (model) | <= 0.5 dB | 0.009 dB | tt | 0.002-0.009 dB | model fitted to the extracted core's compress run, signoff run |
-| Model EVM, 64-QAM OFDM at +5 dBm average (model) | <= -28 dB | -28.34 dB | ss_hot_lowrc | -34.47 to -28.34 dB | model, signoff run |
-| Two-tone IMD3 at +4 dBm a tone, stretch (twotone) | <= -40 dBc | -30.4 dBc | ss_hot | -38.9 to -30.4 dBc, missed at every corner | extracted core, make imd3 (doc/imd3.rst) |
+| Model against transistors, OP1dB difference (model) | <= 0.5 dB | 0.030 dB | ff_cold | 0.002-0.030 dB | model fitted to the extracted core's compress run, signoff run |
+| Model EVM, 64-QAM OFDM at +5 dBm average (model) | <= -28 dB | -30.29 dB | ss_hot_lowrc | -34.82 to -30.29 dB | model, signoff run |
+| Two-tone IMD3 at +4 dBm a tone, stretch (twotone) | <= -40 dBc | -31.40 dBc | ss_hot_lowrc | -43.97 to -31.40 dBc at 10 MHz spacing, met at ff_cold only | extracted core, make imd3 (doc/imd3.rst) |
 
 The sign-offs of signoff/khumbu.toml and signoff/khumbu_pa_core.toml both end
 in SIGNOFF PASS. The last line of a sign-off run is its verdict, and only
@@ -78,39 +83,75 @@ that list.
 
 The behavioural model (model/khumbu_pa.va, compiled by OpenVAF) is fitted at
 each corner to that corner's compress run on the transistors. Its EVM agrees
-with the table EVM of compress within 0.08 dB at every corner and its OP1dB
-with the transistors' within 0.01 dB. The datasheet (doc/datasheet.rst) gives
-every row at every corner, the main curves, the model's equations and the
-supply sequencing.
+with the table EVM of compress within 0.07 dB at every corner and its OP1dB
+with the transistors' within 0.03 dB. The model bench also drives a 2.6 us
+burst of the same seeded OFDM record through the transistors at +5 dBm
+average output and compares them with the table and the model on the same
+2 us window, in the occupied band, after one complex gain and one delay are
+removed.
 
-Design targets that are printed but are no rows, from the same run:
+| Corner | Burst, transistors | Table on the burst | Model on the burst | Model EVM row | Rail ripple | vcas ripple |
+|---|---|---|---|---|---|---|
+| tt | -37.15 dB | -39.69 dB | -39.79 dB | -34.24 dB | 12.6 mV | 0.57 mV |
+| ss_hot | -34.62 dB | -35.25 dB | -35.21 dB | -33.38 dB | 22.3 mV | 0.71 mV |
+| ss_cold | -34.12 dB | -34.63 dB | -34.65 dB | -33.67 dB | 12.8 mV | 0.49 mV |
+| ss_hot_lowrc | -32.44 dB | -33.66 dB | -33.68 dB | -30.29 dB | 17.0 mV | 1.13 mV |
+| ff_cold | -37.58 dB | -44.99 dB | -44.87 dB | -34.82 dB | 8.5 mV | 0.78 mV |
+
+All from the model bench of the signoff run, extracted core (the table and
+model columns play compress's table and the fitted model on the burst's own
+source envelope). The previous revision, whose loop regulated the rail itself,
+gave -31.7 dB at tt and -27.7 dB at ss_hot_lowrc on the same burst, 3.2-8.6 dB
+worse than its table, with 10-28 mV of rail and 13-23 mV of vcas ripple. The
+same burst 20 dB lower, where the transistors are linear, gives -42.9, -49.3,
+-42.0, -42.8 and -38.9 dB at tt, ss_hot, ss_cold, ss_hot_lowrc and ff_cold
+(burst_floor, make crossings), the floor set by the gain's tilt across the
+occupied band. At tt and ff_cold the table lies near or below that floor. The
+datasheet (doc/datasheet.rst) gives every row at every corner, the main
+curves, the model's equations and the supply sequencing.
+
+Design targets that are printed but are no rows, from the same run unless
+marked:
 
 | Figure | Target | This revision | Source |
 |---|---|---|---|
-| AM-PM, largest up to OP1dB (compress am_pm_max_deg) | <= 8 deg | 6.6-25.0 deg (worst ff_cold) | extracted core, signoff run |
-| Table EVM at +5 dBm average (compress table_evm_db) | <= -31 dB | -28.4 dB (ss_hot_lowrc) to -34.5 dB (ff_cold) | extracted core, signoff run |
-| Rail drift by the OP1dB step (compress rail_drift_mv) | 5 mV | 29-67 mV | extracted core, signoff run |
-| Loop crossover (loop crossover_mhz) | 2.5-5 MHz | 1.96-2.67 MHz | extracted core, signoff run |
-| Cascode drain to gate peak (compress) | < 5.5 V rating | 4.93 V at ff_cold | extracted core, signoff run |
-| Driver drain trough at OP1dB against its Vdsat (compress) | above Vdsat | 0.06-0.12 V against 0.08-0.14 V | extracted core, signoff run |
+| Burst EVM on the transistors (model burst_evm_db) | <= -31 dB | -32.4 dB (ss_hot_lowrc) to -37.6 dB | extracted core, signoff run |
+| Burst against the table on the same window (model burst_memory_db) | <= 1 dB | 0.5-1.2 dB at ss_hot, ss_cold, ss_hot_lowrc; 2.5 and 7.4 dB at tt and ff_cold | extracted core, signoff run |
+| Table EVM, 32 ns against 8 ns steps (compress_32ns, compress) | within 0.5 dB | within 0.22 dB at every corner, and OP1dB within 0.05 dB | extracted core, make crossings |
+| Rail impedance, 0.1-40 MHz (loop rail_z_flatness_db) | flat | 1.25-1.71 dB from largest to least, 57-98 ohm | extracted core, signoff run |
+| vcas impedance, 0.1-40 MHz (loop vcas_z_max_ohm) | low | 39-58 ohm | extracted core, signoff run |
+| IM3 asymmetry, 5, 10 and 20 MHz spacing (twotone) | <= 1 dB | 0.08-2.63 dB at 10 MHz (5.2 dB before), up to 2.76 dB at 5 MHz and 2.22 dB at 20 MHz, worst at ss_cold; the 5 MHz run at ss_hot timed out | extracted core, make imd3 |
+| OP1dB across 2.496-2.69 GHz (compress_2496, _2600, _2690) | >= 14 dBm | 13.46 dBm at 2.69 GHz and ss_hot; 14.84 dBm or more at the other corners and frequencies | extracted core, make crossings |
+| Supply sequences: rail peak over final, vdd_pa current over final | <= 0.1 V, <= 2 times | met at the five corners in every order (28 mV and 1.92 times at worst, ff_cold); 2.21 times at the crossing ff_cold_high | extracted core, make crossings |
+| AM-PM, largest up to OP1dB (compress am_pm_max_deg) | <= 8 deg | 5.1-27.8 deg (worst ff_cold) | extracted core, signoff run |
+| Table EVM at +5 dBm average (compress table_evm_db) | <= -31 dB | -30.4 dB (ss_hot_lowrc) to -34.9 dB (ff_cold) | extracted core, signoff run |
+| Rail droop by the OP1dB step (compress rail_drift_mv) | 5 mV | 30-66 mV, deliberate and flat | extracted core, signoff run |
+| Loop crossover (loop crossover_mhz) | 2.5-5 MHz | 1.68-2.24 MHz | extracted core, signoff run |
+| Cascode drain to gate peak (compress) | < 5.5 V rating | 4.87 V at ff_cold | extracted core, signoff run |
+| Driver drain trough less its Vdsat at that instant (compress driver_headroom_v) | above 0 | -0.11 V (ss_hot_lowrc) to +0.005 V (ss_cold) | extracted core, signoff run |
+| Replica ratio, 3 sigma over 20 samples (idle) | as before, 12.9 % | 53 % | extracted core, signoff run |
 
-The AM-PM and EVM targets are missed with three recorded attempts and more
-(doc/notes/am-pm-interstage.rst). The power gates lose 110-150 fF a side of
-capacitance by OP1dB, and biased MOS varactors across the driver outputs
-cancel it well at the hot corners but overshoot at the cold ones, where
-their C-V foot is sharper. The model's EVM at ss_hot_lowrc (-28.34 dB) meets
-its -28 dB limit with 0.34 dB to spare.
+doc/notes/envelope-memory.rst records the cure of the envelope-rate memory
+and its attempts. The rail copy costs matching: the replica ratio's spread
+under mismatch grew from 12.9 % to 53 % (3 sigma), which the quiescent power
+row still absorbs (85.4 mW at most against 170 mW). The AM-PM and table EVM
+targets are missed with three recorded attempts and more
+(doc/notes/am-pm-interstage.rst and doc/notes/envelope-memory.rst), and the
+band edge with three (doc/notes/band-edge.rst).
 
 The crossings (slow and cold at either supply, fast and hot at low and high
 supply, fast and cold with high RC, typical and hot at low supply, and slow
-and cold at low vdd with high vdd_pa), the two supply sequences and the 32 ns
-step run of compress are in doc/crossings.rst (`make crossings`, extracted
-core). Every locked row holds at every crossing. With both supplies ramping
-together in 2 us and en tied high, the rail overshoots to at most 1.01 V and
-the vdd_pa current peaks at up to ten times its final value (ss_hot_lowrc),
-while the LVT gate stays near 1.0 V, under its 1.8 V rating. With en low the
-IP draws 39-42 uA from vdd and 50-59 uA from vdd_pa at the five corners, and
-up to 300 uA from vdd at ff, 85 C (idle, make crossings).
+and cold at low vdd with high vdd_pa), the four supply sequences, the 32 ns
+step run of compress, the band and the burst's linear floor are in
+doc/crossings.rst (`make crossings`, extracted core). Every locked row that
+those benches judge holds at every crossing: OP1dB is 15.99 dBm or more
+(ff_hot_low), settling 0.75 us or less (ss_cold_split), common-mode K 2.65 or
+more (ff_cold_high) and loop phase margin 73.0 deg or more. With en tied high
+the supplies may ramp in any order: the rail peaks at most 28 mV over its final
+value and the vdd_pa current at most 1.92 times its final value at the five
+corners, and 48 mV and 2.21 times at the crossing ff_cold_high. With en low the IP draws 39-43 uA from
+vdd and 74-83 uA from vdd_pa at the five corners, and up to 354 uA from vdd at
+fast devices and 85 C (idle, make crossings).
 
 ## Drawn core
 
@@ -127,8 +168,9 @@ contacted, which leaves 0.95 ohm a side of gate resistance at typical poly;
 the extraction and the models hold none, so the top cell carries it as series
 resistors. doc/notes/extraction.rst gives what extraction moved, and
 doc/ratio_mismatch.rst splits the replica ratio's spread by its causes
-(`make mismatch`). Of a 3 sigma of 12.9 %, 7.8 % follows the replica drain
-offset that the OTA sets and 10.6 % is the replica's own mismatch.
+(`make mismatch`, recorded on the previous revision, whose loop regulated the
+rail itself). There, of a 3 sigma of 12.9 %, 7.8 % followed the replica drain
+offset that the OTA sets and 10.6 % the replica's own mismatch.
 
 ## Pins
 
@@ -136,7 +178,7 @@ offset that the OTA sets and 10.6 % is the replica's own mismatch.
 |---|---|---|---|
 | rf_inp, rf_inn | RF input | 100 ohm differential | from the modulator |
 | rf_out | RF output | 50 ohm single-ended | to the antenna switch |
-| en | CMOS input, vdd domain | 0 or vdd | transmit enable, high active |
+| en | CMOS input, vdd domain | 0 or vdd | transmit enable, high active; passed to the bias and regulator once vcas is valid |
 | iref | current input | 20 uA drawn out of the pin | reference from the bandgap |
 | vdd | supply | 1.62-1.98 V | regulator, driver, bias |
 | vdd_pa | supply | 3.0-3.6 V | power stage, vcas |
@@ -151,9 +193,10 @@ transmitter front-end thesis (section 4.2.2).
   1 mm nfet_g5v0d10v5 cascodes, because SKY130's thin oxide stands only 1.8 V
   while the drains swing past 5 V.
 - The open-loop gate-control buffer becomes a closed replica loop, so the
-  quiescent current holds at 5.05-5.11 mA a side over the five corners and at
-  5.02-5.33 mA over the crossings (idle, signoff run and make crossings,
-  extracted core) instead of following the LVT threshold. The LVT drain level
+  quiescent current holds at 5.00-5.17 mA a side over the five corners (idle,
+  signoff run, extracted core) instead of following the LVT threshold. The
+  loop regulates a scaled copy of the rail, so that it does not undo the
+  rail's droop under drive. The LVT drain level
   that the loop copies sits on a diode near its zero-temperature-coefficient
   point, so it follows neither the poly corner nor vdd_pa.
 - The balun inductors carry a Q of 8, and the lattice is designed from a
@@ -175,17 +218,17 @@ targets from requirements.txt. Only a last line of SIGNOFF PASS from
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages, draws and extracts the core, then simulates the whole amplifier at tt (chain and compress benches) |
-| `make test` | installs the Python packages, runs the known-answer tests, then `signoff run` on every configuration in signoff/ (about 9.5 minutes on 8 cores, 40 CPU minutes, in a clean-clone run of .ci/run) |
+| `make test` | installs the Python packages, runs the known-answer tests, then `signoff run` on every configuration in signoff/, side by side (about 230 CPU minutes) |
 | `make layout` | draws khumbu_pa_core into build/gds (`make layout-picture` remakes doc/khumbu_pa_core.png) |
 | `make extract` | extracts the core with `signoff extract` and merges its fingers into build/merged |
-| `make crossings` | runs idle, loop, compress, sparam and the supply sequences at the five corners and seven crossings, and compress with 32 ns steps, into doc/crossings.rst (about 3 minutes on 8 cores) |
+| `make crossings` | runs idle, loop, compress, sparam and the four supply sequences at the five corners and seven crossings, and at the five corners compress with 32 ns steps, compress at 2.496, 2.6 and 2.69 GHz and the OFDM burst 20 dB lower, into doc/crossings.rst (about 140 CPU minutes; this revision's run took 56 minutes on 4 jobs beside other runs) |
 | `make loadpull` | reruns the load-pull of the power stage at tt, ss_hot and ss_hot_lowrc into doc/loadpull (about 4 minutes on 3 cores) |
 | `make mismatch` | splits the replica ratio's spread over 20 samples by its causes into doc/ratio_mismatch.rst |
 | `make compare` | runs compress, sparam and loop with the schematic and the extracted core into doc/extraction.csv |
 | `make touchstone` | runs sparam at the five corners into build/touchstone/run and writes Touchstone files into build/touchstone, one set for each corner: the whole amplifier (rf_inp, rf_inn, rf_out) and the drain-port instance (inp, inn, dp, dn), single-ended and mixed mode (about 15 s on 3 cores) |
 | `make model` | compiles model/khumbu_pa.va with OpenVAF into build/model (make test does this first) |
-| `make imd3` | runs the two-tone bench at the five corners with +4 dBm a tone at rf_out into doc/imd3.rst (about 6.5 minutes on 5 cores, 5.3 CPU minutes a corner) |
-| `make datasheet` | after `make test`, draws the datasheet curves into doc/datasheet from the run folders of the last sign-off run (`make datasheet-plots` alone) and writes the results table doc/datasheet/results.rst from the values tables of both sign-off runs |
+| `make imd3` | runs the two-tone bench at 5, 10 and 20 MHz spacing at the five corners with +4 dBm a tone at rf_out into doc/imd3.rst (about 250 CPU minutes; this revision's run took 73 minutes on 4 jobs beside other runs, and its 5 MHz run at ss_hot passed signoff's time-out) |
+| `make datasheet` | after `make test` and `make crossings`, draws the datasheet curves into doc/datasheet from the run folders of the last sign-off run and of make crossings (`make datasheet-plots` alone) and writes the results table doc/datasheet/results.rst from the values tables of both sign-off runs |
 
 `signoff sim signoff/khumbu.toml BENCH --corner tt` runs one bench at one
 corner while designing.
@@ -196,9 +239,9 @@ corner while designing.
 |---|---|
 | spice/ | one subcircuit a file, and the top cell khumbu with its route loads and the drawn gate resistance |
 | layout/ | the klayout.db script of khumbu_pa_core and the finger merger of its extraction |
-| bench/ | ngspice decks: chain, compress (its stimulus in compress.inc, shared with core, compress_32ns and the model bench), sparam, loop, idle, sequence, twotone, the model's stepped-drive and OFDM decks, and the design benches balun and output |
+| bench/ | ngspice decks: chain, compress (its stimulus in compress.inc, shared with core, compress_32ns, the band decks compress_2496, _2600 and _2690 and the model bench), sparam, loop, idle, sequence, twotone at three spacings (twotone.inc), the OFDM burst (burst.inc), the model's stepped-drive and OFDM decks, and the design benches balun, output and output_band |
 | model/ | the Verilog-A behavioural model |
-| khumbu/ | measurement code: ngspice output reading, tone power, compression and PAE, AM-PM and table EVM, mixed-mode S and stability factors, OFDM and EVM, mismatch splitting, worst-corner picking, Touchstone files, the curves of the datasheet, the behavioural model's equations and fit, the model bench, and the post scripts of compress, sparam and twotone |
+| khumbu/ | measurement code: ngspice output reading, tone power, compression and PAE, AM-PM and table EVM, mixed-mode S and stability factors, OFDM and EVM, mismatch splitting, worst-corner picking, Touchstone files, the curves of the datasheet, the behavioural model's equations and fit, the OFDM burst's envelope and in-band EVM estimator, the model and burst benches, and the post scripts of compress, sparam and twotone |
 | tests/ | known-answer tests (pytest), inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations (whole amplifier, drawn core), the locked limits and the pending list |
 | scripts/, mk/ | the load-pull, crossings, mismatch and comparison runs, the datasheet curves, their make targets, and mk/crossings.toml, which adds the crossings to the sign-off configuration for make crossings |
