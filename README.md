@@ -129,7 +129,7 @@ marked:
 | Loop crossover (loop crossover_mhz) | 2.5-5 MHz | 1.68-2.24 MHz | extracted core, signoff run |
 | Cascode drain to gate peak (compress) | < 5.5 V rating | 4.87 V at ff_cold | extracted core, signoff run |
 | Driver drain trough less its Vdsat at that instant (compress driver_headroom_v) | above 0 | -0.11 V (ss_hot_lowrc) to +0.005 V (ss_cold) | extracted core, signoff run |
-| Replica ratio, 3 sigma over 20 samples (idle) | as before, 12.9 % | 53 % | extracted core, signoff run |
+| Replica ratio, 3 sigma over 20 samples (idle) | no limit (stretch row) | 53 %, against 12.9 % before the rail copy | extracted core, signoff run |
 
 doc/notes/envelope-memory.rst records the cure of the envelope-rate memory
 and its attempts. The rail copy costs matching: the replica ratio's spread
@@ -218,7 +218,7 @@ targets from requirements.txt. Only a last line of SIGNOFF PASS from
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages, draws and extracts the core, then simulates the whole amplifier at tt (chain and compress benches) |
-| `make test` | installs the Python packages, runs the known-answer tests, then `signoff run` on every configuration in signoff/, side by side (about 230 CPU minutes) |
+| `make test` | installs the Python packages, runs the known-answer tests, then `signoff run` on every configuration in signoff/, side by side (240 CPU minutes and 42 minutes on 8 cores in a clean-clone run of .ci/run, over the 30-minute aim; a 2-core machine would need about two hours) |
 | `make layout` | draws khumbu_pa_core into build/gds (`make layout-picture` remakes doc/khumbu_pa_core.png) |
 | `make extract` | extracts the core with `signoff extract` and merges its fingers into build/merged |
 | `make crossings` | runs idle, loop, compress, sparam and the four supply sequences at the five corners and seven crossings, and at the five corners compress with 32 ns steps, compress at 2.496, 2.6 and 2.69 GHz and the OFDM burst 20 dB lower, into doc/crossings.rst (about 140 CPU minutes; this revision's run took 56 minutes on 4 jobs beside other runs) |
