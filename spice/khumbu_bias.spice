@@ -46,7 +46,7 @@ xcf vref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20                               
 xnc nc nc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16            ; 20 uA
 xnk pa nc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 nf=3 ad=0.58 as=1.74 pd=4.58 ps=13.74           ; 30 uA
 xpa pa pa vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=256 l=2 nf=32 ad=37.12 as=39.44 pd=265.3 ps=281.9  ; deep weak inversion, saturated on 0.15 V of drain
-xpo vg pa vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=256 l=2 nf=32 ad=37.12 as=39.44 pd=265.3 ps=281.9
+xpo vg pa vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=256 l=2 nf=32 ad=37.12 as=39.44 pd=265.3 ps=281.9 ; copy of xpa, 30 uA into the stack
 xvn vg vg vgn vss sky130_fd_pr__nfet_05v0_nvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16             ; 1.5 uA/um like the follower, low for headroom
 xvd vgn vgn vx vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58        ; cascode density, so vcas is one cascode Vgs over vx
 xvz vx vx vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16               ; 10 uA a square sits near the zero-TC point, 0.82-0.89 V over corners
