@@ -17,16 +17,22 @@ rref iref 0 10meg
 ven a 0 dc {vdd}
 xbuf a 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 
+* LOOP GEAR
+* The regulator's gear is driven from the bench, so that both gears can be
+* opened at one operating point; the enable cell's own timer output is left open.
+vgear b 0 dc 0
+xbgear b 0 0 vdd vdd slow sky130_fd_sc_hd__buf_2
+
 * RF PORTS
 rinp rf_inp 0 50
 rinn rf_inn 0 50
 rout rf_out 0 50
 
 * BLOCKS, WIRED AS IN THE TOP CELL
-xen en vcas_b vdd 0 enq khumbu_enable
-xbias iref enq vdd vdd_pa 0 rep vbd vcas_b vref ibias khumbu_bias
-xreg enq rep_ota vref ibias vbd vdd 0 vrail_r vcopy khumbu_regulator
-xdrv rf_inp rf_inn gp gn vrail_d vbd 0 khumbu_driver
+xen en vcas_b vdd 0 enq timer_out khumbu_enable
+xbias iref enq vdd vdd_pa 0 rep vbd vcas_b vref ibias islow khumbu_bias
+xreg enq slow rep_ota vref ibias islow vdd 0 vrail_r khumbu_regulator
+xdrv rf_inp rf_inn gp gn vrail_d vbd gmid 0 khumbu_driver
 xcore gp_g gn_g dp dn vcas_g gsense rep vss_c khumbu_pa_core
 xout dp dn vdd_pa 0 rf_out khumbu_output
 
@@ -49,7 +55,7 @@ lvcas vcas_m vcas_c 0.5n
 cvcas vcas_c 0 40f
 rvss vss_c vss_m 0.05
 lvss vss_m 0 0.1n
-xrrg vcopy gsense sky130_fd_pr__res_generic_po w=1 l=21
+xrrg gmid gsense sky130_fd_pr__res_generic_po w=1 l=21
 xcrg gsense vss_c sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xcrp rep vss_c sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 rgp gp gp_g 1.0
@@ -59,7 +65,9 @@ cgp gp 0 25f
 cgn gn 0 25f
 cdp dp 0 60f
 cdn dn 0 60f
-cgs vcopy 0 20f
+cgs gmid 0 20f
+cslow slow 0 20f
+cislow islow 0 20f
 crep rep 0 30f
 cvref vref 0 20f
 cvbd vbd 0 30f
@@ -70,7 +78,7 @@ cout rf_out 0 30f
 
 .control
 set num_threads=1
-save vrail_d rep rep_ota vref vcas_b vcas_g i(vinj) xreg.ta xreg.tb
+save vdds vrail_d rep rep_ota vref vcas_b vcas_g i(vinj) xreg.ta xreg.tb
 
 * OPERATING POINT
 * Power devices are read in their feed inductors and the replica at rep, so
@@ -92,6 +100,8 @@ let tail_margin_v = min(@m.xreg.xta.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xreg.
 let mirror_margin_v = abs(@m.xbias.xm1c.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbias.xm1c.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let pass_margin_v = abs(@m.xreg.xmp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xreg.xmp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 print tail_v tail_margin_v mirror_margin_v pass_margin_v
+let gear_high = v(vdds)
+set gear_high = $&gear_high
 
 * VOLTAGE INJECTION
 ac dec 40 1k 1g
@@ -138,7 +148,7 @@ end
 let pm_deg = 180 + ph_fc
 let crossover_mhz = fc/1e6
 let dc_gain_db = dc_db
-print pm_deg crossover_mhz dc_gain_db dc_deg
+print crossover_mhz dc_gain_db dc_deg
 let f180 = 0
 meas ac f180 when tl_deg=-180 cross=1 from=$&fc > /dev/null
 if f180 > 0
@@ -149,8 +159,55 @@ else
   echo "loop: phase stays above -180 deg up to 1 GHz"
 end
 
+* SLOW GEAR
+* The same double injection once the gear has shifted, from 1 Hz. The locked
+* phase margin is the lower of the two gears.
+alter vgear dc = $gear_high
+alter iinj ac = 0
+alter vinj ac = 1
+ac dec 20 1 10meg
+let tv = -v(rep)/v(rep_ota)
+alter vinj ac = 0
+alter iinj ac = 1
+ac dec 20 1 10meg
+let ix = -i(vinj)
+let ti = -ix/(ix + 1)
+let tv2 = ac3.tv
+let tl = (tv2*ti - 1)/(tv2 + ti + 2)
+let tl_db = db(tl)
+let tl_deg = 180/pi*cph(tl)
+let fcs = 0
+meas ac fcs when tl_db=0 fall=1 > /dev/null
+if fcs <= 0
+  echo "loop: no slow-gear crossover between 1 Hz and 10 MHz"
+  quit 1
+end
+meas ac ph_fcs find tl_deg at=$&fcs > /dev/null
+meas ac slow_dc_deg find tl_deg at=1 > /dev/null
+if slow_dc_deg > 10
+  echo "loop: slow-gear phase at 1 Hz is outside +10 to -135 deg"
+  quit 1
+end
+if slow_dc_deg < -135
+  echo "loop: slow-gear phase at 1 Hz is outside +10 to -135 deg"
+  quit 1
+end
+let slow_pm_deg = 180 + ph_fcs
+let fast_pm_deg = ac2.pm_deg
+let fast_crossover_mhz = ac2.crossover_mhz
+let slow_crossover_khz = fcs/1e3
+let pm_deg = fast_pm_deg
+if slow_pm_deg < pm_deg
+  let pm_deg = slow_pm_deg
+end
+print fast_pm_deg fast_crossover_mhz slow_pm_deg slow_crossover_khz pm_deg
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain_slow.dat tl_db tl_deg
+
 * RAIL AND VCAS IMPEDANCE
-* 1 A into each node in turn with the loop closed, so |v| reads in ohm.
+* 1 A into each node in turn with the loop closed in its slow gear, as in a
+* burst, so |v| reads in ohm.
 alter iinj ac = 0
 alter vinj ac = 0
 alter irz ac = 1

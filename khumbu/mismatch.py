@@ -1,10 +1,15 @@
+import re
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
-from khumbu.errors import MismatchError
+from khumbu.errors import FigureError, MismatchError
+from khumbu.spiceio import read_figures
 
 MIN_SAMPLES = 5
+FINISHED = "Note: Simulation executed from .control section"
+NGSPICE_ERROR = re.compile(r"^\s*(?:error|fatal)\b(?!\w*\s*=).*$|^.*timestep too small.*$", re.I | re.M)
 
 
 @dataclass(frozen=True)
@@ -38,3 +43,56 @@ def split(figure, cause):
     return Split(slope=float(slope), total_3sigma=float(3 * np.std(figure, ddof=1)),
                  cause_3sigma=float(3 * abs(slope) * np.std(cause, ddof=1)),
                  rest_3sigma=float(3 * np.std(rest, ddof=2)), samples=int(figure.size))
+
+
+# MISMATCH SAMPLES
+
+def read_sample(folder, log, required=()):
+    """Figures of one sample's run folder, or the reason it has none as a string.
+
+    ngspice ends a finished batch run with a note in run.log, so a log
+    without it was cut short by a crash or by signoff's time-out. The figures
+    are read from log, which is run.log or the post script's post.log.
+    """
+    folder = Path(folder)
+    if not folder.is_dir():
+        return "no run folder"
+    try:
+        run = (folder / "run.log").read_text(errors="replace")
+    except OSError:
+        return "no run.log"
+    error = NGSPICE_ERROR.search(run)
+    if error:
+        return f"ngspice: {error.group(0).strip()}"
+    if FINISHED not in run:
+        return "run.log ends before ngspice finished (crashed or timed out)"
+
+    try:
+        text = (folder / log).read_text(errors="replace")
+    except OSError:
+        return f"no {log}"
+    try:
+        return read_figures(text, required)
+    except FigureError as error:
+        lines = [line.strip() for line in text.splitlines() if line.strip()]
+        said = f" ({lines[-1]})" if lines and str(error) == "no figure lines found" else ""
+        return f"{log}: {error}{said}"
+
+
+@dataclass(frozen=True)
+class Spread:
+    least: float
+    greatest: float
+    sigma: float   # sample standard deviation, nan under two values
+    count: int
+
+
+def spread(values):
+    """Least, greatest and sigma of the values that a set of samples gave."""
+    values = np.asarray(list(values), dtype=float)
+    if values.ndim != 1 or not np.all(np.isfinite(values)):
+        raise MismatchError("values must be finite and 1-D")
+    if values.size == 0:
+        return Spread(np.nan, np.nan, np.nan, 0)
+    sigma = float(np.std(values, ddof=1)) if values.size > 1 else np.nan
+    return Spread(float(values.min()), float(values.max()), sigma, int(values.size))

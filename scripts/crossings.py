@@ -19,8 +19,8 @@ CONFIG = "mk/crossings.toml"
 # bias cell and regulator: idle and loop; driver, core and output: compress and sparam
 FIGURES = {
     "idle": ["settle_us", "pdc_mw", "iq_ma", "vrail_v", "vref_v", "rail_peak_mv", "gate_peak_v",
-             "spike_ratio", "lvt_drain_off_v", "idis_vdd_ua", "idis_vdd_pa_ua"],
-    "loop": ["pm_deg", "crossover_mhz", "gm_db", "vref_v", "tail_v", "rail_z_max_ohm", "rail_z_min_ohm",
+             "spike_ratio", "shift_step_pct", "drift_5ms_pct", "lvt_drain_off_v", "idis_vdd_ua", "idis_vdd_pa_ua"],
+    "loop": ["pm_deg", "crossover_mhz", "slow_crossover_khz", "gm_db", "vref_v", "tail_v", "rail_z_max_ohm", "rail_z_min_ohm",
              "vcas_z_max_ohm"],
     "compress": ["op1db_dbm", "pae_pct", "psat_dbm", "am_pm_deg", "table_evm_db", "rail_drift_mv",
                  "peak_cascode_dg_v", "peak_lvt_gate_v", "peak_lvt_drain_v", "trough_driver_drain_v",

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -8,62 +7,98 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from khumbu.errors import MeasurementError  # noqa: E402
-from khumbu.mismatch import split  # noqa: E402
-from khumbu.spiceio import read_figures  # noqa: E402
+from khumbu.errors import MismatchError  # noqa: E402
+from khumbu.mismatch import read_sample, split  # noqa: E402
 
 FIGURES = ("ratio_error_pct", "ota_offset_mv", "drain_offset_mv", "iq_ma")
+
+
+def idle_samples(folder, count):
+    """Figures of tt idle samples 1 to count under a signoff --out folder, or each one's reason."""
+    bench = Path(folder) / "spec" / "idle"
+    return {number: read_sample(bench / f"tt_sample_{number}", "run.log", FIGURES)
+            for number in range(1, count + 1)}
+
+
+def record(samples, source):
+    """Text of the ratio split.
+
+    samples maps each sample number to its figures or to the reason it has
+    none; source is the sentence that names the generator and its command.
+    A failed sample stays in the table and is left out of the split.
+    """
+    samples, usable = dict(samples), {}
+    for number, figures in samples.items():
+        if isinstance(figures, dict):
+            missing = [name for name in FIGURES if name not in figures]
+            if missing:
+                samples[number] = f"not printed: {', '.join(missing)}"
+            else:
+                usable[number] = figures
+    if not usable:
+        raise MismatchError("no sample gave the ratio figures")
+    ratio = [row["ratio_error_pct"] for row in usable.values()]
+    by_drain = split(ratio, [row["drain_offset_mv"] for row in usable.values()])
+    by_ota = split(ratio, [row["ota_offset_mv"] for row in usable.values()])
+
+    failed = len(samples) - len(usable)
+    lines = ["Replica ratio under mismatch", "============================", "",
+             source + " The power core is extracted as in the models",
+             "configuration. The ratio error of each sample is fitted by a line against the replica's",
+             "drain offset, the replica drain less the mean power-device drain, which the OTA's offset",
+             "and the vref follower set. The part that follows it is their share, and the rest is the",
+             "replica's own mismatch against the power devices."]
+    if failed:
+        lines += ["", f"{failed} of {len(samples)} samples gave no figures. They are listed with their reason",
+                  f"and left out of the split, which rests on the other {len(usable)}."]
+    lines += ["", ".. list-table::", "   :header-rows: 1", "",
+              "   * - Split by", "     - Slope (% per mV)", "     - Total 3 sigma (%)",
+              "     - Following the offset (%)", "     - Rest (%)"]
+    for name, result in (("drain offset", by_drain), ("OTA offset", by_ota)):
+        lines += [f"   * - {name}", f"     - {result.slope:.3g}", f"     - {result.total_3sigma:.3g}",
+                  f"     - {result.cause_3sigma:.3g}", f"     - {result.rest_3sigma:.3g}"]
+    lines += ["", "Samples:", "", ".. list-table::", "   :header-rows: 1", ""]
+    lines += ["   * - Sample"] + [f"     - {name}" for name in FIGURES]
+    for number, figures in sorted(samples.items()):
+        if number in usable:
+            lines += [f"   * - {number}"] + [f"     - {figures[name]:.4g}" for name in FIGURES]
+        else:
+            lines += [f"   * - {number}", f"     - failed: {figures}"] + ["     -"] * (len(FIGURES) - 1)
+    return "\n".join(lines) + "\n", by_drain, failed
 
 
 def main():
     parser = argparse.ArgumentParser(description="Replica ratio under mismatch, split by its causes.")
     parser.add_argument("--samples", type=int, default=20)
     parser.add_argument("--jobs", type=int, default=4)
-    parser.add_argument("--out", default="build/mismatch")
+    parser.add_argument("--out", default="build/mismatch/ratio")
+    parser.add_argument("--runs", help="read the tt idle samples of this signoff --out folder instead of running idle")
     parser.add_argument("--doc", default="doc/ratio_mismatch.rst")
     args = parser.parse_args()
 
-    command = ["signoff", "sim", "signoff/khumbu.toml", "idle", "--corner", "tt",
-               "--samples", str(args.samples), "-j", str(args.jobs), "--out", args.out]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if done.returncode:
-        sys.exit(f"ratio_mismatch: signoff sim exited {done.returncode}:\n{done.stdout}{done.stderr}")
+    command = f"signoff sim signoff/khumbu.toml idle --corner tt --samples {args.samples}"
+    folder = args.runs
+    if folder is None:
+        folder = args.out
+        done = subprocess.run(command.split() + ["-j", str(args.jobs), "--out", folder],
+                              cwd=ROOT, capture_output=True, text=True)
+        if done.returncode:
+            print(f"ratio_mismatch: signoff sim exited {done.returncode}:\n{done.stdout}{done.stderr}",
+                  file=sys.stderr)
+        source = f"Generated by scripts/ratio_mismatch.py from `{command}`."
+    else:
+        source = f"Generated by scripts/ratio_mismatch.py from the tt idle samples in {folder}."
 
-    rows = []
-    for sample in range(1, args.samples + 1):
-        log = ROOT / args.out / "spec" / "idle" / f"tt_sample_{sample}" / "run.log"
-        try:
-            rows.append(read_figures(log.read_text(), required=FIGURES))
-        except (OSError, MeasurementError) as error:
-            sys.exit(f"ratio_mismatch: sample {sample}: {error}")
-
-    ratio = [row["ratio_error_pct"] for row in rows]
     try:
-        by_drain = split(ratio, [row["drain_offset_mv"] for row in rows])
-        by_ota = split(ratio, [row["ota_offset_mv"] for row in rows])
-    except MeasurementError as error:
+        text, result, failed = record(idle_samples(ROOT / folder, args.samples), source)
+    except MismatchError as error:
         sys.exit(f"ratio_mismatch: {error}")
-
-    lines = ["Replica ratio under mismatch", "============================", "",
-             "Generated by scripts/ratio_mismatch.py (make mismatch) from `signoff sim signoff/khumbu.toml",
-             f"idle --corner tt --samples {args.samples}`, the power core extracted as in the models",
-             "configuration. The ratio error of each sample is fitted by a line against the replica's",
-             "drain offset, the replica drain less the mean power-device drain, which the OTA's offset",
-             "and the vref follower set. The part that follows it is their share, and the rest is the",
-             "replica's own mismatch against the power devices.", "",
-             ".. list-table::", "   :header-rows: 1", "",
-             "   * - Split by", "     - Slope (% per mV)", "     - Total 3 sigma (%)",
-             "     - Following the offset (%)", "     - Rest (%)"]
-    for name, result in (("drain offset", by_drain), ("OTA offset", by_ota)):
-        lines += [f"   * - {name}", f"     - {result.slope:.3g}", f"     - {result.total_3sigma:.3g}",
-                  f"     - {result.cause_3sigma:.3g}", f"     - {result.rest_3sigma:.3g}"]
-    lines += ["", "Samples:", "", ".. list-table::", "   :header-rows: 1", ""]
-    lines += ["   * - Sample"] + [f"     - {name}" for name in FIGURES]
-    for number, row in enumerate(rows, start=1):
-        lines += [f"   * - {number}"] + [f"     - {row[name]:.4g}" for name in FIGURES]
-    (ROOT / args.doc).write_text("\n".join(lines) + "\n")
-    print(f"ratio_mismatch: 3 sigma {by_drain.total_3sigma:.3g} %, drain offset {by_drain.cause_3sigma:.3g} %, "
-          f"rest {by_drain.rest_3sigma:.3g} %; wrote {args.doc}")
+    (ROOT / args.doc).write_text(text)
+    print(f"ratio_mismatch: 3 sigma {result.total_3sigma:.3g} %, drain offset {result.cause_3sigma:.3g} %, "
+          f"rest {result.rest_3sigma:.3g} %; wrote {args.doc}")
+    if failed:
+        print(f"ratio_mismatch: {failed} of {args.samples} samples gave no figures", file=sys.stderr)
+        return 1
     return 0
 
 

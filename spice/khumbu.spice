@@ -11,10 +11,10 @@ cout rf_out vss 30f
 * own wiring comes with its extraction.
 .subckt khumbu_amp rf_inp rf_inn dp dn en iref vdd vdd_pa vss
 * BLOCKS
-xen en vcas_b vdd vss enq khumbu_enable
-xbias iref enq vdd vdd_pa vss rep vbd vcas_b vref ibias khumbu_bias
-xreg enq rep vref ibias vbd vdd vss vrail_r vcopy khumbu_regulator
-xdrv rf_inp rf_inn gp gn vrail_d vbd vss khumbu_driver
+xen en vcas_b vdd vss enq slow khumbu_enable
+xbias iref enq vdd vdd_pa vss rep vbd vcas_b vref ibias islow khumbu_bias
+xreg enq slow rep vref ibias islow vdd vss vrail_r khumbu_regulator
+xdrv rf_inp rf_inn gp gn vrail_d vbd gmid vss khumbu_driver
 xcore gp_g gn_g dp dn vcas_g gsense rep vss_c khumbu_pa_core
 
 * RAIL ROUTE
@@ -35,7 +35,7 @@ lvss vss_m vss 0.1n
 * The core ground bounces by up to 90 mV at 2f0 under drive, which the replica
 * would rectify into the loop as a slow extra droop. Its gate and drain are
 * therefore held to the core ground at RF.
-xrrg vcopy gsense sky130_fd_pr__res_generic_po w=1 l=21     ; 1 kohm, no DC current
+xrrg gmid gsense sky130_fd_pr__res_generic_po w=1 l=21     ; 1 kohm, no DC current
 xcrg gsense vss_c sky130_fd_pr__cap_mim_m3_1 w=32 l=32     ; 2 pF
 xcrp rep vss_c sky130_fd_pr__cap_mim_m3_1 w=22 l=22     ; 1 pF, pole near 80 MHz with the replica-drain resistor
 
@@ -51,7 +51,9 @@ rgcas vcas_c vcas_g 0.7                         ; 1.4 ohm a side, two sides in p
 * SIGNAL ROUTES
 cgp gp vss 25f                                  ; 100 um driver to core
 cgn gn vss 25f
-cgs vcopy vss 20f
+cgs gmid vss 20f
+cslow slow vss 20f
+cislow islow vss 20f
 crep rep vss 30f
 cvref vref vss 20f
 cvbd vbd vss 30f

@@ -1,4 +1,4 @@
-.subckt khumbu_driver inp inn outp outn vrail vbd vss
+.subckt khumbu_driver inp inn outp outn vrail vbd gmid vss
 * INPUT MATCH
 xcip inp ap sky130_fd_pr__cap_mim_m3_1 w=44 l=44          ; 4 pF DC block
 xcin inn an sky130_fd_pr__cap_mim_m3_1 w=44 l=44
@@ -31,6 +31,11 @@ rlb vrail ct2 2.06
 kl lla llb 0.4
 xcr vrail snub sky130_fd_pr__cap_mim_m3_1 w=50 l=50       ; 5 pF at the centre tap
 xrsnub snub vss sky130_fd_pr__res_generic_po w=6 l=1.2    ; 10 ohm damps the common-mode gate resonance near 5 GHz
+
+* GATE SENSE
+xrgp outp gmid vss sky130_fd_pr__res_high_po w=0.35 l=19   ; 20 kohm
+xrgn outn gmid vss sky130_fd_pr__res_high_po w=0.35 l=19
+xcs gmid vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16         ; 0.5 pF, pole near 30 MHz
 
 * AM-PM COMPENSATION
 * The power gates lose capacitance with the square of the drive. Each varactor

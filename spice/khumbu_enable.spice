@@ -1,4 +1,4 @@
-.subckt khumbu_enable en vcas vdd vss enq
+.subckt khumbu_enable en vcas vdd vss enq slow
 * VCAS DETECT
 * vcas is sensed rather than vdd_pa, because it is valid only once vdd_pa and
 * the iref mirror on vdd are both up, and vref follows it. The trip lies at
@@ -18,4 +18,14 @@ xi2 pgb vss vss vdd vdd pg sky130_fd_sc_hd__inv_1
 
 * QUALIFIED ENABLE
 xand en pg vss vss vdd vdd enq sky130_fd_sc_hd__and2_1                                           ; drives the few gates of both en ports
+
+* LOOP GEAR
+* The bias loop runs fast for its start-up and is slowed once it has settled.
+* The timer restarts at every enable, and is cleared at once when enq falls.
+xqi enq vss vss vdd vdd enqb sky130_fd_sc_hd__inv_1
+xrt enq timer vss sky130_fd_pr__res_high_po w=0.35 l=445                                               ; 470 kohm
+xct timer vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45                                                    ; 4 pF, 1.3 us to half of vdd
+xnt timer enqb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58         ; clears the timer while disabled
+xi3 timer vss vss vdd vdd slowb sky130_fd_sc_hd__inv_1
+xi4 slowb vss vss vdd vdd slow sky130_fd_sc_hd__inv_1
 .ends

@@ -1,4 +1,4 @@
-.subckt khumbu_regulator en rep vref ibias vbd vdd vss vrail vcopy
+.subckt khumbu_regulator en slow rep vref ibias islow vdd vss vrail
 * START-UP SEQUENCE
 * The driver gates settle behind their own 2 kohm feed, so the rail stays clamped
 * for about 130 ns (up low) while the pass gate already rests on the copy. The rail
@@ -20,7 +20,7 @@ xir runb vss vss vdd vdd run sky130_fd_sc_hd__inv_1
 xnb ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=2 nf=32 ad=9.28 as=9.86 pd=73.28 ps=77.86     ; 80 uA from the bias cell, low vdsat for the tails
 xta ta ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38         ; 50 uA a side, long so the tails do not shunt the degeneration
 xtb tb ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
-xm7 pg ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=2 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18       ; 100 uA second stage
+xm7 pg ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=160 l=2 nf=80 ad=23.2 as=23.78 pd=183.2 ps=187.8     ; 200 uA second stage, so o1 sits low enough for the slow stage at 1.98 V
 xmc vcs ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=264 l=2 nf=132 ad=38.28 as=38.86 pd=302.3 ps=306.9    ; 330 uA copy current
 
 * INPUT SELECT
@@ -33,13 +33,40 @@ xgbp ga run vref vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58
 
 * FIRST STAGE
 xma d1 ga ta vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5       ; weak inversion leaves the tails 0.2 V at ss_cold
-xmb o1 vref tb vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5
-xrg ta tb vss sky130_fd_pr__res_high_po w=0.35 l=82                                                   ; 87 kohm sets the OTA transconductance, no DC drop
-xla d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=2 nf=5 ad=2.9 as=5.8 pd=21.16 ps=42.32            ; long, so load mismatch adds less offset
-xlb o1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=2 nf=5 ad=2.9 as=5.8 pd=21.16 ps=42.32
+xmb of vref tb vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5
+xrg ta tb vss sky130_fd_pr__res_high_po w=0.35 l=41                                                   ; 44 kohm sets the OTA transconductance, no DC drop
+xla d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=4 ad=2.61 as=3.48 pd=17.48 ps=23.16           ; long, so load mismatch adds less offset; d1 sits at o1
+xlb of d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=4 ad=2.61 as=3.48 pd=17.48 ps=23.16
+
+* GEAR SHIFT
+* Once settled, the fast stage is parked on its own mirror diode and the slow
+* stage alone drives o1, which moves the crossover below 10 kHz. The envelope
+* then meets only the flat droop of the rail load, while the quiescent point is
+* still held from the power gates. The slow stage is always on, so nothing in
+* it moves at the shift.
+xsi slow vss vss vdd vdd slowb sky130_fd_sc_hd__inv_1
+xtn of slowb o1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58            ; o1 carries only the fast stage's signal current
+xtp of slow o1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58             ; opposite channel charge at the shift
+xkn of slow d1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58             ; parks the fast stage balanced
+xkp of slowb d1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* SLOW STAGE
+* Biased while disabled, when both its inputs sit on vref, so its nA nodes are
+* already balanced when the gear shifts. Its mirror is small for the same reason:
+* the mirror pole lies several times above the slow crossover.
+xsd islow islow vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1 nf=2 ad=0.122 as=0.244 pd=1.42 ps=2.84     ; two units, so the next copy is a fortieth
+xse sp islow vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42      ; one unit of the tail's length, under 1 nA
+xsp sp sp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42        ; same as the tail, so it copies 1:1
+xs2 st sp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42        ; under 1 nA tail, weak inversion
+xsa sc ga st vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58              ; PMOS, so st follows vref down at enable; narrow, so st clears o1 by 0.12 V at 1.98 V and 85 C
+xsb o1 vref st vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsc sc sc sn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58              ; cascoded mirror, its output sees the diode's drain voltage
+xsm sn sn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsk o1 sc sk vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xso sk sn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * SECOND STAGE
-xm6 pg o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=1 nf=5 ad=2.9 as=5.8 pd=21.16 ps=42.32            ; twice the load W/L at half the length, for the output pole
+xm6 pg o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=1 nf=5 ad=2.9 as=5.8 pd=21.16 ps=42.32            ; short for the output pole, at the current density of the load
 xcc o1 cz sky130_fd_pr__cap_mim_m3_1 w=87 l=87                                                       ; 15 pF, 6.7 V/us on the tail current
 xrz cz pg sky130_fd_pr__res_generic_po w=1 l=31                                                       ; 1.5 kohm moves the Miller zero to the left half plane
 
@@ -56,33 +83,15 @@ xmsr vrail run vcs vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.
 xpon o1 runb d1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58      ; carries the Miller current while pg settles
 xpop o1 run d1 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xpu1 pg en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         ; pass off while disabled, no DC load
-xpu2 o1 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpu2 o1 en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; high Vt, its leakage would offset the slow stage
 
 * RAIL
 * After the preset the copy current is steered into the rail, so its large sink
-* never leaves saturation and the OTA bias line is not kicked.
+* never leaves saturation and the OTA bias line is not kicked. The rail carries
+* no capacitor of its own, so its droop under drive is the rail load alone at
+* every envelope rate; the centre tap keeps its RF decoupling in the driver.
 xrl vrail vss sky130_fd_pr__res_generic_po w=4 l=14                                                   ; 170 ohm sets the droop; with more the gain dips 1 dB at ss_cold
 xcl vrail upb vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74         ; holds the rail under 0.2 V against the preset current
 xrr rep vref sky130_fd_pr__res_generic_po w=1 l=40                                                    ; 2 kohm, replica gain near 15 with its own output resistance
 
-* RAIL COPY
-* The loop regulates a quarter-scale copy of the pass device and of every rail
-* load, and the replica gate hangs on the copy. The rail follows the pass gate
-* open loop, so its droop under drive is the rail load alone at every envelope
-* rate and the loop never undoes it. The rail carries no capacitor of its own
-* for the same reason; the centre tap keeps its RF decoupling in the driver.
-xrq1 vdd q1 sky130_fd_pr__res_generic_po w=16 l=10                                                    ; four degeneration units in series
-xrq2 q1 q2 sky130_fd_pr__res_generic_po w=16 l=10
-xrq3 q2 q3 sky130_fd_pr__res_generic_po w=16 l=10
-xrq4 q3 qs sky130_fd_pr__res_generic_po w=16 l=10
-xmq vcopy_r pg qs vdd sky130_fd_pr__pfet_01v8_lvt w=250 l=0.35 nf=50 ad=36.25 as=37.7 pd=264.5 ps=275.1 ; a quarter of the pass
-xlq1 vcopy_r l1 sky130_fd_pr__res_generic_po w=4 l=14                                                  ; four rail load units in series
-xlq2 l1 l2 sky130_fd_pr__res_generic_po w=4 l=14
-xlq3 l2 l3 sky130_fd_pr__res_generic_po w=4 l=14
-xlq4 l3 vss sky130_fd_pr__res_generic_po w=4 l=14
-xmcq vcopy_r ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=66 l=2 nf=33 ad=9.57 as=10.15 pd=75.57 ps=80.15 ; a quarter of the copy current
-xcq vcopy_r vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55                                                 ; 6 pF, copy pole near 60 MHz like the old rail's
-xclq vcopy_r upb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58       ; clamped with the rail
-xsq vcopy_r vcopy sky130_fd_pr__res_generic_po w=8 l=1                                                ; 6 ohm, the route and load-inductor drop to the power gates
-xdq vcopy vbd vss vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5  ; a quarter of the driver pair
 .ends

@@ -1,0 +1,4 @@
+* run at tt, 1.8 V, 27 C
+.include cells.spice
+.param vdd_pa=3.3
+.end
