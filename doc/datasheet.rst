@@ -11,29 +11,31 @@ DC-coupled interstage. The driver drains are the power-stage gates, so the
 driver rail at the centre tap of the driver's load inductor is the power-stage
 gate bias. A regulator sets that rail with a replica of one power device in
 its loop, which keeps the power-stage quiescent current at a fixed multiple of
-the reference current. The loop regulates a quarter-scale copy of the rail
-(copies of the pass device, the rail load, the driver pair and the route
-drop), and the replica's gate hangs on the copy. The rail itself follows the
-pass device's gate, so under drive it droops through its 170 ohm load alone,
-by the same amount at every envelope frequency, and that droop is part of the
-class-AB linearisation. vcas is held by a native source follower. An LC
+the reference current. The replica's gate takes the mean of the power gates
+through the driver's gate-sense network, so the quiescent point rests on the
+matching of devices drawn side by side in the core. The loop runs fast from
+enable until it has settled and then shifts to a slow gear, whose crossover
+lies under 1 kHz. Above it the rail follows the pass device's held gate, so
+under drive it droops through its 170 ohm load alone, by the same amount at
+every envelope frequency, and that droop is part of the class-AB
+linearisation. vcas is held by a native source follower. An LC
 lattice balun combines the two drains into rf_out.
 
 ::
 
              vdd 1.62-1.98 V                                      vdd_pa 3.0-3.6 V
                   |                                                      |
-  iref --> [khumbu_bias: mirror, vbd, vcas and follower, vref] -- vcas --+ |
-                  | irep          | vref                               | |
-                  v               v                                    v v
-           replica drain --> [khumbu_regulator: OTA, pass and copy, rail load] --> vrail
-                  ^                   | vcopy (regulated)      | centre tap (open loop)
-                  | gsense (filtered) |                        v
-  rf_inp --> [khumbu_driver: L-match, shunt R, LVT pair, varactors, CT load] --> gp/gn
-  rf_inn -->                                                                       |
-                               [khumbu_pa_core, drawn: LVT CS, 5 V cascode, replica] --> dp/dn
+  iref --> [khumbu_bias: mirror, vbd, vcas and follower, vref, islow] -- vcas
+                  | irep          | vref                               |
+                  v               v                                    v
+           replica drain --> [khumbu_regulator: OTA with fast and slow stages, pass, rail load] --> vrail
+                  ^                                                    | centre tap
+                  | gsense (filtered)                                  v
+  rf_inp --> [khumbu_driver: L-match, shunt R, LVT pair, varactors, CT load, gate sense] --> gp/gn
+  rf_inn -->           | gmid                                                      |
+                       +--> replica gate    [khumbu_pa_core, drawn: LVT CS, 5 V cascode, replica] --> dp/dn
                                                                                    |
-  en --> [khumbu_enable] --> bias and regulator
+  en --> [khumbu_enable: power-good, gear timer] --> enq, slow
                                   [khumbu_output: feed L, 5 GHz traps, lattice balun] --> rf_out
 
 Pins
@@ -123,7 +125,8 @@ The stretch row imd3 is not in these runs, because its bench runs only under
 tt and -31.4 dBc at worst (ss_hot_lowrc) against -40 dBc with the tones
 10 MHz apart, on transistors with the extracted core, so it is met at ff_cold
 alone. The two third-order products differ by 0.1-2.6 dB at that spacing,
-against up to 5.2 dB before the loop moved onto the rail's copy.
+against up to 5.2 dB before the loop moved onto the rail's copy. That record
+was made on the rail-copy revision and has not been rerun with the slow gear.
 
 Main curves
 -----------
@@ -200,59 +203,59 @@ are played on the same source envelope and judged the same way.
      - vcas ripple (mV)
      - vdd, vdd_pa power (mW)
    * - tt
-     - -37.15
-     - -39.69
-     - -39.79
+     - -36.86
+     - -39.84
+     - -39.96
      - 0.27
-     - 12.6
-     - 0.57
-     - 23.3, 53.9
-   * - ss_hot
-     - -34.62
-     - -35.25
-     - -35.21
-     - 0.18
-     - 22.3
-     - 0.71
-     - 20.2, 49.8
-   * - ss_cold
-     - -34.12
-     - -34.63
-     - -34.65
-     - 0.18
      - 12.8
-     - 0.49
-     - 21.5, 48.9
+     - 0.58
+     - 19.1, 53.2
+   * - ss_hot
+     - -34.24
+     - -34.98
+     - -34.93
+     - 0.19
+     - 23.0
+     - 0.76
+     - 16.5, 49.5
+   * - ss_cold
+     - -33.91
+     - -34.39
+     - -34.41
+     - 0.17
+     - 12.9
+     - 0.50
+     - 17.6, 48.8
    * - ss_hot_lowrc
-     - -32.44
-     - -33.66
-     - -33.68
-     - 0.37
-     - 17.0
-     - 1.13
-     - 22.2, 48.8
-   * - ff_cold
-     - -37.58
-     - -44.99
-     - -44.87
+     - -32.86
+     - -34.20
+     - -34.22
      - 0.35
+     - 17.1
+     - 1.14
+     - 18.1, 48.8
+   * - ff_cold
+     - -37.65
+     - -44.58
+     - -44.64
+     - 0.34
      - 8.5
-     - 0.78
-     - 26.7, 58.2
+     - 0.77
+     - 21.8, 57.4
 
 The transistors meet -31 dB at every corner. At ss_hot and ss_cold they lie
-within 0.6 dB of the table, so what is left of the envelope-rate memory is
-small. At tt and ff_cold the table on this window lies near or below the
-burst's linear floor, -42.9 dB at tt and -38.9 dB at ff_cold with the same burst 20 dB lower (burst_floor,
-make crossings), and the transistors cannot come within 1 dB of it without a
+within 0.74 dB of the table, so what is left of the envelope-rate memory is
+small, and 1.35 dB at ss_hot_lowrc. At tt and ff_cold the table on this window
+lies near or below the burst's linear floor (-42.9 dB at tt and
+-39.0 dB at ff_cold with the same burst 20 dB lower, burst_floor, make
+crossings), and the transistors cannot come within 1 dB of it without a
 flatter gain across the band. The ripple is the peak-to-peak of each node
-below 60 MHz over the window.
+below 60 MHz over the window. The burst starts from the settled slow gear of
+the bias loop.
 
-The bias nodes are held as follows, in the enabled idle state (loop bench,
-signoff run). The rail's impedance is 57-98 ohm and varies by 1.25-1.71 dB
-from 0.1 to 40 MHz, where the previous revision's loop took it from 4 ohm at
-0.1 MHz to over 100 ohm at 5 MHz. vcas is 39-58 ohm, flat, against several
-kilo-ohms before its follower.
+The bias nodes are held as follows, in the enabled idle state with the loop
+in its slow gear (loop bench, signoff run). The rail's impedance is 58-97 ohm
+and varies by 1.05-1.45 dB from 0.1 to 40 MHz. vcas is 39-58 ohm, flat.
 
 Behavioural model
 -----------------
@@ -295,40 +298,40 @@ times oversampled) runs through it as PWL I and Q for EVM.
      - Model EVM (dB)
      - Table EVM of compress (dB)
    * - tt
-     - 18.20
-     - 18.21
-     - -34.24
-     - -34.25
+     - 18.17
+     - 18.18
+     - -34.59
+     - -34.59
    * - ss_hot
-     - 16.00
-     - 16.00
-     - -33.38
-     - -33.44
+     - 15.99
+     - 15.99
+     - -33.12
+     - -33.18
    * - ss_cold
-     - 18.08
-     - 18.07
-     - -33.67
-     - -33.80
+     - 18.05
+     - 18.05
+     - -33.53
+     - -33.64
    * - ss_hot_lowrc
-     - 16.65
-     - 16.65
-     - -30.29
-     - -30.36
+     - 16.60
+     - 16.61
+     - -30.88
+     - -30.95
    * - ff_cold
-     - 19.71
      - 19.68
-     - -34.82
-     - -34.88
+     - 19.65
+     - -35.58
+     - -35.62
 
-The model's EVM agrees with the table EVM of compress within 0.07 dB at every
+The model's EVM agrees with the table EVM of compress within 0.12 dB at every
 corner, and its OP1dB with the transistors' within 0.03 dB. The worst corner
-is ss_hot_lowrc, with 2.29 dB of margin under the -28 dB limit. At ff_cold the
+is ss_hot_lowrc, with 2.88 dB of margin under the -28 dB limit. At ff_cold the
 dip term sits on its upper bound of 0.9, where it and the expansion term
 nearly cancel. Neither the OP1dB nor the EVM agreement suffers there.
 
 The model has no memory. The burst above checks it on the transistors: on
 the same window the model's EVM follows the table's within 0.12 dB, and the
-transistors' lies 0.5-1.2 dB above it at ss_hot, ss_cold and ss_hot_lowrc
+transistors' lies 0.47-1.35 dB above it at ss_hot, ss_cold and ss_hot_lowrc
 (model_burst_error_db).
 
 The planted fault varactor_tap takes the AM-PM varactors' channel bias from the
@@ -344,19 +347,30 @@ frame. The vdd_pa figure includes 20 uA that the vcas follower keeps while
 disabled. At fast devices and 85 C the vdd current rises to 295-354 uA
 (ff_hot_low and ff_hot_high, idle, make crossings).
 
+The bias loop runs fast from the qualified enable, with a crossover of
+2.3-3.2 MHz, and its timer shifts it to a slow gear 0.79-1.42 us after en
+(idle shift_us), with a crossover of 0.34-0.83 kHz (loop bench, signoff run).
+The shift moves the quiescent current by -0.14 to -0.02 %, and over the 5 ms after
+it at 85 C the current moves by -0.55 to +0.31 % (idle, signoff run). Drive should
+start at least 1.5 us after en. Drive that arrives before the shift is taken
+by the fast gear as a lower rail: at tt a -4 dBm tone across the shift left
+the quiescent current at 12.2 mA against 4.9 mA once it stopped, and the slow
+gear returns it over about a millisecond (note on quiescent accuracy under
+mismatch).
+
 When en rises, the pass device's gate is preset to the bias of a
 diode-connected copy, so the rail does not overshoot. The en pin reaches the
 bias cell and the regulator only once vcas has been valid for 1-3 us
 (khumbu_enable), so en may be tied high while the supplies ramp, in any order.
 With vdd_pa 5 us ahead of vdd, vdd 5 us ahead of vdd_pa (both in 2 us), or
-both together in 2 us or 100 us, the rail peaks at most 28 mV over its final
-value and the vdd_pa current at most 1.92 times its final value at the five
-corners (ff_cold, 2 us ramps, sequence bench, make crossings, extracted core).
-The previous revision, whose loop regulated the rail itself, held it to
-1.03 times. At the crossing ff_cold_high the current reaches 2.21
-times final, over the design target of 2, with the rail 48 mV over final.
-The LVT gate peaks at 0.72 V, the LVT drain at 1.60 V and the cascode drain
-to gate at 3.50 V over every order and crossing.
+both together in 2 us or 100 us, the rail peaks at most 49 mV over its final
+value everywhere (sequence bench, make crossings, extracted core). The vdd_pa
+current peaks at most 1.79 times its final value at tt, ss_hot, ss_cold,
+ss_hot_lowrc and every crossing but ff_cold_high, and at 2.51 times at ff_cold
+and 2.25 times at ff_cold_high with 2 us ramps, over the design target of 2.
+The rail copy held ff_cold to 1.92 times. The LVT gate peaks at 0.91 V, the
+LVT drain at 1.60 V and the cascode drain to gate at 3.50 V over every order
+and crossing.
 
 Changes from the 0.18 um original
 ---------------------------------
@@ -372,8 +386,9 @@ transmitter front-end thesis (section 4.2.2), with three changes.
 - A closed replica loop in place of the open-loop gate-control buffer. The
   regulator copies the power devices' drain level onto a replica inside its
   loop, so the quiescent current holds at 5.00-5.17 mA a side over the five
-  corners instead of following the LVT threshold. The loop closes through a
-  copy of the rail, so that it does not undo the rail's droop under drive.
+  corners instead of following the LVT threshold. Once settled the loop
+  shifts to a slow gear, so that it does not undo the rail's droop under
+  drive.
 - Balun inductors with a Q of 8. The PDK has no inductor model, so every
   inductor is ideal L with a series resistance of omega L / 8 at 2.5 GHz. The
   lattice and the load it presents were chosen by load-pull through the real
@@ -383,22 +398,28 @@ transmitter front-end thesis (section 4.2.2), with three changes.
 Open items
 ----------
 
-- On the burst, the transistors lie 2.5 and 7.4 dB above the table at tt and
+- Under mismatch the slow stage's offset differs from the fast stage's, so
+  the quiescent current moves from the fast gear's value to the slow gear's
+  over the first millisecond after the shift, by -11.4 to +8.2 % at tt (make
+  mismatch), against the 5 % budget for a burst.
+- On the burst, the transistors lie 3.0 and 6.9 dB above the table at tt and
   ff_cold, where the linear floor of the band's gain tilt sets them, and
-  1.2 dB at ss_hot_lowrc, against a design target of 1 dB.
-- The rail's impedance varies by 1.25-1.71 dB from 0.1 to 40 MHz.
-- The replica ratio's 3 sigma under mismatch is 53 %, since the rail's
-  static point rests on the matching of its copy.
-- OP1dB falls to 13.46 dBm at 2.69 GHz and ss_hot, against a design target
+  1.35 dB at ss_hot_lowrc, against a design target of 1 dB.
+- The rail's impedance varies by 1.05-1.45 dB from 0.1 to 40 MHz.
+- OP1dB falls to 13.53 dBm at 2.69 GHz and ss_hot, against a design target
   of 14 dBm across the band.
 - Two-tone IMD3 misses its stretch limit at four corners, and the IM3
-  asymmetry reaches 2.8 dB against a design target of 1 dB.
-- AM-PM reaches 5.1-27.8 deg up to OP1dB against a design target of 8 deg, and
-  the table EVM of compress is -30.4 dB at ss_hot_lowrc against -31 dB.
+  asymmetry reaches 2.8 dB against a design target of 1 dB (rail-copy
+  revision, not rerun).
+- AM-PM reaches 5.2-27.3 deg up to OP1dB against a design target of 8 deg, and
+  the table EVM of compress is -30.95 dB at ss_hot_lowrc against -31 dB.
 - The driver's drain trough falls under its Vdsat at the OP1dB step at four
   corners, so the driver sets the 1-dB point.
-- The rail droops 30-66 mV by the OP1dB step against the old target of 5 mV,
+- The rail droops 31-67 mV by the OP1dB step against the old target of 5 mV,
   now by design.
-- The bias loop crosses over at 1.68-2.24 MHz against 2.5-5 MHz.
+- The bias loop's fast gear crosses over at 2.32 MHz at ss_hot against
+  2.5-5 MHz (2.69-3.25 MHz at the other corners).
+- The supply sequences raise the vdd_pa current to 2.51 times at ff_cold and 2.25 times its final value at
+  the crossing ff_cold_high.
 
 signoff/pending lists these with their figures.

@@ -440,3 +440,47 @@ a run. Figures in the last column are from this revision unless marked.
        no breakpoints. A run that stops, or whose record ends early, fails.
      - The burst at every corner (signoff run) and at 20 dB lower (make
        crossings); tests/test_burst.py.
+
+Review of the memory cure
+-------------------------
+
+The rail copy that cured the envelope-rate memory was read again with the
+transistors under mismatch and on a burst window that the project does not
+use.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Rail copy against mismatch: with the loop on a quarter-scale copy and
+       the rail open loop, the rail's DC rests on the copy's matching.
+       compress under 10 samples gave OP1dB down to 9.6 dBm and PAE down to
+       8.8 %, and the lock's rows op1db_mismatch and pae_mismatch failed at
+       tt sample 10 (11.73 dBm, 11.88 %).
+     - serious
+     - The copy is removed and the replica senses the power gates again. The
+       loop runs fast until settled and then shifts to a slow gear (crossover
+       under 1 kHz), so that the envelope meets only the rail load's flat
+       droop; a track and hold was run as well and left aside
+       (doc/notes/bias-accuracy.rst). The fault slow_stage_left_out leaves
+       the slow stage out and fails settle.
+     - op1db_mismatch and pae_mismatch (signoff run, 20 samples at tt):
+       met, OP1dB 17.58-18.54 dBm and PAE 30.3-33.1 %; make mismatch at the five corners (doc/mismatch.rst): every sample meets OP1dB and PAE at tt, ss_hot, ss_hot_lowrc and ff_cold; 16 of 20 at ss_cold, where four samples find their 1-dB point in the early gain dip (6.4-8.6 dBm), listed as mismatch_ss_cold;
+       idle shift_step_pct and drift_5ms_pct at every corner: step -0.14 to -0.02 % and drift -0.55 to +0.31 % at the corners; drift -12.6 to +9.5 % under mismatch, listed as gear_drift_mismatch.
+   * - M2
+     - On a 2 us burst window that the project does not use, the memory was
+       0.46-1.03 dB, but the absolute EVM read -26.3 dB at ff_cold, because
+       the memoryless table itself reads -27.0 dB on that peaky window.
+     - information
+     - None to the circuit. A 2 us window is 2 % of a symbol, so its EVM is
+       a statistic of the window; the whole-symbol table EVM of compress is
+       the figure of the model row. AM-PM at ff_cold sets the peaky-window
+       figure, which the am_pm target covers.
+     - compress table_evm_db and am_pm_max_deg at every corner, and the burst
+       on the project's window (model bench, signoff run): burst -32.9 to -37.7 dB, table EVM -30.95 to -35.62 dB, AM-PM 5.2-27.3 deg.

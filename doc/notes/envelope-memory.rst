@@ -1,6 +1,11 @@
 Envelope-rate memory of the power-stage bias
 ============================================
 
+The rail copy described here cured the memory but left the quiescent point
+to the copy's matching. It has since been replaced by a loop on the power
+gates with a slow gear (note on quiescent accuracy under mismatch); the flat
+rail load and the vcas follower stay.
+
 The driver rail is the power-stage gate bias, so the bias that the power
 devices see must depend on the instantaneous envelope alone, the same at every
 envelope frequency from DC to 40 MHz. We keep the droop of the rail under

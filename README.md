@@ -8,11 +8,14 @@ interstage: the driver drains are the power-stage gates, so the driver rail,
 brought in at the centre tap of its load inductor, is the power-stage gate
 bias. A regulator with a replica of one power device inside its loop sets that
 rail, and with it the power-stage quiescent current, at a fixed multiple of a
-reference current over process, supply and temperature. The loop regulates a
-scaled copy of the rail, and the rail itself follows the pass device, so the
-rail droops under drive by the same amount at every envelope frequency and the
-power-stage bias is a function of the instantaneous envelope. An LC lattice
-balun combines the two drains into the single-ended output.
+reference current over process, supply and temperature. The replica senses
+the power gates themselves, so the quiescent point rests on the matching of
+devices drawn side by side in the core. The loop runs fast from enable until
+it has settled, then shifts to a slow gear whose crossover lies under 1 kHz,
+so that above it the rail droops under drive through its load alone, by the
+same amount at every envelope frequency, and the power-stage bias is a
+function of the instantaneous envelope. An LC lattice balun combines the two
+drains into the single-ended output.
 
 Every circuit is a hand-written SPICE subcircuit of transistors and PDK
 passives under spice/. Inductors are ideal L with a series resistance of
@@ -25,19 +28,19 @@ bench simulates its extraction.
 ```
             vdd 1.62-1.98 V                                           vdd_pa 3.0-3.6 V
                  |                                                           |
- iref --> [khumbu_bias: cascode mirror, vbd, vcas generator and native follower, vref follower] -- vcas
+ iref --> [khumbu_bias: cascode mirror, vbd, vcas generator and native follower, vref follower, islow] -- vcas
                  | irep             | vref                                   |
                  v                  v                                        v
-          replica drain --> [khumbu_regulator: Miller OTA, PMOS pass and its rail copy, rail load, preset]
-                 ^                       |                        |
-                 | gsense (filtered)     +-- vcopy (regulated)    +-- vrail (open loop)
-                 +-----------------------+                        |  centre tap
- rf_inp --> [khumbu_driver: L-match, 29 ohm shunt, LVT pair, AM-PM varactors, CT load] --> gp/gn
- rf_inn -->                                                                                  |
-                                       gate R (drawn) --> [khumbu_pa_core, drawn: LVT CS, 5 V cascode,
-                                                           common-centroid replica] --> dp/dn
-                                                                                         |
- en --> [khumbu_enable: vcas power-good] --> bias and regulator enable
+          replica drain --> [khumbu_regulator: Miller OTA, fast and slow first stages, PMOS pass, rail load, preset]
+                 ^                                    |
+                 | gsense (filtered)                  +-- vrail, centre tap
+                 |                                    |
+ rf_inp --> [khumbu_driver: L-match, 29 ohm shunt, LVT pair, AM-PM varactors, CT load, gate sense] --> gp/gn
+ rf_inn -->          | gmid (mean of the power gates)                                        |
+                     +--> replica gate    gate R (drawn) --> [khumbu_pa_core, drawn: LVT CS, 5 V cascode,
+                                                             common-centroid replica] --> dp/dn
+                                                                                           |
+ en --> [khumbu_enable: vcas power-good, loop gear timer] --> enq, slow
                                       [khumbu_output: feed L, 5 GHz traps, lattice balun] --> rf_out
 ```
 
@@ -55,25 +58,27 @@ blocks are schematics with estimated route loads. The tables call this
 
 | Row | Limit | Worst | Corner | Range over corners | Source |
 |---|---|---|---|---|---|
-| Whole amplifier from enable, gain at -20 dBm (chain) | >= 16 dB | 19.37 dB | ss_hot_lowrc | 19.37-24.00 dB (21.71 dB at tt) | extracted core, signoff run |
-| OP1dB at 2.5 GHz (compress) | >= 14 dBm | 16.00 dBm | ss_hot | 16.00-19.71 dBm | extracted core, signoff run |
-| PAE at OP1dB (compress) | >= 12 % | 25.3 % | ss_hot | 25.3-35.2 % | extracted core, signoff run |
-| Psat, stretch, tt only (compress) | >= 17 dBm | 18.67 dBm | tt | | extracted core, signoff run |
-| S21, 2.496-2.69 GHz (sparam) | >= 16 dB | 19.57 dB | ss_hot_lowrc | 19.57-24.88 dB | extracted core, signoff run |
-| Differential K, 0.1-10 GHz (sparam) | > 1 | 225 | ff_cold | 225-799 | extracted core, signoff run |
+| Whole amplifier from enable, gain at -20 dBm (chain) | >= 16 dB | 19.66 dB | ss_hot_lowrc | 19.66-24.54 dB (21.99 dB at tt) | extracted core, signoff run |
+| OP1dB at 2.5 GHz (compress) | >= 14 dBm | 15.99 dBm | ss_hot | 15.99-19.68 dBm | extracted core, signoff run |
+| OP1dB, 20 mismatch samples at tt (compress) | >= 14 dBm | 17.58 dBm | tt, sample 16 | 17.58-18.54 dBm | extracted core, signoff run |
+| PAE at OP1dB (compress) | >= 12 % | 25.9 % | ss_hot | 25.9-35.8 % | extracted core, signoff run |
+| PAE, 20 mismatch samples at tt (compress) | >= 12 % | 30.3 % | tt, sample 16 | 30.3-33.1 % | extracted core, signoff run |
+| Psat, stretch, tt only (compress) | >= 17 dBm | 18.65 dBm | tt | | extracted core, signoff run |
+| S21, 2.496-2.69 GHz (sparam) | >= 16 dB | 19.61 dB | ss_hot_lowrc | 19.61-24.87 dB | extracted core, signoff run |
+| Differential K, 0.1-10 GHz (sparam) | > 1 | 227 | ff_cold | 227-807 | extracted core, signoff run |
 | Differential B1 (sparam) | > 0 | 0.067 | ss_hot_lowrc | 0.067-0.104 | extracted core, signoff run |
-| Common-mode K, rf_out and drain ports (sparam) | > 1 | 3.68 | ff_cold | 3.68-13.0 | extracted core, signoff run |
+| Common-mode K, rf_out and drain ports (sparam) | > 1 | 3.66 | ff_cold | 3.66-12.8 | extracted core, signoff run |
 | Common-mode B1 (sparam) | > 0 | 0.067 | ss_hot_lowrc | 0.067-0.105 | extracted core, signoff run |
-| Bias-loop phase margin (loop) | >= 45 deg | 73.0 deg | ss_hot_lowrc | 73.0-80.2 deg | extracted core, signoff run |
-| Settling from en to 5 % (idle) | <= 1 us | 0.73 us | ss_cold | 0.39-0.73 us | extracted core, signoff run |
-| Quiescent power, tt (idle) | <= 170 mW | 62.8 mW | tt | | extracted core, signoff run |
-| Quiescent power, 20 mismatch samples (idle) | <= 170 mW | 85.4 mW | tt, sample 10 | 53.6-85.4 mW | extracted core, signoff run |
-| Replica ratio error, 3 sigma, stretch (idle) | none | -52.9 to +53.6 % | tt | | extracted core, signoff run |
-| Drawn core alone, OP1dB (core) | >= 14 dBm | 16.20 dBm | ss_hot | 16.20-19.70 dBm | core finger by finger, signoff run of signoff/khumbu_pa_core.toml |
+| Bias-loop phase margin, lower of the two gears (loop) | >= 45 deg | 53.3 deg | ss_hot_lowrc | 53.3-59.1 deg fast gear, 88.6-89.0 deg slow gear | extracted core, signoff run |
+| Settling from en to 5 % (idle) | <= 1 us | 0.73 us | ss_cold | 0.30-0.73 us | extracted core, signoff run |
+| Quiescent power, tt (idle) | <= 170 mW | 58.2 mW | tt | | extracted core, signoff run |
+| Quiescent power, 20 mismatch samples (idle) | <= 170 mW | 62.3 mW | tt, sample 1 | 55.1-62.3 mW | extracted core, signoff run |
+| Replica ratio error, 3 sigma, stretch (idle) | none | -12.9 to +12.4 % | tt | | extracted core, signoff run |
+| Drawn core alone, OP1dB (core) | >= 14 dBm | 16.20 dBm | ss_hot | 16.20-19.68 dBm | core finger by finger, signoff run of signoff/khumbu_pa_core.toml in the clean-clone CI run of this revision (the sign-off beside make mismatch and make crossings timed out in its core bench) |
 | Drawn core, DRC (KLayout deck and Magic), LVS | clean | 0 errors, LVS match | | | layout, signoff run of signoff/khumbu_pa_core.toml |
-| Model against transistors, OP1dB difference (model) | <= 0.5 dB | 0.030 dB | ff_cold | 0.002-0.030 dB | model fitted to the extracted core's compress run, signoff run |
-| Model EVM, 64-QAM OFDM at +5 dBm average (model) | <= -28 dB | -30.29 dB | ss_hot_lowrc | -34.82 to -30.29 dB | model, signoff run |
-| Two-tone IMD3 at +4 dBm a tone, stretch (twotone) | <= -40 dBc | -31.40 dBc | ss_hot_lowrc | -43.97 to -31.40 dBc at 10 MHz spacing, met at ff_cold only | extracted core, make imd3 (doc/imd3.rst) |
+| Model against transistors, OP1dB difference (model) | <= 0.5 dB | 0.028 dB | ff_cold | 0.002-0.028 dB | model fitted to the extracted core's compress run, signoff run |
+| Model EVM, 64-QAM OFDM at +5 dBm average (model) | <= -28 dB | -30.88 dB | ss_hot_lowrc | -35.58 to -30.88 dB | model, signoff run |
+| Two-tone IMD3 at +4 dBm a tone, stretch (twotone) | <= -40 dBc | -31.40 dBc | ss_hot_lowrc | -43.97 to -31.40 dBc at 10 MHz spacing on the previous revision (rail copy), not rerun | extracted core, make imd3 (doc/imd3.rst) |
 
 The sign-offs of signoff/khumbu.toml and signoff/khumbu_pa_core.toml both end
 in SIGNOFF PASS. The last line of a sign-off run is its verdict, and only
@@ -83,7 +88,7 @@ that list.
 
 The behavioural model (model/khumbu_pa.va, compiled by OpenVAF) is fitted at
 each corner to that corner's compress run on the transistors. Its EVM agrees
-with the table EVM of compress within 0.07 dB at every corner and its OP1dB
+with the table EVM of compress within 0.12 dB at every corner and its OP1dB
 with the transistors' within 0.03 dB. The model bench also drives a 2.6 us
 burst of the same seeded OFDM record through the transistors at +5 dBm
 average output and compares them with the table and the model on the same
@@ -92,50 +97,57 @@ removed.
 
 | Corner | Burst, transistors | Table on the burst | Model on the burst | Model EVM row | Rail ripple | vcas ripple |
 |---|---|---|---|---|---|---|
-| tt | -37.15 dB | -39.69 dB | -39.79 dB | -34.24 dB | 12.6 mV | 0.57 mV |
-| ss_hot | -34.62 dB | -35.25 dB | -35.21 dB | -33.38 dB | 22.3 mV | 0.71 mV |
-| ss_cold | -34.12 dB | -34.63 dB | -34.65 dB | -33.67 dB | 12.8 mV | 0.49 mV |
-| ss_hot_lowrc | -32.44 dB | -33.66 dB | -33.68 dB | -30.29 dB | 17.0 mV | 1.13 mV |
-| ff_cold | -37.58 dB | -44.99 dB | -44.87 dB | -34.82 dB | 8.5 mV | 0.78 mV |
+| tt | -36.86 dB | -39.84 dB | -39.96 dB | -34.59 dB | 12.8 mV | 0.58 mV |
+| ss_hot | -34.24 dB | -34.98 dB | -34.93 dB | -33.12 dB | 23.0 mV | 0.76 mV |
+| ss_cold | -33.91 dB | -34.39 dB | -34.41 dB | -33.53 dB | 12.9 mV | 0.50 mV |
+| ss_hot_lowrc | -32.86 dB | -34.20 dB | -34.22 dB | -30.88 dB | 17.1 mV | 1.14 mV |
+| ff_cold | -37.65 dB | -44.58 dB | -44.64 dB | -35.58 dB | 8.5 mV | 0.77 mV |
 
 All from the model bench of the signoff run, extracted core (the table and
 model columns play compress's table and the fitted model on the burst's own
-source envelope). The previous revision, whose loop regulated the rail itself,
-gave -31.7 dB at tt and -27.7 dB at ss_hot_lowrc on the same burst, 3.2-8.6 dB
-worse than its table, with 10-28 mV of rail and 13-23 mV of vcas ripple. The
-same burst 20 dB lower, where the transistors are linear, gives -42.9, -49.3,
--42.0, -42.8 and -38.9 dB at tt, ss_hot, ss_cold, ss_hot_lowrc and ff_cold
-(burst_floor, make crossings), the floor set by the gain's tilt across the
-occupied band. At tt and ff_cold the table lies near or below that floor. The
-datasheet (doc/datasheet.rst) gives every row at every corner, the main
-curves, the model's equations and the supply sequencing.
+source envelope). The burst starts from the settled slow gear, so these are
+the figures of a burst sent after the gear shift. The loop that regulated the
+rail itself gave -31.7 dB at tt and -27.7 dB at ss_hot_lowrc on the same
+burst; the rail copy that followed gave -37.2 and -32.4 dB. The same burst
+20 dB lower, where the transistors are linear, gives -42.9, -49.3, -42.1, -43.0 and -39.0 dB at tt,
+ss_hot, ss_cold, ss_hot_lowrc and ff_cold (burst_floor, make crossings), the
+floor set by the gain's tilt across the occupied band. At tt and ff_cold the
+table lies near or below that floor. The datasheet (doc/datasheet.rst) gives
+every row at every corner, the main curves, the model's equations and the
+supply sequencing.
 
 Design targets that are printed but are no rows, from the same run unless
 marked:
 
 | Figure | Target | This revision | Source |
 |---|---|---|---|
-| Burst EVM on the transistors (model burst_evm_db) | <= -31 dB | -32.4 dB (ss_hot_lowrc) to -37.6 dB | extracted core, signoff run |
-| Burst against the table on the same window (model burst_memory_db) | <= 1 dB | 0.5-1.2 dB at ss_hot, ss_cold, ss_hot_lowrc; 2.5 and 7.4 dB at tt and ff_cold | extracted core, signoff run |
-| Table EVM, 32 ns against 8 ns steps (compress_32ns, compress) | within 0.5 dB | within 0.22 dB at every corner, and OP1dB within 0.05 dB | extracted core, make crossings |
-| Rail impedance, 0.1-40 MHz (loop rail_z_flatness_db) | flat | 1.25-1.71 dB from largest to least, 57-98 ohm | extracted core, signoff run |
+| OP1dB and PAE rows in every mismatch sample, five corners (compress) | met | every sample at tt, ss_hot, ss_hot_lowrc and ff_cold (14.45 dBm and 21.3 % at worst, ss_hot); 16 of 20 at ss_cold, where samples 1, 3, 16 and 18 find their 1-dB point in the early gain dip (6.4-8.6 dBm) | extracted core, make mismatch (doc/mismatch.rst) |
+| Replica ratio error, 3 sigma over 20 samples at tt (idle) | <= 15 % | 12.9 % (53 % with the rail copy) | extracted core, signoff run |
+| Quiescent current moved by the gear shift (idle shift_step_pct) | small | -0.14 to -0.02 % | extracted core, signoff run |
+| Quiescent current moved over 5 ms after the shift at 85 C (idle drift_5ms_pct) | <= 5 % | -0.55 to +0.31 % at the five corners; -11.4 to +8.2 % under mismatch | extracted core, signoff run; make mismatch |
+| Slow-gear crossover (loop slow_crossover_khz) | < 10 kHz | 0.34-0.83 kHz, phase margin 88.6 deg or more | extracted core, signoff run |
+| Burst EVM on the transistors (model burst_evm_db) | <= -31 dB | -32.9 dB (ss_hot_lowrc) to -37.7 dB | extracted core, signoff run |
+| Burst against the table on the same window (model burst_memory_db) | <= 1 dB | 0.47-0.74 dB at ss_cold and ss_hot; 1.35 dB at ss_hot_lowrc; 3.0 and 6.9 dB at tt and ff_cold | extracted core, signoff run |
+| Table EVM, 32 ns against 8 ns steps (compress_32ns, compress) | within 0.5 dB | table EVM within 0.40 dB (ss_cold) and OP1dB within 0.03 dB at every corner | extracted core, make crossings |
+| Rail impedance, 0.1-40 MHz, slow gear (loop rail_z_flatness_db) | flat | 1.05-1.45 dB from largest to least, 58-97 ohm | extracted core, signoff run |
 | vcas impedance, 0.1-40 MHz (loop vcas_z_max_ohm) | low | 39-58 ohm | extracted core, signoff run |
-| IM3 asymmetry, 5, 10 and 20 MHz spacing (twotone) | <= 1 dB | 0.08-2.63 dB at 10 MHz (5.2 dB before), up to 2.76 dB at 5 MHz and 2.22 dB at 20 MHz, worst at ss_cold; the 5 MHz run at ss_hot timed out | extracted core, make imd3 |
-| OP1dB across 2.496-2.69 GHz (compress_2496, _2600, _2690) | >= 14 dBm | 13.46 dBm at 2.69 GHz and ss_hot; 14.84 dBm or more at the other corners and frequencies | extracted core, make crossings |
-| Supply sequences: rail peak over final, vdd_pa current over final | <= 0.1 V, <= 2 times | met at the five corners in every order (28 mV and 1.92 times at worst, ff_cold); 2.21 times at the crossing ff_cold_high | extracted core, make crossings |
-| AM-PM, largest up to OP1dB (compress am_pm_max_deg) | <= 8 deg | 5.1-27.8 deg (worst ff_cold) | extracted core, signoff run |
-| Table EVM at +5 dBm average (compress table_evm_db) | <= -31 dB | -30.4 dB (ss_hot_lowrc) to -34.9 dB (ff_cold) | extracted core, signoff run |
-| Rail droop by the OP1dB step (compress rail_drift_mv) | 5 mV | 30-66 mV, deliberate and flat | extracted core, signoff run |
-| Loop crossover (loop crossover_mhz) | 2.5-5 MHz | 1.68-2.24 MHz | extracted core, signoff run |
+| IM3 asymmetry, 5, 10 and 20 MHz spacing (twotone) | <= 1 dB | 0.08-2.63 dB at 10 MHz on the rail-copy revision, not rerun | extracted core, make imd3 |
+| OP1dB across 2.496-2.69 GHz (compress_2496, _2600, _2690) | >= 14 dBm | 13.53 dBm at 2.69 GHz and ss_hot; 14.74 dBm or more at the other corners and frequencies | extracted core, make crossings |
+| Supply sequences: rail peak over final, vdd_pa current over final | <= 0.1 V, <= 2 times | rail within 49 mV everywhere; current met at four corners and every crossing but ff_cold_high, 2.51 times at ff_cold and 2.25 times at ff_cold_high | extracted core, make crossings |
+| AM-PM, largest up to OP1dB (compress am_pm_max_deg) | <= 8 deg | 5.2-27.3 deg (worst ff_cold) | extracted core, signoff run |
+| Table EVM at +5 dBm average (compress table_evm_db) | <= -31 dB | -30.95 dB (ss_hot_lowrc) to -35.62 dB (ff_cold) | extracted core, signoff run |
+| Rail droop by the OP1dB step (compress rail_drift_mv) | 5 mV | 31-67 mV, deliberate and flat | extracted core, signoff run |
+| Fast-gear crossover (loop crossover_mhz) | 2.5-5 MHz | 2.32 MHz (ss_hot) to 3.25 MHz | extracted core, signoff run |
 | Cascode drain to gate peak (compress) | < 5.5 V rating | 4.87 V at ff_cold | extracted core, signoff run |
-| Driver drain trough less its Vdsat at that instant (compress driver_headroom_v) | above 0 | -0.11 V (ss_hot_lowrc) to +0.005 V (ss_cold) | extracted core, signoff run |
-| Replica ratio, 3 sigma over 20 samples (idle) | no limit (stretch row) | 53 %, against 12.9 % before the rail copy | extracted core, signoff run |
+| Driver drain trough less its Vdsat at that instant (compress driver_headroom_v) | above 0 | -0.11 V (ss_hot_lowrc) to +0.008 V (ss_cold) | extracted core, signoff run |
 
-doc/notes/envelope-memory.rst records the cure of the envelope-rate memory
-and its attempts. The rail copy costs matching: the replica ratio's spread
-under mismatch grew from 12.9 % to 53 % (3 sigma), which the quiescent power
-row still absorbs (85.4 mW at most against 170 mW). The AM-PM and table EVM
-targets are missed with three recorded attempts and more
+doc/notes/bias-accuracy.rst records the loop's slow gear, the track and hold
+it was weighed against, and the attempts. With the replica on the power gates
+again the quiescent point rests on the drawn core's own matching. The slow
+stage has an offset of its own, so under mismatch the quiescent current moves
+from the fast gear's value to the slow gear's over the first millisecond
+after the shift (-11.4 to +8.2 % at tt), which is listed in signoff/pending. The
+AM-PM and table EVM targets are missed with three recorded attempts and more
 (doc/notes/am-pm-interstage.rst and doc/notes/envelope-memory.rst), and the
 band edge with three (doc/notes/band-edge.rst).
 
@@ -145,13 +157,16 @@ and cold at low vdd with high vdd_pa), the four supply sequences, the 32 ns
 step run of compress, the band and the burst's linear floor are in
 doc/crossings.rst (`make crossings`, extracted core). Every locked row that
 those benches judge holds at every crossing: OP1dB is 15.99 dBm or more
-(ff_hot_low), settling 0.75 us or less (ss_cold_split), common-mode K 2.65 or
-more (ff_cold_high) and loop phase margin 73.0 deg or more. With en tied high
-the supplies may ramp in any order: the rail peaks at most 28 mV over its final
-value and the vdd_pa current at most 1.92 times its final value at the five
-corners, and 48 mV and 2.21 times at the crossing ff_cold_high. With en low the IP draws 39-43 uA from
-vdd and 74-83 uA from vdd_pa at the five corners, and up to 354 uA from vdd at
-fast devices and 85 C (idle, make crossings).
+(ss_hot), settling 0.77 us or less (ss_cold_split), common-mode K 2.67 or
+more (ff_cold_high) and loop phase margin 49.6 deg or more (ss_cold_low).
+With en tied high the supplies may ramp in any order with the rail at most
+49 mV over its final value. The vdd_pa current peaks at most 1.79 times its
+final value at tt, ss_hot, ss_cold, ss_hot_lowrc and the crossings but
+ff_cold_high, and at 2.51 times at ff_cold and 2.25 times at ff_cold_high
+with 2 us ramps, over the design target of 2 (listed as sequence_current).
+With en low the IP draws 39-43 uA from vdd and 74-83 uA from vdd_pa at the
+five corners, and up to 337 uA from vdd at fast devices and 85 C (idle, make
+crossings).
 
 ## Drawn core
 
@@ -168,9 +183,10 @@ contacted, which leaves 0.95 ohm a side of gate resistance at typical poly;
 the extraction and the models hold none, so the top cell carries it as series
 resistors. doc/notes/extraction.rst gives what extraction moved, and
 doc/ratio_mismatch.rst splits the replica ratio's spread by its causes
-(`make mismatch`, recorded on the previous revision, whose loop regulated the
-rail itself). There, of a 3 sigma of 12.9 %, 7.8 % followed the replica drain
-offset that the OTA sets and 10.6 % the replica's own mismatch.
+(`make mismatch`, this revision). There, of a 3 sigma of 12.6 %, 0.6 %
+follows the replica drain offset that the OTA sets and 13 % the replica's own
+mismatch. doc/mismatch.rst records compress and idle under 20 samples at each
+of the five corners.
 
 ## Pins
 
@@ -178,7 +194,7 @@ offset that the OTA sets and 10.6 % the replica's own mismatch.
 |---|---|---|---|
 | rf_inp, rf_inn | RF input | 100 ohm differential | from the modulator |
 | rf_out | RF output | 50 ohm single-ended | to the antenna switch |
-| en | CMOS input, vdd domain | 0 or vdd | transmit enable, high active; passed to the bias and regulator once vcas is valid |
+| en | CMOS input, vdd domain | 0 or vdd | transmit enable, high active; passed to the bias and regulator once vcas is valid; drive may start 1.5 us after it rises |
 | iref | current input | 20 uA drawn out of the pin | reference from the bandgap |
 | vdd | supply | 1.62-1.98 V | regulator, driver, bias |
 | vdd_pa | supply | 3.0-3.6 V | power stage, vcas |
@@ -194,9 +210,9 @@ transmitter front-end thesis (section 4.2.2).
   while the drains swing past 5 V.
 - The open-loop gate-control buffer becomes a closed replica loop, so the
   quiescent current holds at 5.00-5.17 mA a side over the five corners (idle,
-  signoff run, extracted core) instead of following the LVT threshold. The
-  loop regulates a scaled copy of the rail, so that it does not undo the
-  rail's droop under drive. The LVT drain level
+  signoff run, extracted core) instead of following the LVT threshold. Once
+  settled the loop shifts to a slow gear, so that it does not undo the rail's
+  droop under drive. The LVT drain level
   that the loop copies sits on a diode near its zero-temperature-coefficient
   point, so it follows neither the poly corner nor vdd_pa.
 - The balun inductors carry a Q of 8, and the lattice is designed from a
@@ -221,13 +237,13 @@ targets from requirements.txt. Only a last line of SIGNOFF PASS from
 | `make test` | installs the Python packages, runs the known-answer tests, then `signoff run` on every configuration in signoff/, side by side (240 CPU minutes and 42 minutes on 8 cores in a clean-clone run of .ci/run, over the 30-minute aim; a 2-core machine would need about two hours) |
 | `make layout` | draws khumbu_pa_core into build/gds (`make layout-picture` remakes doc/khumbu_pa_core.png) |
 | `make extract` | extracts the core with `signoff extract` and merges its fingers into build/merged |
-| `make crossings` | runs idle, loop, compress, sparam and the four supply sequences at the five corners and seven crossings, and at the five corners compress with 32 ns steps, compress at 2.496, 2.6 and 2.69 GHz and the OFDM burst 20 dB lower, into doc/crossings.rst (about 140 CPU minutes; this revision's run took 56 minutes on 4 jobs beside other runs) |
+| `make crossings` | runs idle, loop, compress, sparam and the four supply sequences at the five corners and seven crossings, and at the five corners compress with 32 ns steps, compress at 2.496, 2.6 and 2.69 GHz and the OFDM burst 20 dB lower, into doc/crossings.rst (about 140 CPU minutes; this revision's run took 96 minutes on 4 jobs beside a sign-off and make mismatch) |
 | `make loadpull` | reruns the load-pull of the power stage at tt, ss_hot and ss_hot_lowrc into doc/loadpull (about 4 minutes on 3 cores) |
-| `make mismatch` | splits the replica ratio's spread over 20 samples by its causes into doc/ratio_mismatch.rst |
+| `make mismatch` | runs compress and idle under 20 mismatch samples at each of the five corners into doc/mismatch.rst, and splits the replica ratio's spread at tt by its causes into doc/ratio_mismatch.rst (about four CPU hours, on MISMATCH_JOBS cores, all of them by default; this revision's run took 87 minutes on 4 jobs beside a sign-off and make crossings) |
 | `make compare` | runs compress, sparam and loop with the schematic and the extracted core into doc/extraction.csv |
 | `make touchstone` | runs sparam at the five corners into build/touchstone/run and writes Touchstone files into build/touchstone, one set for each corner: the whole amplifier (rf_inp, rf_inn, rf_out) and the drain-port instance (inp, inn, dp, dn), single-ended and mixed mode (about 15 s on 3 cores) |
 | `make model` | compiles model/khumbu_pa.va with OpenVAF into build/model (make test does this first) |
-| `make imd3` | runs the two-tone bench at 5, 10 and 20 MHz spacing at the five corners with +4 dBm a tone at rf_out into doc/imd3.rst (about 250 CPU minutes; this revision's run took 73 minutes on 4 jobs beside other runs, and its 5 MHz run at ss_hot passed signoff's time-out) |
+| `make imd3` | runs the two-tone bench at 5, 10 and 20 MHz spacing at the five corners with +4 dBm a tone at rf_out into doc/imd3.rst (about 250 CPU minutes; its last run, on the rail-copy revision, took 73 minutes on 4 jobs beside other runs, and its 5 MHz run at ss_hot passed signoff's time-out) |
 | `make datasheet` | after `make test` and `make crossings`, draws the datasheet curves into doc/datasheet from the run folders of the last sign-off run and of make crossings (`make datasheet-plots` alone) and writes the results table doc/datasheet/results.rst from the values tables of both sign-off runs |
 
 `signoff sim signoff/khumbu.toml BENCH --corner tt` runs one bench at one
@@ -241,7 +257,7 @@ corner while designing.
 | layout/ | the klayout.db script of khumbu_pa_core and the finger merger of its extraction |
 | bench/ | ngspice decks: chain, compress (its stimulus in compress.inc, shared with core, compress_32ns, the band decks compress_2496, _2600 and _2690 and the model bench), sparam, loop, idle, sequence, twotone at three spacings (twotone.inc), the OFDM burst (burst.inc), the model's stepped-drive and OFDM decks, and the design benches balun, output and output_band |
 | model/ | the Verilog-A behavioural model |
-| khumbu/ | measurement code: ngspice output reading, tone power, compression and PAE, AM-PM and table EVM, mixed-mode S and stability factors, OFDM and EVM, mismatch splitting, worst-corner picking, Touchstone files, the curves of the datasheet, the behavioural model's equations and fit, the OFDM burst's envelope and in-band EVM estimator, the model and burst benches, and the post scripts of compress, sparam and twotone |
+| khumbu/ | measurement code: ngspice output reading, tone power, compression and PAE, AM-PM and table EVM, mixed-mode S and stability factors, OFDM and EVM, mismatch samples and their splitting, worst-corner picking, Touchstone files, the curves of the datasheet, the behavioural model's equations and fit, the OFDM burst's envelope and in-band EVM estimator, the model and burst benches, and the post scripts of compress, sparam and twotone |
 | tests/ | known-answer tests (pytest), inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations (whole amplifier, drawn core), the locked limits and the pending list |
 | scripts/, mk/ | the load-pull, crossings, mismatch and comparison runs, the datasheet curves, their make targets, and mk/crossings.toml, which adds the crossings to the sign-off configuration for make crossings |
