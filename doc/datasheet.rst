@@ -364,7 +364,14 @@ bias cell and the regulator only once vcas has been valid for 1-3 us
 (khumbu_enable), so en may be tied high while the supplies ramp, in any order.
 With vdd_pa 5 us ahead of vdd, vdd 5 us ahead of vdd_pa (both in 2 us), or
 both together in 2 us or 100 us, the rail peaks at most 49 mV over its final
-value everywhere (sequence bench, make crossings, extracted core). The vdd_pa
+value everywhere (sequence bench, make crossings, extracted core). After the
+2 us ramps the bias ends on its quiescent point (11.6-12.4 mA from vdd_pa).
+After the 100 us ramp it does not: the enable comes while the supplies are
+still rising, the loop shifts to its slow gear 1.3 us later, and the vdd_pa
+current stands at 1.5-111.6 mA at the end of the 140 us record (36.0 mA at
+tt), returning over milliseconds (note on supply sequencing). Until this is
+cured, en should rise only after both supplies have settled where they ramp
+over more than 2 us. The vdd_pa
 current peaks at most 1.79 times its final value at tt, ss_hot, ss_cold,
 ss_hot_lowrc and every crossing but ff_cold_high, and at 2.51 times at ff_cold
 and 2.25 times at ff_cold_high with 2 us ramps, over the design target of 2.
@@ -421,5 +428,8 @@ Open items
   2.5-5 MHz (2.69-3.25 MHz at the other corners).
 - The supply sequences raise the vdd_pa current to 2.51 times at ff_cold and 2.25 times its final value at
   the crossing ff_cold_high.
+- With en tied high and supplies ramped over 100 us, the bias ends far from
+  its quiescent point (1.5-111.6 mA from vdd_pa against 11.6-12.4 mA) and
+  returns over milliseconds; en should follow slow supply ramps.
 
 signoff/pending lists these with their figures.

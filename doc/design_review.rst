@@ -484,3 +484,19 @@ use.
        figure, which the am_pm target covers.
      - compress table_evm_db and am_pm_max_deg at every corner, and the burst
        on the project's window (model bench, signoff run): burst -32.9 to -37.7 dB, table EVM -30.95 to -35.62 dB, AM-PM 5.2-27.3 deg.
+   * - M3
+     - Supply ramp under the slow gear: with en tied high and both supplies
+       ramped over 100 us, the enable comes while they still rise and the
+       gear timer shifts the loop 1.3 us later, so the vdd_pa current ends
+       the 140 us record at 1.5-111.6 mA (36.0 mA at tt) against
+       11.6-12.4 mA after 2 us ramps, and returns over milliseconds.
+     - serious
+     - Open. A 0.1-0.3 ms power-good delay on a 30 nA copy of iref ended
+       every order on its quiescent point in scratch runs, but was not
+       landed: ngspice's 10 us transient fallback for the operating point
+       then leaves the IP disabled (doc/notes/supply-sequencing.rst). A
+       power-good that reads levels is the candidate. Until then the
+       datasheet asks for en after slow supply ramps.
+     - The sequence bench in make crossings (doc/crossings.rst), whose
+       verdict does not yet judge the final current; listed as
+       sequence_final_current in signoff/pending.

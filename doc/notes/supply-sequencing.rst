@@ -174,12 +174,77 @@ the enable time, and a run with no enable edge fails on its missing measure.
 With the rail copy
 ------------------
 
-make crossings on this revision (doc/crossings.rst, sequence group, extracted
-core) meets both targets at the five locked corners in every order, and the
-rail rises at most 28 mV over its final value. The vdd_pa current now peaks
+make crossings on the rail-copy revision (sequence group, extracted core)
+met both targets at the five locked corners in every order, and the
+rail rises at most 28 mV over its final value. The vdd_pa current peaked
 higher at fast devices, 1.92 times final at ff_cold with the 2 us ramps,
 against 1.03 before. Its cause has not been traced yet. At the crossing ff_cold_high the current reaches
 2.16-2.21 times final in the three 2 us orders, over the design target of 2,
 and the rail 48 mV over its final value. The 100 us ramp stays within 1.05
 times everywhere. No attempt has been made at this crossing yet. A slower
 preset, or the en edge held until the copy has settled, are the candidates.
+
+With the loop's two gears
+-------------------------
+
+Failure
+~~~~~~~
+
+make crossings on the revision with the two-gear loop (doc/crossings.rst,
+sequence group, extracted core) still reads every 100 us ramp as met, because
+its verdict compares peaks with finals. The finals themselves are wrong: with
+both supplies ramped over 100 us and en tied high, the vdd_pa current at the
+end of the 140 us record is 36.0 mA at tt, 3.2 mA at ss_hot, 87.1 mA at
+ss_cold, 3.0 mA at ss_hot_lowrc and 53.3 mA at ff_cold, and 1.5-111.6 mA at
+the crossings, where the 2 us ramps end on 11.6-12.4 mA. A scratch run of the
+same ramp at tt, taken on to 400 us, ends on 29.9 mA: the bias returns by
+about 2 mA in 100 us.
+
+Cause
+~~~~~
+
+The power-good passes en once vcas has been valid for 1-3 us. On a 100 us ramp
+the enable comes 60-82 us into the ramp (70 us at tt, with vdd at 1.24 V and
+vref still rising), and the gear timer shifts the loop to its slow gear
+1.3 us later. The fast gear has settled the bias on a half-risen supply, and
+the slow gear's stage, with a tail under 1 nA, brings it back slowly once the
+ramp ends: in the scratch run at tt the replica drain rose from 0.32 V to
+0.45 V, against 0.83 V of vref, in the 300 us after the ramp. The loop on
+the rail, which stayed fast, followed the ramp and ended it on 10.54 mA at tt,
+as after its 2 us ramps (table above).
+
+A second scratch run held vdd at 1.45 V while vdd_pa ramped over 100 us. vcas
+then tripped while vref stood at 0.39 V of its final 0.80 V, and the slow gear
+held 86 mA at tt, and 149 mA once vdd rose to 1.8 V.
+
+Attempt 1, not landed
+~~~~~~~~~~~~~~~~~~~~~
+
+The power-good delay was lengthened to 0.1-0.3 ms, long enough for supply
+ramps of up to about 0.2 ms to end: a 4 pF delay capacitor charged from a
+30 nA copy of iref, and the clearing NMOS with its source on the detect's
+diode, so that a valid vcas leaves it at zero gate voltage. In scratch runs of
+the sequence bench with 300 us records (420 us for the 100 us ramp) the enable
+came at 175-296 us; every order ended on 11.8-12.0 mA at tt, ss_cold, ff_cold
+and ff_cold_high, and the 100 us ramp on 12.5 mA at ff_hot_high.
+
+Two things stopped it. A minimum-length clearing NMOS leaks as much as the
+30 nA in a mismatch sample (idle, tt sample 1 held the delay node at 0.63 V); with a
+0.42/1 device that sample enabled. And when ngspice finds no operating point by gmin or
+source stepping, it runs a transient of 10 us, which a 0.1 ms delay leaves
+disabled: with the long NMOS, tt sample 7 of the idle bench read 0.35 mW and
+never settled. Every device added, removed or changed in type also moves the
+later mismatch draws of the kit models (vref of tt sample 2 went from
+0.885 V to 0.874 V), so make mismatch and the sign-off's mismatch rows are run
+again with the fix.
+
+Candidates: a power-good that reads levels rather than time, so that an
+operating point holds it at once (the vcas stack's current against a copy of
+its reference, and vdd against the pass device's headroom), or the transient
+fallback lengthened to 0.5 ms for every bench.
+
+The sequence bench's peak also depends on its step. At ff_cold the idle
+bench's own en edge peaks at 1.11 times final (1 ns steps), while a scratch
+run of the delayed enable read 1.76, 1.76 and 1.69 times with 2, 1 and 0.5 ns
+steps and 2.5-2.8 times with 10 ns steps. signoff/pending lists both items as
+sequence_current and sequence_final_current.

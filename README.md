@@ -134,6 +134,7 @@ marked:
 | IM3 asymmetry, 5, 10 and 20 MHz spacing (twotone) | <= 1 dB | 0.08-2.63 dB at 10 MHz on the rail-copy revision, not rerun | extracted core, make imd3 |
 | OP1dB across 2.496-2.69 GHz (compress_2496, _2600, _2690) | >= 14 dBm | 13.53 dBm at 2.69 GHz and ss_hot; 14.74 dBm or more at the other corners and frequencies | extracted core, make crossings |
 | Supply sequences: rail peak over final, vdd_pa current over final | <= 0.1 V, <= 2 times | rail within 49 mV everywhere; current met at four corners and every crossing but ff_cold_high, 2.51 times at ff_cold and 2.25 times at ff_cold_high | extracted core, make crossings |
+| Supply sequences: final vdd_pa current against the 2 us ramps' | within 5 % | missed after the 100 us ramp at every corner and crossing (1.5-111.6 mA against 11.6-12.4 mA, 36.0 mA at tt): the loop shifts to its slow gear before the ramp ends | extracted core, make crossings; doc/notes/supply-sequencing.rst |
 | AM-PM, largest up to OP1dB (compress am_pm_max_deg) | <= 8 deg | 5.2-27.3 deg (worst ff_cold) | extracted core, signoff run |
 | Table EVM at +5 dBm average (compress table_evm_db) | <= -31 dB | -30.95 dB (ss_hot_lowrc) to -35.62 dB (ff_cold) | extracted core, signoff run |
 | Rail droop by the OP1dB step (compress rail_drift_mv) | 5 mV | 31-67 mV, deliberate and flat | extracted core, signoff run |
@@ -234,7 +235,7 @@ targets from requirements.txt. Only a last line of SIGNOFF PASS from
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages, draws and extracts the core, then simulates the whole amplifier at tt (chain and compress benches) |
-| `make test` | installs the Python packages, runs the known-answer tests, then `signoff run` on every configuration in signoff/, side by side (240 CPU minutes and 42 minutes on 8 cores in a clean-clone run of .ci/run, over the 30-minute aim; a 2-core machine would need about two hours) |
+| `make test` | installs the Python packages, runs the known-answer tests, then `signoff run` on every configuration in signoff/, side by side (27.5 minutes on 8 cores in a clean-clone run of .ci/run on an otherwise idle machine, within the 30-minute aim; the planted fault varactor_tap reruns the model bench with its OFDM burst at the five corners, two at a time, and is the last 14 minutes of that run) |
 | `make layout` | draws khumbu_pa_core into build/gds (`make layout-picture` remakes doc/khumbu_pa_core.png) |
 | `make extract` | extracts the core with `signoff extract` and merges its fingers into build/merged |
 | `make crossings` | runs idle, loop, compress, sparam and the four supply sequences at the five corners and seven crossings, and at the five corners compress with 32 ns steps, compress at 2.496, 2.6 and 2.69 GHz and the OFDM burst 20 dB lower, into doc/crossings.rst (about 140 CPU minutes; this revision's run took 96 minutes on 4 jobs beside a sign-off and make mismatch) |
