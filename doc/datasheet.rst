@@ -431,5 +431,9 @@ Open items
 - With en tied high and supplies ramped over 100 us, the bias ends far from
   its quiescent point (1.5-111.6 mA from vdd_pa against 11.6-12.4 mA) and
   returns over milliseconds; en should follow slow supply ramps.
+- In the slow gear the rail follows vdd through the pass device's output
+  conductance: a 50 mV step of vdd moves the vdd_pa current by 10.5-16.5 %,
+  still 2.3-4.3 % after 0.5 ms (scratch runs, note on supply sequencing),
+  against the 5 % budget for a burst.
 
 signoff/pending lists these with their figures.

@@ -494,9 +494,13 @@ use.
      - Open. A 0.1-0.3 ms power-good delay on a 30 nA copy of iref ended
        every order on its quiescent point in scratch runs, but was not
        landed: ngspice's 10 us transient fallback for the operating point
-       then leaves the IP disabled (doc/notes/supply-sequencing.rst). A
-       power-good that reads levels is the candidate. Until then the
+       then leaves the IP disabled (doc/notes/supply-sequencing.rst). The
+       slow gear's rail also follows vdd through the pass device's output
+       conductance (a 50 mV step moves the current by 10.5-16.5 %), so the
+       shift must wait for vdd within 15-25 mV of final; a pass device held
+       at its current in the slow gear is the candidate. Until then the
        datasheet asks for en after slow supply ramps.
      - The sequence bench in make crossings (doc/crossings.rst), whose
-       verdict does not yet judge the final current; listed as
-       sequence_final_current in signoff/pending.
+       verdict does not yet judge the final current, and scratch runs of a
+       vdd step; listed as sequence_final_current and slow_gear_supply in
+       signoff/pending.

@@ -238,10 +238,37 @@ later mismatch draws of the kit models (vref of tt sample 2 went from
 0.885 V to 0.874 V), so make mismatch and the sign-off's mismatch rows are run
 again with the fix.
 
-Candidates: a power-good that reads levels rather than time, so that an
-operating point holds it at once (the vcas stack's current against a copy of
-its reference, and vdd against the pass device's headroom), or the transient
-fallback lengthened to 0.5 ms for every bench.
+The slow gear's rail follows vdd
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Scratch runs then showed that a timely enable alone does not suffice. With
+vdd_pa up, vdd held at 1.6 V while en rose and the gear shifted, then taken
+to its corner value, the vdd_pa current rose by 41 % at tt (1.6 to 1.8 V),
+94 % at ff_cold (to 1.98 V), and 3.9-4.7 % at ss_hot and ss_cold (to
+1.62 V). From 1.45 V it rose by 51-182 %. A 50 mV step of vdd in the slow
+gear, with the supplies settled before en, moves the vdd_pa current by
++10.5 to +16.5 % 10 us after it, +7.8 to +14.4 % at 100 us and +2.3 to +4.3 %
+at 500 us at tt, ss_hot, ss_cold and ff_cold (all signoff sim on the models
+configuration, extracted core; the step bench drives vdd from a PWL source
+with a 1 us edge 10 us after an en edge at 0.2 us and records 2 ms).
+
+The pass device is short (L = 0.35 um) and its source sits on vdd through
+30 ohm. In the slow gear its gate follows vdd through the Miller capacitor and
+the second stage, so its Vsg held within 5 mV over the 0.2 V at tt, but its
+source-drain voltage grows with vdd, and through its output conductance the
+rail rose by 30 mV, about 150 mV per volt of vdd. Only the slow gear returns
+that, over about 0.5 ms. The fast gear returns it within its settling. So the shift
+must wait until vdd is within some 15-25 mV of its final value, which no level
+detect can tell over 1.62-1.98 V, and a supply step in use moves the bias
+beyond the 5 % budget for a burst. signoff/pending lists this as
+slow_gear_supply.
+
+Candidates: a pass device of lower output conductance (longer, and wider to
+match, with the second stage and the fast gear's margin redone), or a local
+loop in the slow gear that holds the pass device's current rather than its
+gate, which would also leave the rail load alone to set the droop; then a
+power-good that holds the fast gear until the supplies have stopped rising,
+for the ramps that remain.
 
 The sequence bench's peak also depends on its step. At ff_cold the idle
 bench's own en edge peaks at 1.11 times final (1 ns steps), while a scratch

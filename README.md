@@ -135,6 +135,7 @@ marked:
 | OP1dB across 2.496-2.69 GHz (compress_2496, _2600, _2690) | >= 14 dBm | 13.53 dBm at 2.69 GHz and ss_hot; 14.74 dBm or more at the other corners and frequencies | extracted core, make crossings |
 | Supply sequences: rail peak over final, vdd_pa current over final | <= 0.1 V, <= 2 times | rail within 49 mV everywhere; current met at four corners and every crossing but ff_cold_high, 2.51 times at ff_cold and 2.25 times at ff_cold_high | extracted core, make crossings |
 | Supply sequences: final vdd_pa current against the 2 us ramps' | within 5 % | missed after the 100 us ramp at every corner and crossing (1.5-111.6 mA against 11.6-12.4 mA, 36.0 mA at tt): the loop shifts to its slow gear before the ramp ends | extracted core, make crossings; doc/notes/supply-sequencing.rst |
+| vdd_pa current after a 50 mV step of vdd in the slow gear | within 5 % (burst budget) | +10.5 to +16.5 % 10 us after it, +2.3 to +4.3 % after 0.5 ms | extracted core, scratch runs of signoff sim recorded in doc/notes/supply-sequencing.rst |
 | AM-PM, largest up to OP1dB (compress am_pm_max_deg) | <= 8 deg | 5.2-27.3 deg (worst ff_cold) | extracted core, signoff run |
 | Table EVM at +5 dBm average (compress table_evm_db) | <= -31 dB | -30.95 dB (ss_hot_lowrc) to -35.62 dB (ff_cold) | extracted core, signoff run |
 | Rail droop by the OP1dB step (compress rail_drift_mv) | 5 mV | 31-67 mV, deliberate and flat | extracted core, signoff run |
