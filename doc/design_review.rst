@@ -400,11 +400,12 @@ a run. Figures in the last column are from this revision unless marked.
        valid. The sequence bench adds vdd first and a 100 us ramp of both
        supplies.
      - sequence bench at every corner and crossing (make crossings,
-       doc/crossings.rst), both targets judged in every order: met at the
-       five corners (rail at most 28 mV over final, vdd_pa current at most
-       1.92 times final at ff_cold) and missed at the crossing ff_cold_high
-       (2.21 times), listed as sequence_current; see
-       doc/notes/supply-sequencing.rst.
+       doc/crossings.rst), both targets judged in every order: rail at most
+       49 mV over final everywhere; vdd_pa current at most 1.79 times final
+       but at ff_cold (2.51 times) and the crossing ff_cold_high (2.25
+       times), listed as sequence_current. The 100 us ramp ends on a wrong
+       bias under the loop's slow gear (row M3 of the review of the memory
+       cure); see doc/notes/supply-sequencing.rst.
    * - V5
      - OP1dB at the upper band edge: 13.0 dBm at 2.69 GHz and ss_hot
        against 15.9 dBm at 2.5 GHz.

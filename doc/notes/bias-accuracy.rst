@@ -114,6 +114,17 @@ OP1dB step of compress, so the shift of the operating point is a fraction of
 the ripple. A whole long burst was not simulated, because the slow gear's time
 constant would need milliseconds of RF.
 
+Supply steps and slow ramps
+---------------------------
+
+What the slow gear holds is the pass gate against vdd, not the pass device's
+current. Its output conductance then carries vdd onto the rail: a 50 mV step
+of vdd moves the quiescent current by 10.5-16.5 %, still 2.3-4.3 % after
+0.5 ms, and a supply still ramping when the gear shifts leaves the bias wrong
+for milliseconds (scratch runs and make crossings, note on supply
+sequencing). Both are open in signoff/pending as slow_gear_supply and
+sequence_final_current.
+
 Attempts
 --------
 

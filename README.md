@@ -162,7 +162,9 @@ those benches judge holds at every crossing: OP1dB is 15.99 dBm or more
 (ss_hot), settling 0.77 us or less (ss_cold_split), common-mode K 2.67 or
 more (ff_cold_high) and loop phase margin 49.6 deg or more (ss_cold_low).
 With en tied high the supplies may ramp in any order with the rail at most
-49 mV over its final value. The vdd_pa current peaks at most 1.79 times its
+49 mV over its final value, but after the 100 us ramp the bias ends far from
+its quiescent point, because the loop shifts to its slow gear before the
+ramp ends (sequence_final_current). The vdd_pa current peaks at most 1.79 times its
 final value at tt, ss_hot, ss_cold, ss_hot_lowrc and the crossings but
 ff_cold_high, and at 2.51 times at ff_cold and 2.25 times at ff_cold_high
 with 2 us ramps, over the design target of 2 (listed as sequence_current).
