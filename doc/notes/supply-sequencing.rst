@@ -263,8 +263,15 @@ detect can tell over 1.62-1.98 V, and a supply step in use moves the bias
 beyond the 5 % budget for a burst. signoff/pending lists this as
 slow_gear_supply.
 
-Candidates: a pass device of lower output conductance (longer, and wider to
-match, with the second stage and the fast gear's margin redone), or a local
+Attempt (scratch, not landed): the pass device at 2000/0.7 in place of
+1000/0.35, its preset copy scaled alike. The 50 mV step then moved the
+current by 6.3 % at tt and 5.7 % at ff_cold 10 us after it (10.5 and 11.2 %
+before), but the fast gear's phase margin fell to 44.9 deg at ss_hot_lowrc,
+under the 45 deg row, and 51.7 deg at tt (loop bench), because the doubled
+gate area loads the second stage.
+
+Candidates: a pass device of lower output conductance with the second stage
+redone for its larger gate, or a local
 loop in the slow gear that holds the pass device's current rather than its
 gate, which would also leave the rail load alone to set the droop; then a
 power-good that holds the fast gear until the supplies have stopped rising,
