@@ -492,7 +492,7 @@ use.
        the 140 us record at 1.5-111.6 mA (36.0 mA at tt) against
        11.6-12.4 mA after 2 us ramps, and returns over milliseconds.
      - serious
-     - Open. A 0.1-0.3 ms power-good delay on a 30 nA copy of iref ended
+     - Open. A 0.1-0.3 ms power-good delay on a 14 nA copy of iref ended
        every order on its quiescent point in scratch runs, but was not
        landed: ngspice's 10 us transient fallback for the operating point
        then leaves the IP disabled (doc/notes/supply-sequencing.rst). The

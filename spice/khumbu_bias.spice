@@ -25,7 +25,7 @@ xm4c o4 iref s4 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.16 as=1.74 p
 xs4 fol enb o4 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm5 s5 gm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74          ; 20 uA for the vcas generator, never switched
 xm5c nc iref s5 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-xm6 islow gm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42     ; about 30 nA for the loop's slow stage, never switched
+xm6 islow gm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42     ; 11-15 nA over the corners for the loop's slow stage, never switched
 
 * DRIVER GATE BIAS
 xmd vbd vbd vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16       ; two driver fingers, mirrored 24 times

@@ -33,9 +33,9 @@ xcr vrail snub sky130_fd_pr__cap_mim_m3_1 w=50 l=50       ; 5 pF at the centre t
 xrsnub snub vss sky130_fd_pr__res_generic_po w=6 l=1.2    ; 10 ohm damps the common-mode gate resonance near 5 GHz
 
 * GATE SENSE
-xrgp outp gmid vss sky130_fd_pr__res_high_po w=0.35 l=19   ; 20 kohm
+xrgp outp gmid vss sky130_fd_pr__res_high_po w=0.35 l=19   ; 20 kohm, high against the gate node's RF impedance, so the pair averages the two power gates without loading the driver
 xrgn outn gmid vss sky130_fd_pr__res_high_po w=0.35 l=19
-xcs gmid vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16         ; 0.5 pF, pole near 30 MHz
+xcs gmid vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16         ; 0.5 pF, pole near 30 MHz, ten times the fast gear's crossover; the replica filter at gsense follows it
 
 * AM-PM COMPENSATION
 * The power gates lose capacitance with the square of the drive. Each varactor

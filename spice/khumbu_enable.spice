@@ -22,8 +22,8 @@ xand en pg vss vss vdd vdd enq sky130_fd_sc_hd__and2_1                          
 * LOOP GEAR
 * The bias loop runs fast for its start-up and is slowed once it has settled.
 * The timer restarts at every enable, and is cleared at once when enq falls.
-xqi enq vss vss vdd vdd enqb sky130_fd_sc_hd__inv_1
-xrt enq timer vss sky130_fd_pr__res_high_po w=0.35 l=445                                               ; 470 kohm
+xqi enq vss vss vdd vdd enqb sky130_fd_sc_hd__inv_1                                                   ; smallest kit logic
+xrt enq timer vss sky130_fd_pr__res_high_po w=0.35 l=445                                               ; 470 kohm, with xct past the fast gear's settling
 xct timer vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45                                                    ; 4 pF, 1.3 us to half of vdd
 xnt timer enqb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58         ; clears the timer while disabled
 xi3 timer vss vss vdd vdd slowb sky130_fd_sc_hd__inv_1

@@ -44,7 +44,7 @@ xlb of d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=4 ad=2.61 as=3.48 pd=1
 * then meets only the flat droop of the rail load, while the quiescent point is
 * still held from the power gates. The slow stage is always on, so nothing in
 * it moves at the shift.
-xsi slow vss vss vdd vdd slowb sky130_fd_sc_hd__inv_1
+xsi slow vss vss vdd vdd slowb sky130_fd_sc_hd__inv_1                                                   ; smallest kit logic, the switches' other phase
 xtn of slowb o1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58            ; o1 carries only the fast stage's signal current
 xtp of slow o1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58             ; opposite channel charge at the shift
 xkn of slow d1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58             ; parks the fast stage balanced
@@ -54,10 +54,10 @@ xkp of slowb d1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 * Biased while disabled, when both its inputs sit on vref, so its nA nodes are
 * already balanced when the gear shifts. Its mirror is small for the same reason:
 * the mirror pole lies several times above the slow crossover.
-xsd islow islow vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1 nf=2 ad=0.122 as=0.244 pd=1.42 ps=2.84     ; two units, so the next copy is a fortieth
-xse sp islow vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42      ; one unit of the tail's length, under 1 nA
+xsd islow islow vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1 nf=2 ad=0.122 as=0.244 pd=1.42 ps=2.84     ; two units, so xse, twenty times longer, copies about a twentieth
+xse sp islow vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42      ; one unit of the tail's length, 0.5-1.0 nA over the corners
 xsp sp sp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42        ; same as the tail, so it copies 1:1
-xs2 st sp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42        ; under 1 nA tail, weak inversion
+xs2 st sp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42        ; 0.5-1.0 nA tail, weak inversion, so the slow crossover stays under 1 kHz
 xsa sc ga st vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58              ; PMOS, so st follows vref down at enable; narrow, so st clears o1 by 0.12 V at 1.98 V and 85 C
 xsb o1 vref st vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsc sc sc sn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58              ; cascoded mirror, its output sees the diode's drain voltage

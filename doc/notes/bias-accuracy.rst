@@ -28,11 +28,11 @@ The loop has two gears:
 - Slow, from a timer in khumbu_enable (470 kohm and 4 pF from enq, 0.79-1.42 us
   after en over the corners): the fast first stage is parked on its own mirror
   diode, so its currents and node voltages do not change, and a PMOS-input
-  stage with a tail under 1 nA alone drives o1. The crossover falls to
+  stage with a tail of 0.5-1.0 nA alone drives o1. The crossover falls to
   0.34-0.83 kHz with 89 deg of margin. The envelope meets only the flat droop
   of the 170 ohm rail load, while the mean of the power gates is still held.
 
-The slow stage is biased while disabled, from a never-switched 30 nA branch of
+The slow stage is biased while disabled, from a never-switched branch of 11-15 nA (operating point at the five corners, schematic) of
 the bias cell (islow), and its inputs then both sit on vref, so its nA nodes
 are already balanced when the gear shifts. Its NMOS mirror is cascoded and
 small (2/4), which keeps its pole several times above the slow crossover and

@@ -207,7 +207,7 @@ The power-good passes en once vcas has been valid for 1-3 us. On a 100 us ramp
 the enable comes 60-82 us into the ramp (70 us at tt, with vdd at 1.24 V and
 vref still rising), and the gear timer shifts the loop to its slow gear
 1.3 us later. The fast gear has settled the bias on a half-risen supply, and
-the slow gear's stage, with a tail under 1 nA, brings it back slowly once the
+the slow gear's stage, with a tail of 0.5-1.0 nA, brings it back slowly once the
 ramp ends: in the scratch run at tt the replica drain rose from 0.32 V to
 0.45 V, against 0.83 V of vref, in the 300 us after the ramp. The loop on
 the rail, which stayed fast, followed the ramp and ended it on 10.54 mA at tt,
@@ -222,14 +222,14 @@ Attempt 1, not landed
 
 The power-good delay was lengthened to 0.1-0.3 ms, long enough for supply
 ramps of up to about 0.2 ms to end: a 4 pF delay capacitor charged from a
-30 nA copy of iref, and the clearing NMOS with its source on the detect's
+14 nA copy of iref (at tt, like the slow stage's), and the clearing NMOS with its source on the detect's
 diode, so that a valid vcas leaves it at zero gate voltage. In scratch runs of
 the sequence bench with 300 us records (420 us for the 100 us ramp) the enable
 came at 175-296 us; every order ended on 11.8-12.0 mA at tt, ss_cold, ff_cold
 and ff_cold_high, and the 100 us ramp on 12.5 mA at ff_hot_high.
 
 Two things stopped it. A minimum-length clearing NMOS leaks as much as the
-30 nA in a mismatch sample (idle, tt sample 1 held the delay node at 0.63 V); with a
+14 nA in a mismatch sample (idle, tt sample 1 held the delay node at 0.63 V); with a
 0.42/1 device that sample enabled. And when ngspice finds no operating point by gmin or
 source stepping, it runs a transient of 10 us, which a 0.1 ms delay leaves
 disabled: with the long NMOS, tt sample 7 of the idle bench read 0.35 mW and
