@@ -6,6 +6,7 @@ core: drawn power core in the whole amplifier, stepped-drive compression at 2.5 
 .include spice/khumbu_driver.spice
 .include spice/khumbu_output.spice
 .include spice/khumbu_enable.spice
+.include spice/khumbu_hold.spice
 .include spice/khumbu.spice
 .include bench/compress.inc
 .end

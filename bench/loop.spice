@@ -19,7 +19,8 @@ xbuf a 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 
 * LOOP GEAR
 * The regulator's gear is driven from the bench, so that both gears can be
-* opened at one operating point; the enable cell's own timer output is left open.
+* opened at one operating point; the enable cell's own timer output goes only
+* to the hold cell, whose gear output is left open.
 vgear b 0 dc 0
 xbgear b 0 0 vdd vdd slow sky130_fd_sc_hd__buf_2
 
@@ -35,6 +36,7 @@ xreg enq slow rep_ota vref ibias islow vdd 0 vrail_r khumbu_regulator
 xdrv rf_inp rf_inn gp gn vrail_d vbd gmid 0 khumbu_driver
 xcore gp_g gn_g dp dn vcas_g gsense rep vss_c khumbu_pa_core
 xout dp dn vdd_pa 0 rf_out khumbu_output
+xhold timer_out enq vdd vcas_b islow 0 hold_out vbd khumbu_hold
 
 * LOOP PROBE
 * The return side is rep (mirror, replica, route); the forward side is the

@@ -29,7 +29,7 @@ xdut rf_inp rf_inn rf_out en iref vdd vdd_pa 0 khumbu
 
 .control
 set num_threads=1
-save vdd_src vdd_pa_src i(vvdd_pa) xdut.xamp.enq xdut.xamp.vrail_d xdut.xamp.gp xdut.xamp.gn xdut.dp xdut.dn
+save vdd_src vdd_pa_src i(vvdd_pa) xdut.xamp.enq xdut.xamp.slow xdut.xamp.vrail_d xdut.xamp.gp xdut.xamp.gn xdut.dp xdut.dn
 + xdut.xamp.vcas_c xdut.xamp.xcore.sp xdut.xamp.xcore.sn
 
 * ORDERS
@@ -49,11 +49,13 @@ foreach order together pa_first vdd_first together_100us
   end
   let tstop = 20u
   let tmax = 2n
+  * The slow ramp runs on past the gear shift, which waits up to about 1 ms after
+  * the supplies stop, so that its final is the slow gear's.
   if run = 4
     alterparam t_pa = 1u
     alterparam ramp = 100u
     reset
-    let tstop = 140u
+    let tstop = 1.3m
     let tmax = 20n
   end
   let tfinal = tstop - 0.5u
@@ -84,6 +86,14 @@ foreach order together pa_first vdd_first together_100us
   echo "{$order}_gate_peak_v = $&gate_peak"
   echo "{$order}_lvt_drain_peak_v = $&drain_peak"
   echo "{$order}_cascode_dg_peak_v = $&dg_peak"
+  * Only the slow ramp's record reaches the gear shift, and a run that ends
+  * without it has no shift time, which voids the run.
+  if run = 4
+    let vhalf = v(vdd_src)[length(vdd_src) - 1]/2
+    meas tran t_shift when v(xdut.xamp.slow)=$&vhalf rise=1 > /dev/null
+    let shift_us = t_shift*1e6
+    echo "{$order}_shift_us = $&shift_us"
+  end
 end
 .endc
 .end

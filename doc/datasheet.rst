@@ -35,7 +35,7 @@ lattice balun combines the two drains into rf_out.
   rf_inn -->           | gmid                                                      |
                        +--> replica gate    [khumbu_pa_core, drawn: LVT CS, 5 V cascode, replica] --> dp/dn
                                                                                    |
-  en --> [khumbu_enable: power-good, gear timer] --> enq, slow
+  en --> [khumbu_enable: power-good, gear timer] --> enq, gear --> [khumbu_hold: supply hold, vbd rest] --> slow
                                   [khumbu_output: feed L, 5 GHz traps, lattice balun] --> rf_out
 
 Pins
@@ -203,20 +203,20 @@ are played on the same source envelope and judged the same way.
      - vcas ripple (mV)
      - vdd, vdd_pa power (mW)
    * - tt
-     - -36.86
-     - -39.84
-     - -39.96
-     - 0.27
-     - 12.8
-     - 0.58
-     - 19.1, 53.2
+     - -37.22
+     - -39.83
+     - -39.95
+     - 0.26
+     - 12.7
+     - 0.59
+     - 19.1, 53.8
    * - ss_hot
-     - -34.24
-     - -34.98
-     - -34.93
+     - -34.23
+     - -34.97
+     - -34.92
      - 0.19
      - 23.0
-     - 0.76
+     - 0.77
      - 16.5, 49.5
    * - ss_cold
      - -33.91
@@ -224,29 +224,29 @@ are played on the same source envelope and judged the same way.
      - -34.41
      - 0.17
      - 12.9
-     - 0.50
+     - 0.51
      - 17.6, 48.8
    * - ss_hot_lowrc
-     - -32.86
-     - -34.20
-     - -34.22
+     - -32.85
+     - -34.19
+     - -34.21
      - 0.35
      - 17.1
      - 1.14
      - 18.1, 48.8
    * - ff_cold
-     - -37.65
-     - -44.58
-     - -44.64
+     - -37.77
+     - -44.57
+     - -44.63
      - 0.34
      - 8.5
-     - 0.77
-     - 21.8, 57.4
+     - 0.78
+     - 21.9, 58.1
 
 The transistors meet -31 dB at every corner. At ss_hot and ss_cold they lie
 within 0.74 dB of the table, so what is left of the envelope-rate memory is
-small, and 1.35 dB at ss_hot_lowrc. At tt and ff_cold the table on this window
-lies near or below the burst's linear floor (-42.9 dB at tt and
+small, and 1.34 dB at ss_hot_lowrc. At tt and ff_cold the table on this window
+lies near or below the burst's linear floor (-43.0 dB at tt and
 -39.0 dB at ff_cold with the same burst 20 dB lower, burst_floor, make
 crossings), and the transistors cannot come within 1 dB of it without a
 flatter gain across the band. The ripple is the peak-to-peak of each node
@@ -305,18 +305,18 @@ times oversampled) runs through it as PWL I and Q for EVM.
    * - ss_hot
      - 15.99
      - 15.99
-     - -33.12
-     - -33.18
+     - -33.10
+     - -33.16
    * - ss_cold
      - 18.05
      - 18.05
-     - -33.53
+     - -33.52
      - -33.64
    * - ss_hot_lowrc
      - 16.60
      - 16.61
-     - -30.88
-     - -30.95
+     - -30.87
+     - -30.94
    * - ff_cold
      - 19.68
      - 19.65
@@ -325,13 +325,13 @@ times oversampled) runs through it as PWL I and Q for EVM.
 
 The model's EVM agrees with the table EVM of compress within 0.12 dB at every
 corner, and its OP1dB with the transistors' within 0.03 dB. The worst corner
-is ss_hot_lowrc, with 2.88 dB of margin under the -28 dB limit. At ff_cold the
+is ss_hot_lowrc, with 2.87 dB of margin under the -28 dB limit. At ff_cold the
 dip term sits on its upper bound of 0.9, where it and the expansion term
 nearly cancel. Neither the OP1dB nor the EVM agreement suffers there.
 
 The model has no memory. The burst above checks it on the transistors: on
 the same window the model's EVM follows the table's within 0.12 dB, and the
-transistors' lies 0.47-1.35 dB above it at ss_hot, ss_cold and ss_hot_lowrc
+transistors' lies 0.47-1.34 dB above it at ss_hot, ss_cold and ss_hot_lowrc
 (model_burst_error_db).
 
 The planted fault varactor_tap takes the AM-PM varactors' channel bias from the
@@ -341,17 +341,17 @@ evm row fails, as the sign-off's fault check shows.
 Enable, supplies and sequencing
 -------------------------------
 
-With en low the IP draws 39-43 uA from vdd and 74-83 uA from vdd_pa at the five
+With en low the IP draws 40-43 uA from vdd and 74-83 uA from vdd_pa at the five
 corners (idle, signoff run), which matters in the receive slots of a TDD
 frame. The vdd_pa figure includes 20 uA that the vcas follower keeps while
-disabled. At fast devices and 85 C the vdd current rises to 295-354 uA
+disabled. At fast devices and 85 C the vdd current rises to 279-337 uA
 (ff_hot_low and ff_hot_high, idle, make crossings).
 
 The bias loop runs fast from the qualified enable, with a crossover of
 2.3-3.2 MHz, and its timer shifts it to a slow gear 0.79-1.42 us after en
 (idle shift_us), with a crossover of 0.34-0.83 kHz (loop bench, signoff run).
-The shift moves the quiescent current by -0.14 to -0.02 %, and over the 5 ms after
-it at 85 C the current moves by -0.55 to +0.31 % (idle, signoff run). Drive should
+The shift moves the quiescent current by -0.16 to -0.02 %, and over the 5 ms after
+it at 85 C the current moves by -0.55 to +0.06 % (idle, signoff run). Drive should
 start at least 1.5 us after en. Drive that arrives before the shift is taken
 by the fast gear as a lower rail: at tt a -4 dBm tone across the shift left
 the quiescent current at 12.2 mA against 4.9 mA once it stopped, and the slow
@@ -362,22 +362,28 @@ When en rises, the pass device's gate is preset to the bias of a
 diode-connected copy, so the rail does not overshoot. The en pin reaches the
 bias cell and the regulator only once vcas has been valid for 1-3 us
 (khumbu_enable), so en may be tied high while the supplies ramp, in any order.
-With vdd_pa 5 us ahead of vdd, vdd 5 us ahead of vdd_pa (both in 2 us), or
-both together in 2 us or 100 us, the rail peaks at most 49 mV over its final
-value everywhere (sequence bench, make crossings, extracted core). After the
-2 us ramps the bias ends on its quiescent point (11.6-12.4 mA from vdd_pa).
-After the 100 us ramp it does not: the enable comes while the supplies are
-still rising, the loop shifts to its slow gear 1.3 us later, and the vdd_pa
-current stands at 1.5-111.6 mA at the end of the 140 us record (36.0 mA at
-tt), returning over milliseconds (note on supply sequencing). Until this is
-cured, en should rise only after both supplies have settled where they ramp
-over more than 2 us. The vdd_pa
-current peaks at most 1.79 times its final value at tt, ss_hot, ss_cold,
-ss_hot_lowrc and every crossing but ff_cold_high, and at 2.51 times at ff_cold
-and 2.25 times at ff_cold_high with 2 us ramps, over the design target of 2.
-The rail copy held ff_cold to 1.92 times. The LVT gate peaks at 0.91 V, the
-LVT drain at 1.60 V and the cascode drain to gate at 3.50 V over every order
-and crossing.
+khumbu_hold then keeps the loop in its fast gear until both supplies have
+stopped rising, and shifts it some 0.2-0.8 ms after they stop; while disabled
+it holds the driver gate line near its threshold, so that a power-up starts
+from where an en edge does. With vdd_pa 5 us ahead of vdd, vdd 5 us ahead of
+vdd_pa (both in 2 us), or both together in 2 us or 100 us, the rail peaks at
+most 47 mV over its final value and the vdd_pa current at most 1.76 times its
+final value (ff_hot_high), 1.36 times at ff_cold (sequence bench, make
+crossings, extracted core). The 100 us ramp runs on past the gear shift and
+ends within 0.6 % of the 2 us orders' final current at every corner and
+crossing. The LVT gate peaks at 0.73 V, the LVT drain at 1.60 V and the
+cascode drain to gate at 3.46 V over every order and crossing. By its
+coupling against its sink the hold should cover ramps of up to about 0.2 ms,
+an estimate, since the slowest ramp run is 100 us; where a supply ramps more
+slowly, en should rise only once it has settled, because the slow gear
+follows vdd (below). A late vdd_pa alone, ramped over 100 us 0.7 ms after
+vdd, also holds the gear until vref has settled (scratch runs at tt, ss_cold
+and ff_hot_high, note on supply sequencing).
+
+In the slow gear the quiescent current follows vdd through the pass device's
+output conductance: a 50 mV step of vdd moves it by 12.3-17.9 % 10 us after
+the step and by 1.0-4.4 % after 0.5 ms (supply_step bench, make crossings),
+against the 5 % budget for a burst. vdd should be held steady through a burst.
 
 Changes from the 0.18 um original
 ---------------------------------
@@ -407,33 +413,28 @@ Open items
 
 - Under mismatch the slow stage's offset differs from the fast stage's, so
   the quiescent current moves from the fast gear's value to the slow gear's
-  over the first millisecond after the shift, by -11.4 to +8.2 % at tt (make
+  over the first millisecond after the shift, by -11.4 to +8.1 % at tt (make
   mismatch), against the 5 % budget for a burst.
-- On the burst, the transistors lie 3.0 and 6.9 dB above the table at tt and
+- On the burst, the transistors lie 2.6 and 6.8 dB above the table at tt and
   ff_cold, where the linear floor of the band's gain tilt sets them, and
-  1.35 dB at ss_hot_lowrc, against a design target of 1 dB.
+  1.34 dB at ss_hot_lowrc, against a design target of 1 dB.
 - The rail's impedance varies by 1.05-1.45 dB from 0.1 to 40 MHz.
-- OP1dB falls to 13.53 dBm at 2.69 GHz and ss_hot, against a design target
+- OP1dB falls to 13.54 dBm at 2.69 GHz and ss_hot, against a design target
   of 14 dBm across the band.
 - Two-tone IMD3 misses its stretch limit at four corners, and the IM3
   asymmetry reaches 2.8 dB against a design target of 1 dB (rail-copy
   revision, not rerun).
 - AM-PM reaches 5.2-27.3 deg up to OP1dB against a design target of 8 deg, and
-  the table EVM of compress is -30.95 dB at ss_hot_lowrc against -31 dB.
+  the table EVM of compress is -30.94 dB at ss_hot_lowrc against -31 dB.
 - The driver's drain trough falls under its Vdsat at the OP1dB step at four
   corners, so the driver sets the 1-dB point.
 - The rail droops 31-67 mV by the OP1dB step against the old target of 5 mV,
   now by design.
 - The bias loop's fast gear crosses over at 2.32 MHz at ss_hot against
   2.5-5 MHz (2.69-3.25 MHz at the other corners).
-- The supply sequences raise the vdd_pa current to 2.51 times at ff_cold and 2.25 times its final value at
-  the crossing ff_cold_high.
-- With en tied high and supplies ramped over 100 us, the bias ends far from
-  its quiescent point (1.5-111.6 mA from vdd_pa against 11.6-12.4 mA) and
-  returns over milliseconds; en should follow slow supply ramps.
 - In the slow gear the rail follows vdd through the pass device's output
-  conductance: a 50 mV step of vdd moves the vdd_pa current by 10.5-16.5 %,
-  still 2.3-4.3 % after 0.5 ms (scratch runs, note on supply sequencing),
-  against the 5 % budget for a burst.
+  conductance: a 50 mV step of vdd moves the vdd_pa current by 12.3-17.9 %
+  10 us after it and still 1.0-4.4 % after 0.5 ms (supply_step bench, make
+  crossings), against the 5 % budget for a burst.
 
 signoff/pending lists these with their figures.

@@ -49,11 +49,10 @@ Serious findings
      - Replica gate from gsense, vref from a g5v0d10v5 follower on vcas,
        vcas from the reference current.
      - idle.ratio_error_pct (stretch row, mismatch) and gate_offset_mv at
-       every corner. The replica gate now hangs on the rail's copy (V1), so
-       the ratio rests on the copy's matching: -0.6 to +1.8 % over the
-       corners, but a 3 sigma of 53 % over 20 mismatch samples at tt
-       (signoff run), against 12.9 % with the rail in the loop. Listed as
-       replica_ratio_spread.
+       every corner. The rail's copy (V1) took the ratio's 3 sigma to 53 %;
+       with the replica on the power gates again (M1) it is -12.5 to
+       +12.1 % over 20 mismatch samples at tt (signoff run), against the
+       design target of 15 %.
    * - R4
      - OP1dB at ss_hot near 13.2 dBm with a 200 ohm load and a 0.5 mm
        cascode.
@@ -400,12 +399,12 @@ a run. Figures in the last column are from this revision unless marked.
        valid. The sequence bench adds vdd first and a 100 us ramp of both
        supplies.
      - sequence bench at every corner and crossing (make crossings,
-       doc/crossings.rst), both targets judged in every order: rail at most
-       49 mV over final everywhere; vdd_pa current at most 1.79 times final
-       but at ff_cold (2.51 times) and the crossing ff_cold_high (2.25
-       times), listed as sequence_current. The 100 us ramp ends on a wrong
-       bias under the loop's slow gear (row M3 of the review of the memory
-       cure); see doc/notes/supply-sequencing.rst.
+       doc/crossings.rst), the three targets judged in every order: rail at
+       most 47 mV over final, vdd_pa current at most 1.76 times final
+       (ff_hot_high), and every order's final within 0.6 % of the first
+       order's. The peak of 2.51 times at ff_cold came from the driver gate
+       line starting at vss after a power-up; khumbu_hold now holds it at its
+       rest level while disabled (doc/notes/supply-sequencing.rst).
    * - V5
      - OP1dB at the upper band edge: 13.0 dBm at 2.69 GHz and ss_hot
        against 15.9 dBm at 2.5 GHz.
@@ -472,8 +471,8 @@ use.
        (doc/notes/bias-accuracy.rst). The fault slow_stage_left_out leaves
        the slow stage out and fails settle.
      - op1db_mismatch and pae_mismatch (signoff run, 20 samples at tt):
-       met, OP1dB 17.58-18.54 dBm and PAE 30.3-33.1 %; make mismatch at the five corners (doc/mismatch.rst): every sample meets OP1dB and PAE at tt, ss_hot, ss_hot_lowrc and ff_cold; 16 of 20 at ss_cold, where four samples find their 1-dB point in the early gain dip (6.4-8.6 dBm), listed as mismatch_ss_cold;
-       idle shift_step_pct and drift_5ms_pct at every corner: step -0.14 to -0.02 % and drift -0.55 to +0.31 % at the corners; drift -12.6 to +9.5 % under mismatch, listed as gear_drift_mismatch.
+       met, OP1dB 17.53-18.54 dBm and PAE 30.2-33.1 %; make mismatch at the five corners (doc/mismatch.rst): every sample meets OP1dB and PAE at tt, ss_hot, ss_hot_lowrc and ff_cold; 16 of 20 at ss_cold, where four samples find their 1-dB point in the early gain dip (6.4-8.6 dBm), listed as mismatch_ss_cold;
+       idle shift_step_pct and drift_5ms_pct at every corner: step -0.16 to -0.02 % and drift -0.55 to +0.06 % at the corners; drift -12.6 to +8.1 % under mismatch, listed as gear_drift_mismatch.
    * - M2
      - On a 2 us burst window that the project does not use, the memory was
        0.46-1.03 dB, but the absolute EVM read -26.3 dB at ff_cold, because
@@ -484,7 +483,7 @@ use.
        the figure of the model row. AM-PM at ff_cold sets the peaky-window
        figure, which the am_pm target covers.
      - compress table_evm_db and am_pm_max_deg at every corner, and the burst
-       on the project's window (model bench, signoff run): burst -32.9 to -37.7 dB, table EVM -30.95 to -35.62 dB, AM-PM 5.2-27.3 deg.
+       on the project's window (model bench, signoff run): burst -32.9 to -37.8 dB, table EVM -30.94 to -35.62 dB, AM-PM 5.2-27.3 deg.
    * - M3
      - Supply ramp under the slow gear: with en tied high and both supplies
        ramped over 100 us, the enable comes while they still rise and the
@@ -492,16 +491,18 @@ use.
        the 140 us record at 1.5-111.6 mA (36.0 mA at tt) against
        11.6-12.4 mA after 2 us ramps, and returns over milliseconds.
      - serious
-     - Open. A 0.1-0.3 ms power-good delay on a 14 nA copy of iref ended
-       every order on its quiescent point in scratch runs, but was not
-       landed: ngspice's 10 us transient fallback for the operating point
-       then leaves the IP disabled (doc/notes/supply-sequencing.rst). The
-       slow gear's rail also follows vdd through the pass device's output
-       conductance (a 50 mV step moves the current by 10.5-16.5 %), so the
-       shift must wait for vdd within 15-25 mV of final; a pass device held
-       at its current in the slow gear is the candidate. Until then the
-       datasheet asks for en after slow supply ramps.
-     - The sequence bench in make crossings (doc/crossings.rst), whose
-       verdict does not yet judge the final current, and scratch runs of a
-       vdd step; listed as sequence_final_current and slow_gear_supply in
-       signoff/pending.
+     - khumbu_hold passes the gear timer's shift on only once vdd and vcas
+       have stopped rising: both couple a hold node up against a 5-8 nA
+       sink, and the gear shifts 0.2-0.8 ms after the supplies stop. A
+       longer power-good delay was tried first and left aside, because
+       ngspice's 10 us transient fallback for the operating point then left
+       the IP disabled (doc/notes/supply-sequencing.rst). A supply step in
+       use still moves the bias, because the slow gear's rail follows vdd
+       through the pass device's output conductance; two attempts at that
+       are recorded there.
+     - The sequence bench in make crossings (doc/crossings.rst), whose 100 us
+       order runs past the gear shift and whose verdict judges each order's
+       final current against the first order's within 5 %: within 0.6 % at
+       every corner and crossing. The supply_step bench in make crossings
+       gives the step's effect at the locked corners, listed as
+       slow_gear_supply in signoff/pending.

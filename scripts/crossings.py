@@ -37,6 +37,18 @@ SEQUENCE = ["enable_us", "rail_peak_v", "rail_final_v", "ipa_peak_ma", "ipa_fina
             "lvt_drain_peak_v", "cascode_dg_peak_v"]
 RAIL_RISE_V = 0.1
 CURRENT_RATIO = 2.0
+# Each order's final vdd_pa current against that of the first order at the same
+# corner: a slow ramp must end on the same bias as a fast one.
+FINAL_ERROR = 0.05
+# Printed by the slow ramp only, whose record runs past the loop's gear shift
+SHIFT = "shift_us"
+
+# SUPPLY STEP
+# A 50 mV step of vdd in the slow gear, against the same run without it; the
+# design target is the 5 % budget for a burst at each instant after the step.
+SUPPLY_STEP = ["shift_us", "iq_ma", "step_10us_pct", "step_100us_pct", "step_500us_pct", "rail_10us_mv"]
+STEP_MOVES = ["step_10us_pct", "step_100us_pct", "step_500us_pct"]
+STEP_BUDGET_PCT = 5.0
 
 # BAND
 # Carrier of each band bench, in GHz; compress itself runs at 2.5 GHz.
@@ -46,10 +58,10 @@ BAND_FIGURES = ["op1db_dbm", "pae_pct", "psat_dbm", "peak_cascode_dg_v", "peak_l
 BAND_OP1DB_DBM = 14.0
 
 # Benches run at the locked corners only, the others at every corner of CONFIG
-LOCKED_ONLY = ["compress_32ns", "burst_floor"] + list(BAND)
+LOCKED_ONLY = ["compress_32ns", "burst_floor", "supply_step"] + list(BAND)
 GROUPS = {"idle": ["idle"], "loop": ["loop"], "compress": ["compress"], "sparam": ["sparam"],
           "sequence": ["sequence"], "compress_32ns": ["compress_32ns"], "band": list(BAND),
-          "burst_floor": ["burst_floor"]}
+          "burst_floor": ["burst_floor"], "supply_step": ["supply_step"]}
 
 
 def simulate(benches, corners, jobs, out):
@@ -106,32 +118,64 @@ def corner_table(bench, runs):
     return list_table(["corner"] + names, rows)
 
 
-def sequence_verdict(figures):
-    """Rail rise over its final value (V), current peak over final, and the verdict."""
+def sequence_verdict(figures, reference_final):
+    """Rail rise over its final value (V), current peak over final, final current
+    over the reference order's final less one, and the verdict."""
     peak, final = number(figures, "rail_peak_v"), number(figures, "rail_final_v")
     current, current_final = number(figures, "ipa_peak_ma"), number(figures, "ipa_final_ma")
     if None in (peak, final, current, current_final, number(figures, "enable_us")):
-        return None, None, "not decided"
+        return None, None, None, "not decided"
+    rise = peak - final
     if current_final <= 0:
-        return peak - final, None, "not decided"
-    rise, ratio = peak - final, current / current_final
-    met = rise <= RAIL_RISE_V and ratio <= CURRENT_RATIO
-    return rise, ratio, "met" if met else "missed"
+        return rise, None, None, "not decided"
+    ratio = current / current_final
+    if reference_final is None or reference_final <= 0:
+        return rise, ratio, None, "not decided"
+    error = current_final / reference_final - 1
+    met = rise <= RAIL_RISE_V and ratio <= CURRENT_RATIO and abs(error) <= FINAL_ERROR
+    return rise, ratio, error, "met" if met else "missed"
 
 
 def sequence_table(runs):
-    header = ["corner", "order"] + SEQUENCE + ["rail rise (V)", "current ratio", "targets"]
+    header = ["corner", "order"] + SEQUENCE + [SHIFT, "rail rise (V)", "current ratio",
+                                              "final against first order (%)", "targets"]
+    rows = []
+    first = next(iter(ORDERS))
+    for corner, result in runs.items():
+        if isinstance(result, str):
+            rows.append([corner, "", f"failed: {result}"] + [""] * (len(SEQUENCE) + 4))
+            continue
+        reference = number(result, f"{first}_ipa_final_ma")
+        for order, label in ORDERS.items():
+            figures = {name: result.get(f"{order}_{name}") for name in SEQUENCE}
+            rise, ratio, error, verdict = sequence_verdict(figures, reference)
+            rows.append([corner, label] + [figures[name] or "not printed" for name in SEQUENCE]
+                        + [result.get(f"{order}_{SHIFT}", ""),
+                           "" if rise is None else f"{rise:.3f}",
+                           "" if ratio is None else f"{ratio:.2f}",
+                           "" if error is None else f"{100 * error:+.1f}", verdict])
+    return list_table(header, rows)
+
+
+def supply_step_verdict(figures):
+    """Largest move of the quiescent current after the step (%), and the verdict."""
+    moves = [number(figures, name) for name in STEP_MOVES]
+    if None in moves:
+        return None, "not decided"
+    worst = max(moves, key=abs)
+    return worst, "met" if abs(worst) <= STEP_BUDGET_PCT else "missed"
+
+
+def supply_step_table(runs):
+    header = ["corner"] + SUPPLY_STEP + ["largest move (%)", "target"]
     rows = []
     for corner, result in runs.items():
         if isinstance(result, str):
-            rows.append([corner, "", f"failed: {result}"] + [""] * (len(SEQUENCE) + 2))
+            rows.append([corner, f"failed: {result}"] + [""] * (len(SUPPLY_STEP) + 1))
             continue
-        for order, label in ORDERS.items():
-            figures = {name: result.get(f"{order}_{name}") for name in SEQUENCE}
-            rise, ratio, verdict = sequence_verdict(figures)
-            rows.append([corner, label] + [figures[name] or "not printed" for name in SEQUENCE]
-                        + ["" if rise is None else f"{rise:.3f}",
-                           "" if ratio is None else f"{ratio:.2f}", verdict])
+        worst, verdict = supply_step_verdict(result)
+        rows.append([corner] + [result.get(name, "not printed") for name in SUPPLY_STEP]
+                    + ["" if worst is None else f"{worst:+.1f}", verdict])
     return list_table(header, rows)
 
 
@@ -206,10 +250,19 @@ INTRO = {
              "on whole carrier periods, beside the 2.5 GHz bench of the same run. The device",
              "ratings are judged by the post script in every run (cascode drain to gate 5.5 V,",
              "LVT gate and drain 1.8 V), and a run past one fails."],
+    "supply_step": ["A 50 mV step of vdd with a 1 us edge, 10 us after en and so after the loop's",
+                    "gear shift (shift_us), at the locked corners. Each figure is the quiescent",
+                    "current of the run with the step against the same run without it, 10, 100 and",
+                    "500 us after the step, so the slow gear's own settling drops out. The design",
+                    f"target is the {STEP_BUDGET_PCT:g} % budget for a burst at each of the three instants."],
     "sequence": ["Supply ramps with en tied high and no drive. The design targets are a rail",
-                 f"peak at most {RAIL_RISE_V:g} V over its final value and a vdd_pa current peak at",
-                 f"most {CURRENT_RATIO:g} times its final value. enable_us is the time at which the",
-                 "qualified enable of the bias and regulator rises."],
+                 f"peak at most {RAIL_RISE_V:g} V over its final value, a vdd_pa current peak at",
+                 f"most {CURRENT_RATIO:g} times its final value, and a final vdd_pa current within",
+                 f"{100 * FINAL_ERROR:g} % of the first order's at the same corner. enable_us is the time at",
+                 "which the qualified enable of the bias and regulator rises. The supply hold keeps",
+                 "the loop in its fast gear until some 0.2-0.8 ms after the supplies stop, so the",
+                 "2 us orders end in the fast gear, and the 100 us order runs on past its gear",
+                 "shift (shift_us) and ends in the slow gear."],
 }
 
 
@@ -254,6 +307,8 @@ def main():
             body = corner_table(group, results[group]) if results[group] else []
         elif group == "sequence":
             body = sequence_table(results["sequence"]) if results["sequence"] else []
+        elif group == "supply_step":
+            body = supply_step_table(results["supply_step"]) if results["supply_step"] else []
         elif group == "compress_32ns":
             body = steps_table(results.get("compress", {}), results["compress_32ns"], locked)
         else:

@@ -11,7 +11,7 @@ cout rf_out vss 30f
 * own wiring comes with its extraction.
 .subckt khumbu_amp rf_inp rf_inn dp dn en iref vdd vdd_pa vss
 * BLOCKS
-xen en vcas_b vdd vss enq slow khumbu_enable
+xen en vcas_b vdd vss enq gear khumbu_enable
 xbias iref enq vdd vdd_pa vss rep vbd vcas_b vref ibias islow khumbu_bias
 xreg enq slow rep vref ibias islow vdd vss vrail_r khumbu_regulator
 xdrv rf_inp rf_inn gp gn vrail_d vbd gmid vss khumbu_driver
@@ -60,4 +60,9 @@ cvbd vbd vss 30f
 cenq enq vss 20f
 cin1 rf_inp vss 20f
 cin2 rf_inn vss 20f
+
+* POWER-UP HOLDS
+* Last, so that its devices draw their mismatch after the blocks above.
+xhold gear enq vdd vcas_b islow vss slow vbd khumbu_hold
+cgear gear vss 10f                              ; 50 um beside the enable cell
 .ends

@@ -22,25 +22,39 @@ def order(enable="8.1", peak="0.70", final="0.63", current="15.0", current_final
 
 
 def test_sequence_met(crossings):
-    rise, ratio, verdict = crossings.sequence_verdict(order())
+    rise, ratio, error, verdict = crossings.sequence_verdict(order(), 10.2)
     assert rise == pytest.approx(0.07) and ratio == pytest.approx(15.0 / 10.5)
+    assert error == pytest.approx(10.5 / 10.2 - 1)
     assert verdict == "met"
 
 
 @pytest.mark.parametrize("changes", [{"peak": "0.74"}, {"current": "21.5"}, {"current": "2.2", "current_final": "1.0"}])
 def test_sequence_missed(crossings, changes):
-    assert crossings.sequence_verdict(order(**changes))[2] == "missed"
+    assert crossings.sequence_verdict(order(**changes), 10.5)[3] == "missed"
+
+
+@pytest.mark.parametrize("reference", [10.0 / 1.051, 10.5 / 0.949, 3.6])
+def test_sequence_final_missed(crossings, reference):
+    """A slow ramp that ends on another bias than the fast one misses, however small its peaks."""
+    figures = order(current="10.6", current_final="10.5")
+    assert crossings.sequence_verdict(figures, reference)[3] == "missed"
 
 
 @pytest.mark.parametrize("changes", [{"enable": None}, {"final": "n/a"}, {"current_final": "0"}])
 def test_sequence_undecided(crossings, changes):
-    assert crossings.sequence_verdict(order(**changes))[2] == "not decided"
+    assert crossings.sequence_verdict(order(**changes), 10.5)[3] == "not decided"
+
+
+@pytest.mark.parametrize("reference", [None, 0.0])
+def test_sequence_undecided_without_reference(crossings, reference):
+    rise, ratio, error, verdict = crossings.sequence_verdict(order(), reference)
+    assert verdict == "not decided" and error is None and ratio == pytest.approx(15.0 / 10.5)
 
 
 def test_sequence_orders_follow_bench(crossings):
     text = (ROOT / "bench/sequence.spice").read_text()
     assert f"foreach order {' '.join(crossings.ORDERS)}" in text
-    for name in crossings.SEQUENCE:
+    for name in crossings.SEQUENCE + [crossings.SHIFT]:
         assert f'echo "{{$order}}_{name} = ' in text, name
 
 
@@ -49,13 +63,50 @@ def test_sequence_table_rows(crossings):
     figures.update({f"{name}_{key}": "1.0" for name in crossings.ORDERS
                     for key in ("gate_peak_v", "lvt_drain_peak_v", "cascode_dg_peak_v")})
     figures["vdd_first_rail_peak_v"] = "0.89"
+    figures["together_100us_ipa_final_ma"] = "12.0"
+    figures["together_100us_shift_us"] = "506.8"
     lines = crossings.sequence_table({"tt": figures, "ss_cold": "ngspice: exit code 1"})
     rows = "\n".join(lines).split("   * - ")[2:]
     assert len(rows) == 5
     assert rows[2].startswith("tt\n     - vdd 5 us ahead") and rows[2].rstrip().endswith("- missed")
     assert "0.260" in rows[2]
-    assert rows[0].rstrip().endswith("- met")
+    assert rows[0].rstrip().endswith("- met") and "- +0.0\n" in rows[0]
+    assert "- 506.8\n" in rows[3] and "- +14.3\n" in rows[3] and rows[3].rstrip().endswith("- missed")
     assert "failed: ngspice: exit code 1" in rows[4]
+
+
+# SUPPLY STEP
+
+def test_supply_step_met(crossings):
+    figures = {"step_10us_pct": "4.2", "step_100us_pct": "-4.9", "step_500us_pct": "1.0"}
+    assert crossings.supply_step_verdict(figures) == (pytest.approx(-4.9), "met")
+
+
+def test_supply_step_missed_at_any_instant(crossings):
+    figures = {"step_10us_pct": "1.0", "step_100us_pct": "0.5", "step_500us_pct": "-5.2"}
+    assert crossings.supply_step_verdict(figures) == (pytest.approx(-5.2), "missed")
+
+
+@pytest.mark.parametrize("missing", ["step_10us_pct", "step_500us_pct"])
+def test_supply_step_undecided(crossings, missing):
+    figures = {"step_10us_pct": "1.0", "step_100us_pct": "0.5", "step_500us_pct": "0.2"}
+    figures[missing] = "n/a"
+    assert crossings.supply_step_verdict(figures) == (None, "not decided")
+
+
+def test_supply_step_bench_prints_figures(crossings):
+    text = (ROOT / "bench/supply_step.spice").read_text()
+    printed = [line for line in text.splitlines() if line.startswith("print ")]
+    assert printed == ["print " + " ".join(crossings.SUPPLY_STEP)]
+
+
+def test_supply_step_table(crossings):
+    figures = {name: "1.0" for name in crossings.SUPPLY_STEP}
+    figures["step_10us_pct"] = "12.26"
+    lines = crossings.supply_step_table({"tt": figures, "ss_hot": "ngspice: exit code 1"})
+    rows = "\n".join(lines).split("   * - ")[2:]
+    assert rows[0].rstrip().endswith("- +12.3\n     - missed")
+    assert "failed: ngspice: exit code 1" in rows[1]
 
 
 # STEP LENGTH

@@ -119,11 +119,13 @@ Supply steps and slow ramps
 
 What the slow gear holds is the pass gate against vdd, not the pass device's
 current. Its output conductance then carries vdd onto the rail: a 50 mV step
-of vdd moves the quiescent current by 10.5-16.5 %, still 2.3-4.3 % after
-0.5 ms, and a supply still ramping when the gear shifts leaves the bias wrong
-for milliseconds (scratch runs and make crossings, note on supply
-sequencing). Both are open in signoff/pending as slow_gear_supply and
-sequence_final_current.
+of vdd moves the quiescent current by 12.3-17.9 % 10 us after it and still by
+1.0-4.4 % after 0.5 ms (supply_step bench, make crossings), which is open in
+signoff/pending as slow_gear_supply. A supply still ramping when the gear
+shifted used to leave the bias wrong for milliseconds; khumbu_hold now keeps
+the fast gear until both supplies are still, and a 100 us ramp ends within
+0.6 % of a 2 us one (sequence bench, make crossings; note on supply
+sequencing).
 
 Attempts
 --------

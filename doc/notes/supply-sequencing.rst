@@ -263,22 +263,139 @@ detect can tell over 1.62-1.98 V, and a supply step in use moves the bias
 beyond the 5 % budget for a burst. signoff/pending lists this as
 slow_gear_supply.
 
-Attempt (scratch, not landed): the pass device at 2000/0.7 in place of
+First attempt at the step (scratch, not landed): the pass device at 2000/0.7 in place of
 1000/0.35, its preset copy scaled alike. The 50 mV step then moved the
 current by 6.3 % at tt and 5.7 % at ff_cold 10 us after it (10.5 and 11.2 %
 before), but the fast gear's phase margin fell to 44.9 deg at ss_hot_lowrc,
 under the 45 deg row, and 51.7 deg at tt (loop bench), because the doubled
 gate area loads the second stage.
 
-Candidates: a pass device of lower output conductance with the second stage
-redone for its larger gate, or a local
-loop in the slow gear that holds the pass device's current rather than its
-gate, which would also leave the rail load alone to set the droop; then a
-power-good that holds the fast gear until the supplies have stopped rising,
-for the ramps that remain.
+Second attempt at the step (scratch, not landed): a PMOS cascode of 3000/0.35 between the
+pass device and the rail, its gate held a poly drop and one diode below vdd
+by a 40 uA branch from ibias, so that the pass device's drain follows vdd.
+Measured against the same run without the step (the step bench run twice,
+with and without it), the step moved the current 10 us later by 12.3, 13.0,
+17.9 and 13.1 % at tt, ss_hot, ss_cold and ff_cold without the cascode, and
+with it by 5.8-6.5 % at tt but 16.4-24.8 % at ss_cold, for drops of
+0.65-0.84 V. The 1000/0.35 pass device needs some 0.35 V of its own at
+10 mA (BSIM vdsat 0.30-0.35 V). Over the 0.3 V of its degeneration and a
+0.71 V rail, vdd at 1.62 V leaves the pair some 0.6 V, so one of the two
+runs in triode whichever way the gate is set, and a pass device in triode
+has more output conductance, not less. A first cut with the gate branch
+switched by en also started too slowly: the cascode gate, 10 uA into 8 pF,
+was still falling when the gear shifted.
+
+Candidates: a local loop in the slow gear that holds the pass device's
+current rather than its gate, which would also leave the rail load alone to
+set the droop, or a pass device of lower output conductance with the second
+stage redone for its larger gate.
+
+Fix for the slow ramps: the supply hold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+This is the second attempt at the slow ramps, after the longer power-good
+delay of attempt 1.
+
+The slow ramps need no level detect if the gear waits until the supplies have
+stopped moving. khumbu_hold passes the gear timer's shift to the regulator
+only once a hold node has fallen back to vss. vdd couples it up through 1 pF
+and vcas through 3 pF behind 100 kohm, faster than its sink, one unit of the slow stage's
+islow diode (5-8 nA), pulls it down; once both are still, the sink discharges
+it in 0.2-0.8 ms and the gear shifts 1.3 us later. vcas rises with whichever
+supply comes last, because it needs both vdd_pa and the iref mirror on vdd,
+and it ends near vdd, so the node stands at most some 0.1 V above vdd; vdd_pa
+itself would lift it past the 1.8 V devices' rating. By estimate, the coupling beats the
+sink for ramps of up to about 0.2 ms; the slowest ramp run is 100 us. With the supplies up an en edge finds the node at
+vss, so settling from en and the idle bench's gear shift are as before.
+
+In a first cut with 1 pF from vcas, a late vdd_pa alone (vdd up at 1 us,
+vdd_pa ramped over 100 us from 700 us) lifted the node to only 0.97 V at
+ff_hot_high, under the inverter's 0.99 V trip, and the gear shifted with
+vref at 0.47 V of its final 0.90 V. With 3 pF behind 100 kohm the node reached
+1.16-1.48 V at tt, ss_cold and ff_hot_high and the gear shifted with vref
+within 0.3 mV of final (scratch runs of that order on this revision, signoff
+sim on the crossings configuration).
+
+The cell is instanced last in the amplifier, so that its devices draw their
+mismatch after every other block's, whose samples stay those of the record.
+
+The 3 pF first hung on vcas directly. It moved compress at ss_hot from 15.99
+to 16.13 dBm OP1dB and its table EVM from -33.2 to -32.5 dB, though the
+capacitor carries no current but at a supply ramp: the vcas follower sees it
+at RF through the 1 pF to vdd. The 100 kohm in series leaves vcas as it was
+above 0.5 MHz, and compress read 15.99 dBm and -33.16 dB again (signoff sim,
+ss_hot, extracted core).
+
+The benches' operating point with the hold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first make mismatch with the hold read some samples far from the record
+before it: at tt, sample 7 of compress gave 21.14 dB of small-signal gain and
+a table EVM of -30.14 dB against 21.97 dB and -33.87 dB, and sample 20 at
+ff_cold -30.16 dB against -35.6 dB. Every sample that moved was one whose
+operating point ngspice found only by its transient fallback, after gmin
+and source stepping failed: 2 of 20 compress samples at tt, 3 at ss_cold and
+6 at ff_cold, and as many idle samples.
+
+That fallback is a transient from a cold start, 10 us long by default. vcas
+rises in it, so the supply hold engaged as after a power-up, and the bench
+began in the fast gear. Before the hold the gear had shifted within the same
+10 us.
+
+Compress, the burst, the two-tone and idle benches now set the fallback to
+run 1 ms (optran), past the hold's release and the gear shift, so that they
+begin in the slow gear as a settled operating point does. Under mismatch the
+slow gear has then had some 0.5 ms (an estimate from the hold's discharge) to
+move from the fast gear's point towards its own, not all of the way
+(gear_drift_mismatch). Samples whose operating point converges are not touched. make mismatch
+with the 1 ms fallback (doc/mismatch.rst) reads tt sample 7 at 21.86 dB and
+-33.29 dB and ff_cold sample 20 at -35.26 dB, and no sample's OP1dB lies more
+than 0.07 dB from the record before the hold; the small-signal gain of a few
+fallback samples still differs by up to 0.44 dB and their table EVM by up to
+1.05 dB, because the slow gear has not settled where a converged point would
+have put it.
+
+The peak after a power-up
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the hold the 2 us orders at ff_cold still peaked at 2.0-2.3 times final
+(sequence bench, pa_first, 0.5 and 2 ns steps), while the idle bench's own
+en edge peaked at 1.11 times. The two start from different states. The idle
+bench's disabled operating point leaves vbd, the driver gate line, at 0.32 V:
+while disabled the bias cell's switch leaves it to its diode, and the
+operating point sets it by leakage. After a power-up nothing has charged it,
+and the sequence bench enabled with vbd at 3 mV. The driver then conducts
+late while the preset lifts the rail, which rose 43 mV over final at
+ff_cold, and the power stage took 2.2 times its final current.
+
+khumbu_hold therefore also holds vbd near the diode's threshold while enq is
+low, at 0.44-0.53 V (operating point with en low at tt, ss_cold and ff_cold),
+through a 0.42/20 PMOS (0.3-1.2 uA) that is off once enabled. A
+power-up now finds the line where an en edge does. The ff_cold pa_first
+peak fell to 1.35 times final with 0.5 ns steps.
+
+Results with the supply hold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+make crossings on this revision (doc/crossings.rst, sequence group,
+extracted core), whose verdict now also judges each order's final vdd_pa
+current against the first order's within 5 %, and whose 100 us order runs
+1.3 ms, past the gear shift. Every order meets the three targets at the five
+locked corners and the seven crossings. The rail rises at most 47 mV over
+its final value and the vdd_pa current peaks at most 1.76 times final, both
+at ff_hot_high in the 2 us orders (1.36 times at ff_cold, 1.12-1.27 times at
+tt, ss_hot, ss_cold and ss_hot_lowrc). The 100 us order shifts to its slow
+gear 277-929 us into the run, 0.18-0.83 ms after the ramp ends, and ends
+within -0.6 to +0.6 % of the 2 us orders' final current. The LVT gate peaks
+at 0.73 V, the LVT drain at 1.60 V and the cascode drain to gate at 3.46 V
+over every order and crossing.
+
+The slow gear's sensitivity to a vdd step is unchanged, since the regulator
+is: the supply_step bench of make crossings gives +12.3 to +17.9 % 10 us
+after a 50 mV step, +8.0 to +13.1 % at 0.1 ms and +1.0 to +4.4 % at 0.5 ms
+at the five locked corners, listed as slow_gear_supply.
 
 The sequence bench's peak also depends on its step. At ff_cold the idle
 bench's own en edge peaks at 1.11 times final (1 ns steps), while a scratch
 run of the delayed enable read 1.76, 1.76 and 1.69 times with 2, 1 and 0.5 ns
-steps and 2.5-2.8 times with 10 ns steps. signoff/pending lists both items as
-sequence_current and sequence_final_current.
+steps and 2.5-2.8 times with 10 ns steps.
