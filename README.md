@@ -238,7 +238,7 @@ targets from requirements.txt. Only a last line of SIGNOFF PASS from
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages, draws and extracts the core, then simulates the whole amplifier at tt (chain and compress benches) |
-| `make test` | installs the Python packages, runs the known-answer tests, then `signoff run` on every configuration in signoff/, side by side (27.5 minutes on 8 cores in a clean-clone run of .ci/run on an otherwise idle machine, within the 30-minute aim; the planted fault varactor_tap reruns the model bench with its OFDM burst at the five corners, two at a time, and is the last 14 minutes of that run) |
+| `make test` | installs the Python packages, runs the known-answer tests, then `signoff run` on every configuration in signoff/, side by side (27.8 minutes on 8 cores in a clean-clone run of .ci/run on an otherwise idle machine, within the 30-minute aim; the planted fault varactor_tap reruns the model bench with its OFDM burst at the five corners, two at a time, and is the last 14 minutes of that run) |
 | `make layout` | draws khumbu_pa_core into build/gds (`make layout-picture` remakes doc/khumbu_pa_core.png) |
 | `make extract` | extracts the core with `signoff extract` and merges its fingers into build/merged |
 | `make crossings` | runs idle, loop, compress, sparam and the four supply sequences at the five corners and seven crossings, and at the five corners compress with 32 ns steps, compress at 2.496, 2.6 and 2.69 GHz, the OFDM burst 20 dB lower and the 50 mV vdd step in the slow gear, into doc/crossings.rst (about 140 CPU minutes; this revision's run took 17 minutes on 8 jobs on an otherwise idle machine) |
