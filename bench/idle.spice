@@ -33,7 +33,7 @@ set num_threads=1
 * OPERATING-POINT FALLBACK
 * Where gmin and source stepping fail, ngspice takes the operating point from
 * a transient that starts cold. There the supply hold keeps the loop in its
-* fast gear for 0.2-0.8 ms, so the transient runs 1 ms, past the gear shift,
+* fast gear for up to 0.8 ms, so the transient runs 1 ms, past the gear shift,
 * and the bench starts in the slow gear as a settled operating point does.
 optran 1 1 1 100n 1m 0
 

@@ -432,6 +432,9 @@ Open items
   now by design.
 - The bias loop's fast gear crosses over at 2.32 MHz at ss_hot against
   2.5-5 MHz (2.69-3.25 MHz at the other corners).
+- After a power-up the supply hold's node peaks at 2.04-2.06 V, 0.42-0.44 V
+  over a 1.62 V vdd, over the 1.8 V devices' rating for the hold's
+  0.2-0.8 ms (scratch runs, note on supply sequencing).
 - In the slow gear the rail follows vdd through the pass device's output
   conductance: a 50 mV step of vdd moves the vdd_pa current by 12.3-17.9 %
   10 us after it and still 1.0-4.4 % after 0.5 ms (supply_step bench, make

@@ -499,7 +499,8 @@ use.
        the IP disabled (doc/notes/supply-sequencing.rst). A supply step in
        use still moves the bias, because the slow gear's rail follows vdd
        through the pass device's output conductance; two attempts at that
-       are recorded there.
+       are recorded there. The hold's node stands up to 0.44 V over a 1.62 V
+       vdd after a power-up, listed as hold_node_rating.
      - The sequence bench in make crossings (doc/crossings.rst), whose 100 us
        order runs past the gear shift and whose verdict judges each order's
        final current against the first order's within 5 %: within 0.6 % at

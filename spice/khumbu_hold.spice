@@ -11,14 +11,15 @@
 * is passed on only once both have stopped rising. A rising supply couples the
 * hold node up faster than a few-nA sink can pull it down; once both are still,
 * the sink discharges it in 0.2-0.8 ms and the gear may shift. vcas rather
-* than vdd_pa, because it ends near vdd, so the node rises at most some
-* 0.1 V above vdd.
+* than vdd_pa, because it ends near vdd; even so, at 1.62 V the node peaks at
+* 2.04-2.06 V, 0.42-0.44 V over vdd, while vcas rests 0.15 V high before
+* enable, over the 1.8 V devices' rating (listed in signoff/pending).
 * An en edge with the supplies up leaves the node at vss, so it adds nothing
 * to settling from en.
 xcv vdd hold sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                    ; 1 pF, 18 nA on a 100 us ramp of vdd
-xrc vcas hc vss sky130_fd_pr__res_high_po w=0.35 l=95                                                ; 100 kohm, so vcas sees none of the capacitor above 0.5 MHz
+xrc vcas hc vss sky130_fd_pr__res_high_po w=0.35 l=95                                                ; 100 kohm, so the branch never loads vcas below 100 kohm, at RF either
 xcc hc hold sky130_fd_pr__cap_mim_m3_1 w=39 l=39                                                     ; 3 pF, so that vcas alone lifts it past the trip when vdd_pa comes late
-xsk hold islow vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42      ; one unit of the slow stage's two-unit diode, 5-8 nA
+xsk hold islow vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42      ; one unit of the slow stage's two-unit diode, half of islow's 11-15 nA
 xih hold vss vss vdd vdd holdb sky130_fd_sc_hd__inv_1                                                 ; smallest kit logic, squares the slow discharge
 xan gear holdb vss vss vdd vdd slow sky130_fd_sc_hd__and2_1                                          ; slow only with the timer run out and the hold released
 

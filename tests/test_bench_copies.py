@@ -57,3 +57,28 @@ def test_loop_drain_loads_follow_top_cell():
     bench = elements((ROOT / "bench/loop.spice").read_text())
     for name in ("cdp", "cdn", "cout"):
         assert top[name][-1] == bench[name][-1], name
+
+
+# MISMATCH DRAWS AND THE OPERATING-POINT FALLBACK
+
+def test_hold_cell_is_the_last_instance():
+    """khumbu_hold draws its mismatch after every other block only while no
+    subcircuit instance follows it in khumbu_amp."""
+    names = [name for name in section("spice/khumbu.spice", "khumbu_amp") if name.startswith("x")]
+    assert names[-1] == "xhold", names
+
+
+OP_BENCHES = ["bench/compress.inc", "bench/burst.inc", "bench/twotone.inc", "bench/idle.spice"]
+
+
+@pytest.mark.parametrize("path", OP_BENCHES)
+def test_fallback_runs_past_the_hold(path):
+    """Each bench that starts from an operating point lets ngspice's transient
+    fallback run 1 ms, past the supply hold, with the usual steps still tried first."""
+    lines = (ROOT / path).read_text().splitlines()
+    control = lines.index(".control")
+    optran = [line for line in lines if line.startswith("optran")]
+    assert optran == ["optran 1 1 1 100n 1m 0"]
+    first_analysis = next(i for i, line in enumerate(lines)
+                          if line.split()[:1] in (["op"], ["tran"], ["ac"]))
+    assert control < lines.index(optran[0]) < first_analysis

@@ -303,8 +303,18 @@ and vcas through 3 pF behind 100 kohm, faster than its sink, one unit of the slo
 islow diode (5-8 nA), pulls it down; once both are still, the sink discharges
 it in 0.2-0.8 ms and the gear shifts 1.3 us later. vcas rises with whichever
 supply comes last, because it needs both vdd_pa and the iref mirror on vdd,
-and it ends near vdd, so the node stands at most some 0.1 V above vdd; vdd_pa
-itself would lift it past the 1.8 V devices' rating. By estimate, the coupling beats the
+and it ends near vdd; vdd_pa itself would lift the node to some 2.5 V. Even so
+the node is not held under vdd: in the sequence bench's orders it peaks at
+2.04-2.06 V at ss_cold, ss_cold_low and ss_cold_split, 0.42-0.44 V over their
+1.62 V vdd (0.57 V during the 100 us ramp, while vdd still rises), and at
+2.04 V at ff_cold, 0.06 V over its 1.98 V vdd once vdd is up; vcas rests
+0.15 V high before enable and the 3 pF carries it onto the node (scratch runs
+of the sequence bench with the node saved, signoff sim on the crossings
+configuration). That is over the 1.8 V devices' rating at the inverter's
+gate and the sink's drain, for the hold's 0.2-0.8 ms after a power-up; it is
+listed in signoff/pending as hold_node_rating. A capacitor from the node to
+vss would cap it but leaves a late vdd_pa under the inverter's trip at
+ff_hot_high; a detector with a lower trip than the inverter's would allow both. By estimate, the coupling beats the
 sink for ramps of up to about 0.2 ms; the slowest ramp run is 100 us. With the supplies up an en edge finds the node at
 vss, so settling from en and the idle bench's gear shift are as before.
 
@@ -359,9 +369,10 @@ The peak after a power-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the hold the 2 us orders at ff_cold still peaked at 2.0-2.3 times final
-(sequence bench, pa_first, 0.5 and 2 ns steps), while the idle bench's own
+(scratch runs of the sequence bench's pa_first order with 0.5 and 2 ns steps), while the idle bench's own
 en edge peaked at 1.11 times. The two start from different states. The idle
-bench's disabled operating point leaves vbd, the driver gate line, at 0.32 V:
+bench's disabled operating point leaves vbd, the driver gate line, at 0.32 V
+(node voltages of both benches just before enable, scratch runs at ff_cold):
 while disabled the bias cell's switch leaves it to its diode, and the
 operating point sets it by leakage. After a power-up nothing has charged it,
 and the sequence bench enabled with vbd at 3 mV. The driver then conducts
@@ -372,7 +383,8 @@ khumbu_hold therefore also holds vbd near the diode's threshold while enq is
 low, at 0.44-0.53 V (operating point with en low at tt, ss_cold and ff_cold),
 through a 0.42/20 PMOS (0.3-1.2 uA) that is off once enabled. A
 power-up now finds the line where an en edge does. The ff_cold pa_first
-peak fell to 1.35 times final with 0.5 ns steps.
+peak fell to 1.35 times final with 0.5 ns steps (scratch run), and to 1.36
+times with the bench's own 2 ns steps (make crossings).
 
 Results with the supply hold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -136,6 +136,7 @@ marked:
 | OP1dB across 2.496-2.69 GHz (compress_2496, _2600, _2690) | >= 14 dBm | 13.54 dBm at 2.69 GHz and ss_hot; 14.74 dBm or more at the other corners and frequencies | extracted core, make crossings |
 | Supply sequences: rail peak over final, vdd_pa current over final | <= 0.1 V, <= 2 times | met in every order at every corner and crossing: rail within 47 mV, current at most 1.76 times (ff_hot_high) | extracted core, make crossings |
 | Supply sequences: each order's final vdd_pa current against the first order's | within 5 % | within 0.6 % at every corner and crossing; the 100 us ramp runs past the gear shift, which the supply hold keeps until 0.2-0.8 ms after the supplies stop | extracted core, make crossings |
+| Supply hold node after a power-up (khumbu_hold) | within the 1.8 V devices' rating | 2.04-2.06 V, 0.42-0.44 V over a 1.62 V vdd, for 0.2-0.8 ms | extracted core, scratch runs of the sequence bench recorded in doc/notes/supply-sequencing.rst |
 | Quiescent current after a 50 mV step of vdd in the slow gear (supply_step) | within 5 % (burst budget) | +12.3 to +17.9 % 10 us after it, +1.0 to +4.4 % after 0.5 ms | extracted core, make crossings |
 | AM-PM, largest up to OP1dB (compress am_pm_max_deg) | <= 8 deg | 5.2-27.3 deg (worst ff_cold) | extracted core, signoff run |
 | Table EVM at +5 dBm average (compress table_evm_db) | <= -31 dB | -30.94 dB (ss_hot_lowrc) to -35.62 dB (ff_cold) | extracted core, signoff run |
