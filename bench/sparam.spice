@@ -66,28 +66,44 @@ let vrail = v(xdut.xamp.vrail_d)
 let vgate = v(xdut.xamp.gp)
 let iq_ma = -i(vvdd_pa)*1e3/2
 print vrail vgate iq_ma
-sp dec 40 0.1e9 10e9
 set wr_singlescale
 set wr_vecnames
-wrdata sparam_diff.dat S_1_1 S_1_2 S_1_3 S_2_1 S_2_2 S_2_3 S_3_1 S_3_2 S_3_3
+
+* SUPPLY LEADS, THEN STIFF SUPPLIES
+* Nothing states the supplies' impedance, so both instances are swept through
+* the leads above and again with the leads shorted.
+foreach supply leads stiff
+  sp dec 40 0.1e9 10e9
+  wrdata sparam_diff_{$supply}.dat S_1_1 S_1_2 S_1_3 S_2_1 S_2_2 S_2_3 S_3_1 S_3_2 S_3_3
 
 * renumber ports 4-7 as 1-4 for the drain-port file
-let S_1_1 = S_4_4
-let S_1_2 = S_4_5
-let S_1_3 = S_4_6
-let S_1_4 = S_4_7
-let S_2_1 = S_5_4
-let S_2_2 = S_5_5
-let S_2_3 = S_5_6
-let S_2_4 = S_5_7
-let S_3_1 = S_6_4
-let S_3_2 = S_6_5
-let S_3_3 = S_6_6
-let S_3_4 = S_6_7
-let S_4_1 = S_7_4
-let S_4_2 = S_7_5
-let S_4_3 = S_7_6
-let S_4_4 = S_7_7
-wrdata sparam_cm.dat S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
+  let S_1_1 = S_4_4
+  let S_1_2 = S_4_5
+  let S_1_3 = S_4_6
+  let S_1_4 = S_4_7
+  let S_2_1 = S_5_4
+  let S_2_2 = S_5_5
+  let S_2_3 = S_5_6
+  let S_2_4 = S_5_7
+  let S_3_1 = S_6_4
+  let S_3_2 = S_6_5
+  let S_3_3 = S_6_6
+  let S_3_4 = S_6_7
+  let S_4_1 = S_7_4
+  let S_4_2 = S_7_5
+  let S_4_3 = S_7_6
+  let S_4_4 = S_7_7
+  wrdata sparam_cm_{$supply}.dat S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
+
+* leads shorted for the next pass
+  alter rvdd = 1u
+  alter lvdd = 1f
+  alter rvdd_pa = 1u
+  alter lvdd_pa = 1f
+  alter rvdd2 = 1u
+  alter lvdd2 = 1f
+  alter rvdd_pa2 = 1u
+  alter lvdd_pa2 = 1f
+end
 .endc
 .end

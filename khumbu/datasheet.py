@@ -84,20 +84,26 @@ def compression_curves(folder):
 # S-PARAMETERS AND STABILITY
 
 def sparameter_curves(folder):
-    """Gain, match, K and B1 of one corner's sparam run."""
+    """Gain, match, K and B1 of one corner's sparam run, each the worse of its supplies at every frequency."""
     args = sparam.arguments(post_arguments(folder, "sparam"))
-    frequency, s3 = read_sparams(run_file(folder, args.diff), 3)
-    cm_frequency, s4 = read_sparams(run_file(folder, args.cm), 4)
-    if cm_frequency.shape != frequency.shape or not np.allclose(cm_frequency, frequency, rtol=1e-9):
-        raise RunFolderError(f"{folder}: {args.diff} and {args.cm} have different frequencies")
-
-    s_dd, s_cc3 = diff_to_se(s3)
-    _, s_cc4 = mixed_mode_4port(s4)
-    return Sparameters(frequency=frequency, band=tuple(args.band),
-                       s21_db=_db(s_dd[:, 1, 0]), s11_db=_db(s_dd[:, 0, 0]),
-                       k_dd=rollett_k(s_dd), b1_dd=b1(s_dd),
-                       k_cc=np.minimum(rollett_k(s_cc3), rollett_k(s_cc4)),
-                       b1_cc=np.minimum(b1(s_cc3), b1(s_cc4)))
+    curves = []
+    for diff, cm in zip(args.diff, args.cm):
+        frequency, s3 = read_sparams(run_file(folder, diff), 3)
+        cm_frequency, s4 = read_sparams(run_file(folder, cm), 4)
+        if cm_frequency.shape != frequency.shape or not np.allclose(cm_frequency, frequency, rtol=1e-9):
+            raise RunFolderError(f"{folder}: {diff} and {cm} have different frequencies")
+        if curves and (frequency.shape != curves[0][0].shape
+                       or not np.allclose(frequency, curves[0][0], rtol=1e-9)):
+            raise RunFolderError(f"{folder}: {diff} and {args.diff[0]} have different frequencies")
+        s_dd, s_cc3 = diff_to_se(s3)
+        _, s_cc4 = mixed_mode_4port(s4)
+        curves.append((frequency, _db(s_dd[:, 1, 0]), _db(s_dd[:, 0, 0]), rollett_k(s_dd), b1(s_dd),
+                       np.minimum(rollett_k(s_cc3), rollett_k(s_cc4)), np.minimum(b1(s_cc3), b1(s_cc4))))
+    frequency, s21, s11, k_dd, b1_dd, k_cc, b1_cc = (np.array(values) for values in zip(*curves))
+    return Sparameters(frequency=frequency[0], band=tuple(args.band),
+                       s21_db=s21.min(axis=0), s11_db=s11.max(axis=0),
+                       k_dd=k_dd.min(axis=0), b1_dd=b1_dd.min(axis=0),
+                       k_cc=k_cc.min(axis=0), b1_cc=b1_cc.min(axis=0))
 
 
 # LOOP GAIN AND START-UP

@@ -21,7 +21,7 @@ OPTION_LINE = re.compile(r"#\s*[kMG]?Hz\s+S\s+(RI|MA|DB)\s+R\s+\S+", re.IGNORECA
 @dataclass(frozen=True)
 class View:
     stem: str  # file name before the corner
-    data: str  # wrdata file of the sparam bench
+    data: str  # wrdata file of the sparam bench, by supply
     title: str
     ports: tuple  # names in port order
     ohms: tuple  # reference impedance of each port
@@ -37,18 +37,22 @@ AMPLIFIER = ("rf_inp", "rf_inn", "rf_out")
 DRAIN_PORTS = ("inp", "inn", "dp", "dn")
 
 VIEWS = (
-    View("khumbu", "sparam_diff.dat", "khumbu, whole amplifier",
+    View("khumbu", "sparam_diff_{supply}.dat", "khumbu, whole amplifier",
          AMPLIFIER, (SINGLE_OHMS,) * 3, None),
-    View("khumbu_mixed", "sparam_diff.dat", "khumbu, whole amplifier, mixed mode",
+    View("khumbu_mixed", "sparam_diff_{supply}.dat", "khumbu, whole amplifier, mixed mode",
          _modal_names([("rf_inp", "rf_inn")], ["rf_out"]),
          (DIFFERENTIAL_OHMS, COMMON_OHMS, SINGLE_OHMS), modal_3port),
-    View("khumbu_amp", "sparam_cm.dat", "khumbu_amp, balun removed, drains through 1 nF bias tees",
+    View("khumbu_amp", "sparam_cm_{supply}.dat", "khumbu_amp, balun removed, drains through 1 nF bias tees",
          DRAIN_PORTS, (SINGLE_OHMS,) * 4, None),
-    View("khumbu_amp_mixed", "sparam_cm.dat",
+    View("khumbu_amp_mixed", "sparam_cm_{supply}.dat",
          "khumbu_amp, balun removed, drains through 1 nF bias tees, mixed mode",
          _modal_names([("inp", "inn"), ("dp", "dn")]),
          (DIFFERENTIAL_OHMS, DIFFERENTIAL_OHMS, COMMON_OHMS, COMMON_OHMS), modal_4port),
 )
+
+
+# The sparam bench sweeps each instance twice
+SUPPLIES = {"leads": "supplies through 0.5 ohm and 0.5 nH", "stiff": "ideal supplies"}
 
 
 def network(frequency, s, ohms, comments):
@@ -115,26 +119,28 @@ def read_touchstone(path, ports):
 
 
 def corner_networks(run):
-    """Every view of one corner's sparam run, as (file name, Network) pairs."""
+    """Every view of one corner's sparam run at each supply, as (file name, Network) pairs."""
     networks = []
-    for view in VIEWS:
-        try:
-            frequency, s = read_sparams(run_file(run.folder, view.data), len(view.ohms))
-        except MeasurementError as error:
-            raise TouchstoneError(str(error)) from None
-        if view.modal is not None:
-            s = view.modal(s)
-        ports = ", ".join(f"{name} {ohms:g} ohm" for name, ohms in zip(view.ports, view.ohms))
-        comments = [f"{view.title}, corner {run.corner} ({run.conditions})",
-                    f"S with the ports in the order {ports}"]
-        if view.modal is not None:
-            comments.append("d = (p - n) / sqrt 2, c = (p + n) / sqrt 2")
-        comments += [f"{run.netlist}, sp analysis of bench sparam in {run.folder}",
-                     "written by python3 -m khumbu.touchstone"]
-        name = f"{view.stem}_{run.corner}.s{len(view.ohms)}p"
-        result = network(frequency, s, view.ohms, comments)
-        result.port_names = list(view.ports)
-        networks.append((name, result))
+    for supply, supplies in SUPPLIES.items():
+        for view in VIEWS:
+            try:
+                frequency, s = read_sparams(run_file(run.folder, view.data.format(supply=supply)),
+                                            len(view.ohms))
+            except MeasurementError as error:
+                raise TouchstoneError(str(error)) from None
+            if view.modal is not None:
+                s = view.modal(s)
+            ports = ", ".join(f"{name} {ohms:g} ohm" for name, ohms in zip(view.ports, view.ohms))
+            comments = [f"{view.title}, {supplies}, corner {run.corner} ({run.conditions})",
+                        f"S with the ports in the order {ports}"]
+            if view.modal is not None:
+                comments.append("d = (p - n) / sqrt 2, c = (p + n) / sqrt 2")
+            comments += [f"{run.netlist}, sp analysis of bench sparam in {run.folder}",
+                         "written by python3 -m khumbu.touchstone"]
+            name = f"{view.stem}_{supply}_{run.corner}.s{len(view.ohms)}p"
+            result = network(frequency, s, view.ohms, comments)
+            result.port_names = list(view.ports)
+            networks.append((name, result))
     return networks
 
 

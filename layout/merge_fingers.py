@@ -7,7 +7,7 @@ from collections import Counter, defaultdict
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$", re.I)
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+")
-SUMMED = ("w", "ad", "as", "pd", "ps")
+GEOMETRY = ("w", "l", "nf", "ad", "as", "pd", "ps")
 
 
 class MergeError(Exception):
@@ -58,7 +58,13 @@ def device(line):
 
 
 def merge(text):
-    """The netlist text with parallel fingers merged and shorted dummies dropped."""
+    """The netlist text with parallel fingers merged and shorted dummies dropped.
+
+    Each group of parallel fingers becomes one finger repeated by m (with mult,
+    which sets the kit's mismatch area), not one device of nf fingers: the kit's
+    body resistances are set per instance and do not scale with nf, so an nf
+    device would keep a single finger's substrate network for all of them.
+    """
     lines = cards(text)
     starts = [i for i, line in enumerate(lines) if line.lower().startswith(".subckt")]
     ends = [i for i, line in enumerate(lines) if line.lower().startswith(".ends")]
@@ -76,27 +82,33 @@ def merge(text):
         if drain == gate == source == bulk:
             dummies += 1
             continue
+        if "m" in values or "mult" in values:
+            raise MergeError(f"finger already multiplied: {line[:80]}")
         key = (model, gate, bulk, frozenset((drain, source)), round(values["l"], 6),
-               tuple(sorted((k, v) for k, v in values.items() if k not in SUMMED + ("nf", "l"))))
+               round(values["w"], 6), int(round(values.get("nf", 1))),
+               tuple(sorted((k, v) for k, v in values.items() if k not in GEOMETRY)))
         groups[key].append((drain, source, values))
 
     merged = []
-    for index, ((model, gate, bulk, _, length, others), fingers) in enumerate(groups.items()):
+    for index, ((model, gate, bulk, _, length, width, fingers_each, others), fingers) in \
+            enumerate(groups.items()):
         orders = Counter((drain, source) for drain, source, _ in fingers)
         drain, source = orders.most_common(1)[0][0]
         if drain == bulk and source != bulk:
             drain, source = source, drain
-        area, perimeter, width = defaultdict(float), defaultdict(float), 0.0
+        area, perimeter = defaultdict(float), defaultdict(float)
         for finger_drain, finger_source, values in fingers:
-            width += values["w"]
             area[finger_drain] += values.get("ad", 0.0)
             area[finger_source] += values.get("as", 0.0)
             perimeter[finger_drain] += values.get("pd", 0.0)
             perimeter[finger_source] += values.get("ps", 0.0)
-        count = sum(int(round(values.get("nf", 1))) for *_, values in fingers)
-        words = [f"Xm{index}", drain, gate, source, bulk, model, f"w={width:.6g}", f"l={length:.6g}",
-                 f"nf={count}", f"ad={area[drain]:.6g}", f"as={area[source]:.6g}",
-                 f"pd={perimeter[drain]:.6g}", f"ps={perimeter[source]:.6g}"]
+        count = len(fingers)
+        words = [f"Xm{index}", drain, gate, source, bulk, model, f"w={width:.6g}", f"l={length:.6g}"]
+        if fingers_each != 1:
+            words.append(f"nf={fingers_each}")
+        words += [f"ad={area[drain] / count:.6g}", f"as={area[source] / count:.6g}",
+                  f"pd={perimeter[drain] / count:.6g}", f"ps={perimeter[source] / count:.6g}",
+                  f"mult={count}", f"m={count}"]
         words += [f"{key}={value:.6g}" for key, value in others]
         merged.append(" ".join(words))
 

@@ -57,8 +57,10 @@ BAND_FIGURES = ["op1db_dbm", "pae_pct", "psat_dbm", "peak_cascode_dg_v", "peak_l
                 "peak_lvt_drain_v"]
 BAND_OP1DB_DBM = 14.0
 
-# Benches run at the locked corners only, the others at every corner of CONFIG
+# Benches run at the locked corners only, the others at every corner of CONFIG,
+# except the crossings where sparam alone runs
 LOCKED_ONLY = ["compress_32ns", "burst_floor", "supply_step"] + list(BAND)
+SPARAM_ONLY = ["ss_cold_high_highrc", "tt_cold_high"]
 GROUPS = {"idle": ["idle"], "loop": ["loop"], "compress": ["compress"], "sparam": ["sparam"],
           "sequence": ["sequence"], "compress_32ns": ["compress_32ns"], "band": list(BAND),
           "burst_floor": ["burst_floor"], "supply_step": ["supply_step"]}
@@ -240,6 +242,11 @@ def band_table(compress, band, corners):
 
 
 INTRO = {
+    "sparam": ["sparam at the five locked corners and every crossing, among them two where only",
+               f"sparam runs ({', '.join(SPARAM_ONLY)}). Each stability figure is the lesser of",
+               "two sweeps of the same operating point, one with the bench's 0.5 ohm and 0.5 nH",
+               "supply leads and one with stiff supplies, and the figures of each sweep follow in",
+               "the run folders' post logs."],
     "burst_floor": ["The model bench's OFDM burst 20 dB lower (-15 dBm average), at the locked",
                     "corners, where the transistors are linear and the in-band EVM is the floor set",
                     "by the gain's tilt across the occupied band. The table's figures are not",
@@ -276,13 +283,18 @@ def main():
     args = parser.parse_args()
     try:
         locked = locked_corners()
+        crossing = locked_corners(os.path.join(ROOT, CONFIG))
     except MeasurementError as error:
         sys.exit(f"crossings: {error}")
+    missing = [corner for corner in SPARAM_ONLY if corner not in crossing]
+    if missing:
+        sys.exit(f"crossings: {CONFIG} lacks the corners {', '.join(missing)}")
+    shortest = locked + [corner for corner in crossing if corner not in SPARAM_ONLY]
 
     results, notes, failed = {}, {}, False
     for group in args.groups:
         benches = GROUPS[group]
-        corners = locked if benches[0] in LOCKED_ONLY else None
+        corners = locked if benches[0] in LOCKED_ONLY else None if group == "sparam" else shortest
         code, text = simulate(benches, corners, args.jobs, os.path.join(args.out, group))
         for bench in benches:
             try:

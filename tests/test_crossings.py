@@ -163,3 +163,10 @@ def test_truncated_line_is_read_from_the_log(crossings, tmp_path):
     assert whole["tt"] == {"vdd_first_rail_peak_v": "0.6256", "vdd_first_ipa_peak_ma": "10.616"}
     assert whole["ss_hot"] == "ngspice: exit code 1" and whole["ff_cold"] == {"a": "1"}
     assert "ss_cold/run.log" in whole["ss_cold"]
+
+
+def test_sparam_only_corners_are_crossings(crossings):
+    table = tomllib.loads((ROOT / crossings.CONFIG).read_text())
+    names = [corner["name"] for corner in table["corner"]]
+    assert set(crossings.SPARAM_ONLY) <= set(names)
+    assert "sparam" in crossings.GROUPS and "sparam" not in crossings.LOCKED_ONLY

@@ -18,7 +18,8 @@ DRIVE = -13.0 + 0.5 * np.arange(39)  # available dBm, 1-dB point at step 28
 FREQUENCY = np.logspace(8, 10, 81)
 COMPRESS = ("python3 -m khumbu.post.compress --data compress.dat --t0-ns 20 --step-ns 8 --steps 39 "
             "--f0 2.5e9 --ofdm-seed 1 --average-dbm 5")
-SPARAM = ("python3 -m khumbu.post.sparam --diff sparam_diff.dat --cm sparam_cm.dat "
+SPARAM = ("python3 -m khumbu.post.sparam --supplies leads stiff "
+          "--diff sparam_diff_leads.dat sparam_diff_stiff.dat --cm sparam_cm_leads.dat sparam_cm_stiff.dat "
           "--band 2.496e9 2.69e9 --span 0.1e9 10e9")
 DECK = "* run at tt, 1.8 V, 27 C\n.param vdd_pa=3.3\n"
 EXTRACTED = "* The cells of the bench\n* khumbu_pa_core, extracted by the project\n"
@@ -41,6 +42,16 @@ def loop_record(frequency):
     return 20 * np.log10(np.abs(gain)), np.degrees(np.angle(gain))
 
 
+def stiff_modes(frequency):
+    """The modal two-ports with a weaker output above 2.5 GHz and a better one below, and 2 % more gain."""
+    dd, cc, cc4 = modal_sparams(frequency)
+    scale = 0.5 + 0.2 * frequency / 1e9
+    dd[:, 1, 1] *= scale
+    cc[:, 1, 1] *= scale
+    dd[:, 1, 0] *= 1.02
+    return dd, cc, cc4
+
+
 def startup_record(time):
     on = time > 0.2e-6
     return {"en": 1.8 * on, "vrail": 0.62 * on * (1 - np.exp(-(time - 0.2e-6) / 0.1e-6)),
@@ -52,6 +63,7 @@ def spec(tmp_path_factory):
     spec = tmp_path_factory.mktemp("run") / "spec"
     time, vectors = stepped_drive(DRIVE)
     s3, s4 = single_ended(*modal_sparams(FREQUENCY))
+    stiff3, stiff4 = single_ended(*stiff_modes(FREQUENCY))
     loop_frequency = np.logspace(3, 9, 241)
     tl_db, tl_deg = loop_record(loop_frequency)
     startup_time = np.arange(641) * 5e-9
@@ -59,8 +71,10 @@ def spec(tmp_path_factory):
         folder = corner_folder(spec, "compress", corner, post=COMPRESS)
         write_wrdata(folder / "compress.dat", ("time", time), vectors)
         folder = corner_folder(spec, "sparam", corner, post=SPARAM)
-        write_sparams(folder / "sparam_diff.dat", FREQUENCY, s3)
-        write_sparams(folder / "sparam_cm.dat", FREQUENCY, s4)
+        write_sparams(folder / "sparam_diff_leads.dat", FREQUENCY, s3)
+        write_sparams(folder / "sparam_cm_leads.dat", FREQUENCY, s4)
+        write_sparams(folder / "sparam_diff_stiff.dat", FREQUENCY, stiff3)
+        write_sparams(folder / "sparam_cm_stiff.dat", FREQUENCY, stiff4)
         folder = corner_folder(spec, "loop", corner, log="pm_deg = 7.0e+01\ncrossover_mhz = 2.1\n")
         write_wrdata(folder / "loop_gain.dat", ("frequency", loop_frequency),
                      {"tl_db": tl_db, "tl_deg": tl_deg})
@@ -120,13 +134,19 @@ def test_compression_record_faults(spec, tmp_path):
 def test_sparameter_curves(spec):
     curve = datasheet.sparameter_curves(spec / "sparam" / "ss_hot")
     dd, cc, cc4 = modal_sparams(FREQUENCY)
+    stiff_dd, stiff_cc, _ = stiff_modes(FREQUENCY)
     assert curve.band == (2.496e9, 2.69e9)
+    # the leads' gain is the lower, and their match (the same on both) the worse
     np.testing.assert_allclose(curve.s21_db, 20 * np.log10(np.abs(dd[:, 1, 0])), atol=1e-6)
     np.testing.assert_allclose(curve.s11_db, 20 * np.log10(np.abs(dd[:, 0, 0])), atol=1e-4)
-    np.testing.assert_allclose(curve.k_dd, rollett_k(dd), rtol=1e-6)
-    np.testing.assert_allclose(curve.b1_dd, b1(dd), atol=1e-7)
-    np.testing.assert_allclose(curve.k_cc, np.minimum(rollett_k(cc), rollett_k(cc4)), rtol=1e-6)
-    np.testing.assert_allclose(curve.b1_cc, np.minimum(b1(cc), b1(cc4)), atol=1e-7)
+    np.testing.assert_allclose(curve.k_dd, np.minimum(rollett_k(dd), rollett_k(stiff_dd)), rtol=1e-6)
+    np.testing.assert_allclose(curve.b1_dd, np.minimum(b1(dd), b1(stiff_dd)), atol=1e-7)
+    np.testing.assert_allclose(curve.k_cc, np.minimum.reduce([rollett_k(cc), rollett_k(cc4),
+                                                             rollett_k(stiff_cc)]), rtol=1e-6)
+    np.testing.assert_allclose(curve.b1_cc, np.minimum.reduce([b1(cc), b1(cc4), b1(stiff_cc)]), atol=1e-7)
+    # B1 is least on the stiff supply above 4 GHz and on the leads below 2 GHz
+    low, high = FREQUENCY < 2e9, FREQUENCY > 4e9
+    assert np.all(b1(dd)[low] < b1(stiff_dd)[low]) and np.all(b1(stiff_dd)[high] < b1(dd)[high])
     # Here K is least at the drain ports and B1 at rf_out, so either bench alone fails
     assert np.all(rollett_k(cc4) < rollett_k(cc)) and np.all(b1(cc) < b1(cc4))
 
@@ -135,7 +155,17 @@ def test_sparameter_frequencies_must_agree(spec, tmp_path):
     folder = tmp_path / "sparam" / "tt"
     shutil.copytree(spec / "sparam" / "tt", folder)
     _, s4 = single_ended(*modal_sparams(FREQUENCY[:-1]))
-    write_sparams(folder / "sparam_cm.dat", FREQUENCY[:-1], s4)
+    write_sparams(folder / "sparam_cm_stiff.dat", FREQUENCY[:-1], s4)
+    with pytest.raises(RunFolderError, match="different frequencies"):
+        datasheet.sparameter_curves(folder)
+
+
+def test_sparameter_supplies_must_agree(spec, tmp_path):
+    folder = tmp_path / "sparam" / "tt"
+    shutil.copytree(spec / "sparam" / "tt", folder)
+    s3, s4 = single_ended(*modal_sparams(FREQUENCY[:-1]))
+    write_sparams(folder / "sparam_diff_stiff.dat", FREQUENCY[:-1], s3)
+    write_sparams(folder / "sparam_cm_stiff.dat", FREQUENCY[:-1], s4)
     with pytest.raises(RunFolderError, match="different frequencies"):
         datasheet.sparameter_curves(folder)
 

@@ -16,7 +16,9 @@ from synth import (GATE_OHMS, ROOT, gate_ff, modal_sparams, single_ended, steppe
 COMPRESS_ARGS = ["--data", "compress.dat", "--t0-ns", "20", "--step-ns", "8",
                  "--steps", "39", "--f0", "2.5e9", "--settle-ns", "4",
                  "--ofdm-seed", "1", "--average-dbm", "5"]
-SPARAM_ARGS = ["--diff", "sparam_diff.dat", "--cm", "sparam_cm.dat",
+SPARAM_ARGS = ["--supplies", "leads", "stiff",
+               "--diff", "sparam_diff_leads.dat", "sparam_diff_stiff.dat",
+               "--cm", "sparam_cm_leads.dat", "sparam_cm_stiff.dat",
                "--band", "2.496e9", "2.69e9", "--span", "0.1e9", "10e9"]
 DRIVE = -13.0 + 0.5 * np.arange(39)  # available dBm, 1-dB point at step 28
 FIGURE = re.compile(r"[a-z][a-z0-9_]* = \S+")
@@ -219,12 +221,28 @@ def test_compress_needs_signoff_dir():
 FREQUENCY = np.linspace(0.1e9, 10e9, 991)  # 10 MHz steps
 
 
+def weaker(dd, cc, cc4):
+    """The same amplifier with |Sdd22| and |Scc22| raised to 1.05 near 8.5 GHz and 1 % less gain."""
+    g = FREQUENCY / 1e9
+    window = np.exp(-((g - 8.5) / 0.3) ** 2)
+    dd, cc = dd.copy(), cc.copy()
+    dd[:, 1, 1] = dd[:, 1, 1] * (1 - window) + 1.05 * window * np.exp(0.4j)
+    cc[:, 1, 1] = dd[:, 1, 1]
+    dd[:, 1, 0] = dd[:, 1, 0] * 0.99
+    return dd, cc, cc4
+
+
+def write_supply(folder, supply, modes, frequency=FREQUENCY):
+    s3, s4 = single_ended(*modes)
+    write_sparams(folder / f"sparam_diff_{supply}.dat", frequency, s3)
+    write_sparams(folder / f"sparam_cm_{supply}.dat", frequency, s4)
+
+
 @pytest.fixture(scope="module")
 def sparam_folder(tmp_path_factory):
     folder = tmp_path_factory.mktemp("sparam")
-    s3, s4 = single_ended(*modal_sparams(FREQUENCY))
-    write_sparams(folder / "sparam_diff.dat", FREQUENCY, s3)
-    write_sparams(folder / "sparam_cm.dat", FREQUENCY, s4)
+    for supply in ("leads", "stiff"):
+        write_supply(folder, supply, modal_sparams(FREQUENCY))
     return folder
 
 
@@ -233,11 +251,15 @@ def least(values):
     return values[index], FREQUENCY[index] / 1e9
 
 
+STABILITY = ["k_dd_min", "b1_dd_min", "k_cc_min", "b1_cc_min"]
+
+
 def test_sparam_figures(sparam_folder):
     figures = figures_of(run_post("sparam", SPARAM_ARGS, sparam_folder))
     assert list(figures) == ["s21_min_db", "s21_min_ghz", "s11_dd_max_db", "s11_dd_max_ghz",
                              "k_dd_min", "k_dd_min_ghz", "b1_dd_min", "b1_dd_min_ghz",
-                             "k_cc_min", "k_cc_min_ghz", "b1_cc_min", "b1_cc_min_ghz"]
+                             "k_cc_min", "k_cc_min_ghz", "b1_cc_min", "b1_cc_min_ghz"] + \
+        [f"{name}_{supply}" for supply in ("leads", "stiff") for name in STABILITY]
 
     # In band the gain is least at the 2.50 GHz point: 8 (1 - 0.1 * 0.1^2) = 7.992
     assert figures["s21_min_db"] == pytest.approx(20 * np.log10(7.992), abs=1e-4)
@@ -262,12 +284,46 @@ def test_sparam_figures(sparam_folder):
     assert figures["b1_cc_min_ghz"] == pytest.approx(b1_3port[1])
 
 
+@pytest.mark.parametrize("weak", ["leads", "stiff"])
+def test_sparam_worst_supply_either_way(tmp_path, weak):
+    modes = modal_sparams(FREQUENCY)
+    weak_modes = weaker(*modes)
+    for supply in ("leads", "stiff"):
+        write_supply(tmp_path, supply, weak_modes if supply == weak else modes)
+    figures = figures_of(run_post("sparam", SPARAM_ARGS, tmp_path))
+
+    # B1 falls below 0 at 8.5 GHz on the weaker supply, whichever it is
+    dd, cc, cc4 = weak_modes
+    b1_weak = least(b1(dd))
+    assert b1_weak[0] < 0 < least(b1(modes[0]))[0]
+    assert figures["b1_dd_min"] == pytest.approx(b1_weak[0], rel=1e-5)
+    assert figures["b1_dd_min_ghz"] == pytest.approx(b1_weak[1]) and abs(b1_weak[1] - 8.5) < 0.05
+    assert figures["k_dd_min"] == pytest.approx(least(rollett_k(dd))[0], rel=1e-5)
+    assert figures["b1_cc_min"] == pytest.approx(least(b1(cc))[0], rel=1e-5)
+    assert figures[f"b1_dd_min_{weak}"] == pytest.approx(b1_weak[0], rel=1e-5)
+    strong = "stiff" if weak == "leads" else "leads"
+    assert figures[f"b1_dd_min_{strong}"] == pytest.approx(least(b1(modes[0]))[0], rel=1e-5)
+
+    # the weaker supply's gain is 0.09 dB lower, so S21 comes from it too
+    assert figures["s21_min_db"] == pytest.approx(20 * np.log10(7.992 * 0.99), abs=1e-4)
+
+
+@pytest.mark.parametrize("arguments, reason", [
+    (["--supplies", "leads"], "1 supplies need as many --diff and --cm files, got 2 and 2"),
+    (["--supplies", "leads", "leads"], "supplies named twice"),
+])
+def test_sparam_supply_faults(sparam_folder, arguments, reason):
+    options = SPARAM_ARGS[3:] + arguments
+    assert_failed(run_post("sparam", options, sparam_folder), reason)
+
+
 def test_sparam_swapped_inputs_change_figures(tmp_path):
     dd, cc, cc4 = modal_sparams(FREQUENCY)
     s3, s4 = single_ended(dd, cc, cc4)
     swap = [1, 0, 2]
-    write_sparams(tmp_path / "sparam_diff.dat", FREQUENCY, s3[:, swap][:, :, swap])
-    write_sparams(tmp_path / "sparam_cm.dat", FREQUENCY, s4)
+    for supply in ("leads", "stiff"):
+        write_sparams(tmp_path / f"sparam_diff_{supply}.dat", FREQUENCY, s3[:, swap][:, :, swap])
+        write_sparams(tmp_path / f"sparam_cm_{supply}.dat", FREQUENCY, s4)
     figures = figures_of(run_post("sparam", SPARAM_ARGS, tmp_path))
 
     # Swapping the inputs only flips the sign of the differential transmission
@@ -284,23 +340,26 @@ def test_sparam_swapped_inputs_change_figures(tmp_path):
 ])
 def test_sparam_coverage_faults(tmp_path, stop, arguments, reason):
     frequency = FREQUENCY[FREQUENCY <= stop + 1]
-    s3, s4 = single_ended(*modal_sparams(frequency))
-    write_sparams(tmp_path / "sparam_diff.dat", frequency, s3)
-    write_sparams(tmp_path / "sparam_cm.dat", frequency, s4)
+    write_supply(tmp_path, "leads", modal_sparams(FREQUENCY), FREQUENCY)
+    write_supply(tmp_path, "stiff", modal_sparams(frequency), frequency)
     assert_failed(run_post("sparam", SPARAM_ARGS + arguments, tmp_path), reason)
 
 
 def test_sparam_file_faults(sparam_folder, tmp_path):
+    write_supply(tmp_path, "leads", modal_sparams(FREQUENCY))
     s3, s4 = single_ended(*modal_sparams(FREQUENCY))
-    write_sparams(tmp_path / "sparam_diff.dat", FREQUENCY, s3)
+    write_sparams(tmp_path / "sparam_diff_stiff.dat", FREQUENCY, s3)
     vectors = {f"S_{row + 1}_{column + 1}": s4[:, row, column]
                for row in range(4) for column in range(4)}
     vectors["S_4_4"] = vectors["S_4_4"].real
-    write_wrdata(tmp_path / "sparam_cm.dat", ("frequency", FREQUENCY), vectors)
+    write_wrdata(tmp_path / "sparam_cm_stiff.dat", ("frequency", FREQUENCY), vectors)
     assert_failed(run_post("sparam", SPARAM_ARGS, tmp_path), "S_4_4 written as real")
 
     del vectors["S_4_4"]
-    write_wrdata(tmp_path / "sparam_cm.dat", ("frequency", FREQUENCY), vectors)
+    write_wrdata(tmp_path / "sparam_cm_stiff.dat", ("frequency", FREQUENCY), vectors)
     assert_failed(run_post("sparam", SPARAM_ARGS, tmp_path), "missing vectors S_4_4")
+
+    (tmp_path / "sparam_cm_stiff.dat").unlink()
+    assert_failed(run_post("sparam", SPARAM_ARGS, tmp_path), "sparam_cm_stiff.dat")
 
     assert_failed(run_post("sparam", SPARAM_ARGS, None), "SIGNOFF_DIR is not set")

@@ -110,34 +110,43 @@ def sparam_run(folder, corners=CORNERS):
         run.mkdir(parents=True)
         (run / "run.sp").write_text(TITLE)
         (run / "cells.spice").write_text(EXTRACTED)
-        write_sparams(run / "sparam_diff.dat", FREQUENCY, s3)
-        write_sparams(run / "sparam_cm.dat", FREQUENCY, s4)
+        # the stiff supply's sweep differs, so the two sets cannot be swapped unseen
+        for supply, scale in (("leads", 1.0), ("stiff", 0.5)):
+            write_sparams(run / f"sparam_diff_{supply}.dat", FREQUENCY, s3 * scale)
+            write_sparams(run / f"sparam_cm_{supply}.dat", FREQUENCY, s4 * scale)
     return s3, s4
 
 
 def test_sparam_run_to_files(tmp_path, capsys):
     sparam_run(tmp_path / "sparam")
-    _, s3 = read_sparams(tmp_path / "sparam" / "ss_hot" / "sparam_diff.dat", 3)
-    _, s4 = read_sparams(tmp_path / "sparam" / "tt" / "sparam_cm.dat", 4)
+    _, s3 = read_sparams(tmp_path / "sparam" / "ss_hot" / "sparam_diff_leads.dat", 3)
+    _, s4 = read_sparams(tmp_path / "sparam" / "tt" / "sparam_cm_leads.dat", 4)
     assert main([str(tmp_path / "sparam"), str(tmp_path / "out"), "--corners", *CORNERS]) == 0
-    assert len(capsys.readouterr().out.split()) == 4 * len(CORNERS)
+    assert len(capsys.readouterr().out.split()) == 2 * 4 * len(CORNERS)
 
-    single = read_touchstone(tmp_path / "out" / "khumbu_ss_hot.s3p", 3)
+    _, stiff3 = read_sparams(tmp_path / "sparam" / "ss_hot" / "sparam_diff_stiff.dat", 3)
+    np.testing.assert_allclose(stiff3, 0.5 * s3, rtol=1e-6)
+    stiff = read_touchstone(tmp_path / "out" / "khumbu_stiff_ss_hot.s3p", 3)
+    np.testing.assert_allclose(stiff.s, stiff3, rtol=1e-9, atol=1e-12)
+    assert "ideal supplies" in stiff.comments
+
+    single = read_touchstone(tmp_path / "out" / "khumbu_leads_ss_hot.s3p", 3)
     np.testing.assert_allclose(single.s, s3, rtol=1e-9, atol=1e-12)
+    assert "supplies through 0.5 ohm and 0.5 nH" in single.comments
     assert "corner ss_hot (ss, 1.62 V, 85 C, res high, cap high, vdd_pa 3.0 V)" in single.comments
     assert "ports in the order rf_inp 50 ohm, rf_inn 50 ohm, rf_out 50 ohm" in single.comments
     assert single.port_names == ["rf_inp", "rf_inn", "rf_out"]
     assert "schematic with the extracted core" in single.comments
 
-    drains = read_touchstone(tmp_path / "out" / "khumbu_amp_tt.s4p", 4)
+    drains = read_touchstone(tmp_path / "out" / "khumbu_amp_leads_tt.s4p", 4)
     np.testing.assert_allclose(drains.s, s4, rtol=1e-9, atol=1e-12)
     assert drains.port_names == ["inp", "inn", "dp", "dn"]
 
-    single = read_touchstone(tmp_path / "out" / "khumbu_tt.s3p", 3)
+    single = read_touchstone(tmp_path / "out" / "khumbu_leads_tt.s3p", 3)
     for stem, ports, pairs, single_ended_network, first in (
             ("khumbu_mixed", 3, 1, single, "d(rf_inp, rf_inn)"),
             ("khumbu_amp_mixed", 4, 2, drains, "d(inp, inn)")):
-        mixed = read_touchstone(tmp_path / "out" / f"{stem}_tt.s{ports}p", ports)
+        mixed = read_touchstone(tmp_path / "out" / f"{stem}_leads_tt.s{ports}p", ports)
         assert mixed.port_names[0] == first
         reference = single_ended_network.copy()
         reference.se2gmm(p=pairs)
@@ -147,8 +156,8 @@ def test_sparam_run_to_files(tmp_path, capsys):
 
 @pytest.mark.parametrize("fault, reason", [
     ("no_folder", "run folder not found"),
-    ("no_cm", "sparam_cm.dat: file not found"),
-    ("garbled", "sparam_diff.dat: line 3"),
+    ("no_cm", "sparam_cm_stiff.dat: file not found"),
+    ("garbled", "sparam_diff_leads.dat: line 3"),
     ("no_title", "title"),
 ])
 def test_sparam_run_faults(tmp_path, capsys, fault, reason):
@@ -156,11 +165,11 @@ def test_sparam_run_faults(tmp_path, capsys, fault, reason):
     run = tmp_path / "sparam" / "tt"
     corners = ["tt", "ff_cold"] if fault == "no_folder" else ["tt"]
     if fault == "no_cm":
-        (run / "sparam_cm.dat").unlink()
+        (run / "sparam_cm_stiff.dat").unlink()
     if fault == "garbled":
-        lines = (run / "sparam_diff.dat").read_text().splitlines(keepends=True)
+        lines = (run / "sparam_diff_leads.dat").read_text().splitlines(keepends=True)
         lines[2] = lines[2].replace("e", "q", 1)
-        (run / "sparam_diff.dat").write_text("".join(lines))
+        (run / "sparam_diff_leads.dat").write_text("".join(lines))
     if fault == "no_title":
         (run / "run.sp").write_text("sparam deck\n")
     assert main([str(tmp_path / "sparam"), str(tmp_path / "out"), "--corners", *corners]) == 1

@@ -11,8 +11,9 @@ EDGE_TOLERANCE = 1e-9  # relative, for rounded ngspice frequencies
 
 def arguments(argv):
     options = parser("sparam", "Differential and common-mode gain and stability")
-    options.add_argument("--diff", required=True)
-    options.add_argument("--cm", required=True)
+    options.add_argument("--diff", nargs="+", required=True, help="3-port file of each supply")
+    options.add_argument("--cm", nargs="+", required=True, help="4-port file of each supply")
+    options.add_argument("--supplies", nargs="+", required=True, help="name of each supply")
     options.add_argument("--band", type=float, nargs=2, required=True, metavar=("LOW", "HIGH"))
     options.add_argument("--span", type=float, nargs=2, required=True, metavar=("LOW", "HIGH"))
     args = options.parse_args(argv)
@@ -21,6 +22,11 @@ def arguments(argv):
         low, high = getattr(args, option)
         if not (np.isfinite(low) and np.isfinite(high) and 0 < low < high):
             raise PostError(f"--{option} needs 0 < LOW < HIGH, got {low} {high}")
+    if not len(args.diff) == len(args.cm) == len(args.supplies):
+        raise PostError(f"{len(args.supplies)} supplies need as many --diff and --cm files, "
+                        f"got {len(args.diff)} and {len(args.cm)}")
+    if len(set(args.supplies)) != len(args.supplies):
+        raise PostError(f"supplies named twice: {' '.join(args.supplies)}")
     return args
 
 
@@ -55,10 +61,10 @@ def _db(values, label):
     return 20.0 * np.log10(magnitude)
 
 
-def measure(argv):
-    args = arguments(argv)
-    diff_path, diff_frequency, s3 = _s_matrix(args.diff, 3)
-    cm_path, cm_frequency, s4 = _s_matrix(args.cm, 4)
+def _supply(args, diff, cm):
+    """Figures of one supply as name: (value, frequency)."""
+    diff_path, diff_frequency, s3 = _s_matrix(diff, 3)
+    cm_path, cm_frequency, s4 = _s_matrix(cm, 4)
     s_dd, s_cc3 = diff_to_se(s3)
     _, s_cc4 = mixed_mode_4port(s4)
 
@@ -67,23 +73,42 @@ def measure(argv):
     cm_span = _within(cm_path, cm_frequency, args.span, "span")
 
     # DIFFERENTIAL
-    s21, s21_at = _extreme(_db(s_dd[band, 1, 0], "Sds21"), diff_frequency[band], "min")
-    s11, s11_at = _extreme(_db(s_dd[band, 0, 0], "Sdd11"), diff_frequency[band], "max")
-    k_dd, k_dd_at = _extreme(rollett_k(s_dd[span]), diff_frequency[span], "min")
-    b1_dd, b1_dd_at = _extreme(b1(s_dd[span]), diff_frequency[span], "min")
+    found = {
+        "s21_min": _extreme(_db(s_dd[band, 1, 0], "Sds21"), diff_frequency[band], "min"),
+        "s11_dd_max": _extreme(_db(s_dd[band, 0, 0], "Sdd11"), diff_frequency[band], "max"),
+        "k_dd_min": _extreme(rollett_k(s_dd[span]), diff_frequency[span], "min"),
+        "b1_dd_min": _extreme(b1(s_dd[span]), diff_frequency[span], "min"),
+    }
 
     # COMMON MODE, BOTH BENCHES
-    k_cc, k_cc_at = min(_extreme(rollett_k(s_cc3[span]), diff_frequency[span], "min"),
-                        _extreme(rollett_k(s_cc4[cm_span]), cm_frequency[cm_span], "min"))
-    b1_cc, b1_cc_at = min(_extreme(b1(s_cc3[span]), diff_frequency[span], "min"),
-                          _extreme(b1(s_cc4[cm_span]), cm_frequency[cm_span], "min"))
+    found["k_cc_min"] = min(_extreme(rollett_k(s_cc3[span]), diff_frequency[span], "min"),
+                            _extreme(rollett_k(s_cc4[cm_span]), cm_frequency[cm_span], "min"))
+    found["b1_cc_min"] = min(_extreme(b1(s_cc3[span]), diff_frequency[span], "min"),
+                             _extreme(b1(s_cc4[cm_span]), cm_frequency[cm_span], "min"))
+    return found
 
-    return [("s21_min_db", s21), ("s21_min_ghz", s21_at / 1e9),
-            ("s11_dd_max_db", s11), ("s11_dd_max_ghz", s11_at / 1e9),
-            ("k_dd_min", k_dd), ("k_dd_min_ghz", k_dd_at / 1e9),
-            ("b1_dd_min", b1_dd), ("b1_dd_min_ghz", b1_dd_at / 1e9),
-            ("k_cc_min", k_cc), ("k_cc_min_ghz", k_cc_at / 1e9),
-            ("b1_cc_min", b1_cc), ("b1_cc_min_ghz", b1_cc_at / 1e9)]
+
+STABILITY = ("k_dd_min", "b1_dd_min", "k_cc_min", "b1_cc_min")
+
+
+def measure(argv):
+    """Each figure at the supply that gives its worst, then the stability figures of each supply."""
+    args = arguments(argv)
+    supplies = {name: _supply(args, diff, cm)
+                for name, diff, cm in zip(args.supplies, args.diff, args.cm)}
+
+    worst = {}
+    for name in ("s21_min", "s11_dd_max") + STABILITY:
+        values = [found[name] for found in supplies.values()]
+        worst[name] = max(values) if name.endswith("_max") else min(values)
+
+    figures = [("s21_min_db", worst["s21_min"][0]), ("s21_min_ghz", worst["s21_min"][1] / 1e9),
+               ("s11_dd_max_db", worst["s11_dd_max"][0]), ("s11_dd_max_ghz", worst["s11_dd_max"][1] / 1e9)]
+    for name in STABILITY:
+        figures += [(name, worst[name][0]), (f"{name}_ghz", worst[name][1] / 1e9)]
+    for supply, found in supplies.items():
+        figures += [(f"{name}_{supply}", found[name][0]) for name in STABILITY]
+    return figures
 
 
 if __name__ == "__main__":
