@@ -59,8 +59,22 @@ xcd2 vdd_pa2 0 sky130_fd_pr__cap_mim_m3_1 w=140 l=140
 cdp2 dp2 0 60f
 cdn2 dn2 0 60f
 
+* RF SHORTS OF THE SUPPLY PINS, OPEN UNTIL THE STIFF PASS
+cstiff1 vdd 0 1e-21
+cstiff2 vdd_pa 0 1e-21
+cstiff3 vdd2 0 1e-21
+cstiff4 vdd_pa2 0 1e-21
+
 .control
 set num_threads=1
+
+* OPERATING-POINT FALLBACK
+* Where gmin and source stepping fail, ngspice takes the operating point from
+* a transient that starts cold. There the supply hold keeps the loop in its
+* fast gear for up to 0.8 ms, so the transient runs 1 ms, past the gear shift,
+* and the bench starts in the slow gear as a settled operating point does.
+optran 1 1 1 100n 1m 0
+
 op
 let vrail = v(xdut.xamp.vrail_d)
 let vgate = v(xdut.xamp.gp)
@@ -71,7 +85,8 @@ set wr_vecnames
 
 * SUPPLY LEADS, THEN STIFF SUPPLIES
 * Nothing states the supplies' impedance, so both instances are swept through
-* the leads above and again with the leads shorted.
+* the leads above and again with every supply pin shorted at RF. The short is a
+* capacitor, so the second sweep starts from the same DC operating point.
 foreach supply leads stiff
   sp dec 40 0.1e9 10e9
   wrdata sparam_diff_{$supply}.dat S_1_1 S_1_2 S_1_3 S_2_1 S_2_2 S_2_3 S_3_1 S_3_2 S_3_3
@@ -95,15 +110,11 @@ foreach supply leads stiff
   let S_4_4 = S_7_7
   wrdata sparam_cm_{$supply}.dat S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
 
-* leads shorted for the next pass
-  alter rvdd = 1u
-  alter lvdd = 1f
-  alter rvdd_pa = 1u
-  alter lvdd_pa = 1f
-  alter rvdd2 = 1u
-  alter lvdd2 = 1f
-  alter rvdd_pa2 = 1u
-  alter lvdd_pa2 = 1f
+* supply pins shorted for the next pass
+  alter cstiff1 = 1u
+  alter cstiff2 = 1u
+  alter cstiff3 = 1u
+  alter cstiff4 = 1u
 end
 .endc
 .end

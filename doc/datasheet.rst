@@ -3,7 +3,7 @@ khumbu-driver datasheet
 
 khumbu-driver is a differential class-AB power-amplifier driver for the
 2.496-2.69 GHz band of a TDD OFDM transmitter on SKY130. It takes a 100 ohm
-differential input from the modulator and delivers +16.0 dBm or more output
+differential input from the modulator and delivers +16.3 dBm or more output
 1-dB compression into a single-ended 50 ohm load at every corner.
 
 A differential LVT common-source driver feeds a cascode power stage through a
@@ -103,7 +103,8 @@ The five corners of the sign-off cover these ranges: tt (1.8 V, 27 C, vdd_pa
 3.3 V), ss_hot (1.62 V, 85 C, 3.0 V, poly and MIM high), ss_cold (1.62 V,
 -40 C, 3.0 V, high), ss_hot_lowrc (1.62 V, 85 C, 3.0 V, low) and ff_cold
 (1.98 V, -40 C, 3.6 V, low). Seven more crossings of supply, temperature and
-passives are recorded in Crossings and supply sequences (`make crossings`).
+passives, and two cold crossings at high supply for sparam alone, are recorded
+in Crossings and supply sequences (`make crossings`).
 
 Results
 -------
@@ -111,7 +112,9 @@ Results
 The table below gives every row of the specification at every corner. It is
 generated from the values tables of the last `signoff run` of each
 configuration (`make datasheet`). In those runs the power core is the merged
-extraction of its drawn layout, capacitance only, and the other blocks are
+extraction of its drawn layout, capacitance only, with each group of parallel
+fingers written as one finger repeated by m, so that every finger keeps its
+own substrate network as in the layout. The other blocks are
 schematics with their estimated route loads. The source column calls this
 "schematic, extracted core". Rows from the behavioural model say "model". The
 drawn core's own row is simulated finger by finger from its extraction and
@@ -156,9 +159,18 @@ S21 from the differential input to rf_out and the differential S11 from 0.1 to
 
 .. image:: datasheet/stability.png
 
-Rollett K and B1 in differential and common mode. The common-mode pair is the
+Rollett K and B1 in differential and common mode. At each frequency every
+curve is the lesser of two sweeps, one through the bench's 0.5 ohm and 0.5 nH
+supply leads and one with stiff supplies. The common-mode pair is also the
 lesser of the rf_out two-port and a second instance with its ports on the
-drains, because the lattice is open to common mode.
+drains, because the lattice is open to common mode. The least K is 240
+differential and 7.98 common mode (ff_cold), and the least B1 0.066
+(ss_hot_lowrc). The cascode gate bypass in the core returns to vss through a
+16 ohm poly resistor, which damps its resonance with the core's ground return
+near 8.5 GHz; without it K fell below 1 at the cold corners (note on the
+cascode bypass resonance). The drain ports alone, with the balun removed, are
+not unconditionally stable above 9 GHz (differential |S22| up to 1.06 there),
+so the core is specified with its own output network only.
 
 .. image:: datasheet/bias_loop.png
 
@@ -168,7 +180,7 @@ probe.
 .. image:: datasheet/startup.png
 
 Start-up from en: the rail and the power-stage current. The current settles
-within 5 % of final in 0.39-0.73 us.
+within 5 % of final in 0.30-0.73 us.
 
 .. image:: datasheet/constellation.png
 
@@ -203,50 +215,50 @@ are played on the same source envelope and judged the same way.
      - vcas ripple (mV)
      - vdd, vdd_pa power (mW)
    * - tt
-     - -37.22
-     - -39.83
-     - -39.95
-     - 0.26
+     - -36.75
+     - -39.39
+     - -39.48
+     - 0.28
      - 12.7
-     - 0.59
-     - 19.1, 53.8
+     - 0.41
+     - 19.1, 53.5
    * - ss_hot
-     - -34.23
-     - -34.97
-     - -34.92
-     - 0.19
-     - 23.0
-     - 0.77
-     - 16.5, 49.5
+     - -33.58
+     - -34.45
+     - -34.42
+     - 0.24
+     - 22.6
+     - 1.23
+     - 16.6, 48.9
    * - ss_cold
-     - -33.91
-     - -34.39
-     - -34.41
-     - 0.17
-     - 12.9
-     - 0.51
-     - 17.6, 48.8
-   * - ss_hot_lowrc
-     - -32.85
-     - -34.19
      - -34.21
-     - 0.35
-     - 17.1
-     - 1.14
-     - 18.1, 48.8
+     - -34.92
+     - -34.92
+     - 0.20
+     - 13.0
+     - 0.64
+     - 17.7, 48.3
+   * - ss_hot_lowrc
+     - -32.35
+     - -33.67
+     - -33.68
+     - 0.37
+     - 17.2
+     - 0.76
+     - 18.2, 48.4
    * - ff_cold
-     - -37.77
-     - -44.57
-     - -44.63
+     - -37.81
+     - -44.87
+     - -44.87
      - 0.34
      - 8.5
-     - 0.78
-     - 21.9, 58.1
+     - 0.42
+     - 21.8, 58.3
 
 The transistors meet -31 dB at every corner. At ss_hot and ss_cold they lie
-within 0.74 dB of the table, so what is left of the envelope-rate memory is
-small, and 1.34 dB at ss_hot_lowrc. At tt and ff_cold the table on this window
-lies near or below the burst's linear floor (-43.0 dB at tt and
+within 0.87 dB of the table, so what is left of the envelope-rate memory is
+small, and 1.32 dB at ss_hot_lowrc. At tt and ff_cold the table on this window
+lies near or below the burst's linear floor (-42.9 dB at tt and
 -39.0 dB at ff_cold with the same burst 20 dB lower, burst_floor, make
 crossings), and the transistors cannot come within 1 dB of it without a
 flatter gain across the band. The ripple is the peak-to-peak of each node
@@ -255,7 +267,7 @@ the bias loop.
 
 The bias nodes are held as follows, in the enabled idle state with the loop
 in its slow gear (loop bench, signoff run). The rail's impedance is 58-97 ohm
-and varies by 1.05-1.45 dB from 0.1 to 40 MHz. vcas is 39-58 ohm, flat.
+and varies by 1.05-1.45 dB from 0.1 to 40 MHz. vcas is 40-57 ohm, flat.
 
 Behavioural model
 -----------------
@@ -298,40 +310,40 @@ times oversampled) runs through it as PWL I and Q for EVM.
      - Model EVM (dB)
      - Table EVM of compress (dB)
    * - tt
-     - 18.17
-     - 18.18
-     - -34.59
-     - -34.59
+     - 18.26
+     - 18.26
+     - -33.88
+     - -33.89
    * - ss_hot
-     - 15.99
-     - 15.99
-     - -33.10
-     - -33.16
+     - 16.33
+     - 16.33
+     - -32.17
+     - -32.24
    * - ss_cold
-     - 18.05
-     - 18.05
-     - -33.52
-     - -33.64
+     - 18.15
+     - 18.14
+     - -33.47
+     - -33.63
    * - ss_hot_lowrc
-     - 16.60
-     - 16.61
-     - -30.87
-     - -30.94
+     - 16.71
+     - 16.71
+     - -30.29
+     - -30.35
    * - ff_cold
-     - 19.68
-     - 19.65
-     - -35.58
-     - -35.62
+     - 19.69
+     - 19.66
+     - -35.64
+     - -35.69
 
-The model's EVM agrees with the table EVM of compress within 0.12 dB at every
+The model's EVM agrees with the table EVM of compress within 0.16 dB at every
 corner, and its OP1dB with the transistors' within 0.03 dB. The worst corner
-is ss_hot_lowrc, with 2.87 dB of margin under the -28 dB limit. At ff_cold the
+is ss_hot_lowrc, with 2.29 dB of margin under the -28 dB limit. At ff_cold the
 dip term sits on its upper bound of 0.9, where it and the expansion term
 nearly cancel. Neither the OP1dB nor the EVM agreement suffers there.
 
 The model has no memory. The burst above checks it on the transistors: on
-the same window the model's EVM follows the table's within 0.12 dB, and the
-transistors' lies 0.47-1.34 dB above it at ss_hot, ss_cold and ss_hot_lowrc
+the same window the model's EVM follows the table's within 0.09 dB, and the
+transistors' lies 0.71-1.32 dB above it at ss_hot, ss_cold and ss_hot_lowrc
 (model_burst_error_db).
 
 The planted fault varactor_tap takes the AM-PM varactors' channel bias from the
@@ -350,8 +362,8 @@ disabled. At fast devices and 85 C the vdd current rises to 279-337 uA
 The bias loop runs fast from the qualified enable, with a crossover of
 2.3-3.2 MHz, and its timer shifts it to a slow gear 0.79-1.42 us after en
 (idle shift_us), with a crossover of 0.34-0.83 kHz (loop bench, signoff run).
-The shift moves the quiescent current by -0.16 to -0.02 %, and over the 5 ms after
-it at 85 C the current moves by -0.55 to +0.06 % (idle, signoff run). Drive should
+The shift moves the quiescent current by -0.16 to -0.04 %, and over the 5 ms after
+it at 85 C the current moves by -0.56 to +0.61 % (idle, signoff run). Drive should
 start at least 1.5 us after en. Drive that arrives before the shift is taken
 by the fast gear as a lower rail: at tt a -4 dBm tone across the shift left
 the quiescent current at 12.2 mA against 4.9 mA once it stopped, and the slow
@@ -367,8 +379,8 @@ stopped rising, and shifts it some 0.2-0.8 ms after they stop; while disabled
 it holds the driver gate line near its threshold, so that a power-up starts
 from where an en edge does. With vdd_pa 5 us ahead of vdd, vdd 5 us ahead of
 vdd_pa (both in 2 us), or both together in 2 us or 100 us, the rail peaks at
-most 47 mV over its final value and the vdd_pa current at most 1.76 times its
-final value (ff_hot_high), 1.36 times at ff_cold (sequence bench, make
+most 50 mV over its final value and the vdd_pa current at most 1.82 times its
+final value (ff_hot_high), 1.66 times at ff_cold (sequence bench, make
 crossings, extracted core). The 100 us ramp runs on past the gear shift and
 ends within 0.6 % of the 2 us orders' final current at every corner and
 crossing. The LVT gate peaks at 0.73 V, the LVT drain at 1.60 V and the
@@ -381,8 +393,8 @@ vdd, also holds the gear until vref has settled (scratch runs at tt, ss_cold
 and ff_hot_high, note on supply sequencing).
 
 In the slow gear the quiescent current follows vdd through the pass device's
-output conductance: a 50 mV step of vdd moves it by 12.3-17.9 % 10 us after
-the step and by 1.0-4.4 % after 0.5 ms (supply_step bench, make crossings),
+output conductance: a 50 mV step of vdd moves it by 12.3-18.1 % 10 us after
+the step and by 1.0-4.5 % after 0.5 ms (supply_step bench, make crossings),
 against the 5 % budget for a burst. vdd should be held steady through a burst.
 
 Changes from the 0.18 um original
@@ -394,11 +406,11 @@ transmitter front-end thesis (section 4.2.2), with three changes.
 - Thin-oxide LVT power devices under 5 V cascodes. SKY130's thin oxide stands
   1.8 V while the drains swing past 5 V at Psat. The 1 mm LVT common-source
   devices give the transconductance, and nfet_g5v0d10v5 cascodes of 1 mm take
-  the swing. The cascode drain-to-gate peak is 4.87 V at ff_cold against its
+  the swing. The cascode drain-to-gate peak is 4.91 V at ff_cold against its
   5.5 V rating, held down by 5 GHz traps on the drains.
 - A closed replica loop in place of the open-loop gate-control buffer. The
   regulator copies the power devices' drain level onto a replica inside its
-  loop, so the quiescent current holds at 5.00-5.17 mA a side over the five
+  loop, so the quiescent current holds at 5.06-5.10 mA a side over the five
   corners instead of following the LVT threshold. Once settled the loop
   shifts to a slow gear, so that it does not undo the rail's droop under
   drive.
@@ -411,33 +423,38 @@ transmitter front-end thesis (section 4.2.2), with three changes.
 Open items
 ----------
 
+- Under 20 mismatch samples at tt the quiescent current settles within 5 % of
+  its settled value 0.37-3.0 us after en, and 9 samples take longer than the
+  locked 1 us (row settle_mismatch, signoff run), because the fast gear's
+  first stages carry offsets of their own and the current steps at the shift.
+- The drawn driver, with its own configuration and row, is not built yet.
 - Under mismatch the slow stage's offset differs from the fast stage's, so
   the quiescent current moves from the fast gear's value to the slow gear's
   over the first millisecond after the shift, by -11.4 to +8.1 % at tt (make
   mismatch), against the 5 % budget for a burst.
-- On the burst, the transistors lie 2.6 and 6.8 dB above the table at tt and
+- On the burst, the transistors lie 2.6 and 7.1 dB above the table at tt and
   ff_cold, where the linear floor of the band's gain tilt sets them, and
-  1.34 dB at ss_hot_lowrc, against a design target of 1 dB.
+  1.32 dB at ss_hot_lowrc, against a design target of 1 dB.
 - The rail's impedance varies by 1.05-1.45 dB from 0.1 to 40 MHz.
-- OP1dB falls to 13.54 dBm at 2.69 GHz and ss_hot, against a design target
+- OP1dB falls to 13.95 dBm at 2.69 GHz and ss_hot, against a design target
   of 14 dBm across the band.
 - Two-tone IMD3 misses its stretch limit at four corners, and the IM3
   asymmetry reaches 2.8 dB against a design target of 1 dB (rail-copy
   revision, not rerun).
-- AM-PM reaches 5.2-27.3 deg up to OP1dB against a design target of 8 deg, and
-  the table EVM of compress is -30.94 dB at ss_hot_lowrc against -31 dB.
+- AM-PM reaches 5.1-27.6 deg up to OP1dB against a design target of 8 deg, and
+  the table EVM of compress is -30.35 dB at ss_hot_lowrc against -31 dB.
 - The driver's drain trough falls under its Vdsat at the OP1dB step at four
   corners, so the driver sets the 1-dB point.
 - The rail droops 31-67 mV by the OP1dB step against the old target of 5 mV,
   now by design.
-- The bias loop's fast gear crosses over at 2.32 MHz at ss_hot against
-  2.5-5 MHz (2.69-3.25 MHz at the other corners).
+- The bias loop's fast gear crosses over at 2.31 MHz at ss_hot against
+  2.5-5 MHz (2.69-3.24 MHz at the other corners).
 - After a power-up the supply hold's node peaks at 2.04-2.06 V, 0.42-0.44 V
   over a 1.62 V vdd, over the 1.8 V devices' rating for the hold's
   0.2-0.8 ms (scratch runs, note on supply sequencing).
 - In the slow gear the rail follows vdd through the pass device's output
-  conductance: a 50 mV step of vdd moves the vdd_pa current by 12.3-17.9 %
-  10 us after it and still 1.0-4.4 % after 0.5 ms (supply_step bench, make
+  conductance: a 50 mV step of vdd moves the vdd_pa current by 12.3-18.1 %
+  10 us after it and still 1.0-4.5 % after 0.5 ms (supply_step bench, make
   crossings), against the 5 % budget for a burst.
 
 signoff/pending lists these with their figures.

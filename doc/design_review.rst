@@ -29,10 +29,10 @@ Serious findings
      - serious
      - Rail load resistor, replica-drain resistor to vref, degenerated pass
        device, so the Miller pole is the only low pole.
-     - loop.pm_deg (73.0 deg or more) and idle.settle_us (0.73 us or less) at
-       every corner in the signoff run. The loop now closes through the copy
-       of the rail (V1). Crossover is 1.68-2.24 MHz, under its 2.5 MHz
-       target at every corner, and is listed.
+     - loop.pm_deg (53.3 deg or more in the fast gear) and idle.settle_us
+       (0.73 us or less) at every corner in the signoff run. The fast gear
+       crosses over at 2.31-3.24 MHz, under its 2.5 MHz target at ss_hot,
+       which is listed.
    * - R2
      - Enable at ff_cold: the pass gate starts at vdd, the OTA saturates and
        the rail slews to vdd, so the power stage draws about 0.4 A.
@@ -40,7 +40,8 @@ Serious findings
      - Pass gate preset to a diode-connected copy at enable, rail clamp
        while disabled.
      - idle prints rail_peak_mv, gate_peak_v and spike_ratio at every corner
-       (signoff run: under 1 mV, 0.71 V or less, 1.00) and at the crossings
+       (signoff run: rail 14 mV over final or less, 0.72 V or less, 1.26 or
+       less) and at the crossings
        (make crossings).
    * - R3
      - Quiescent current 35-45 % below its ratio at ss_cold from the
@@ -120,7 +121,7 @@ The rail does not sit at 0.35 V in this design. The replica loop holds it at
 instead (13.7 dBm at 12 mA a side at tt), because the LVT transconductance
 already flattens there. The power stage therefore runs at 5 mA a side, where
 class-AB expansion offsets its compression, and the driver was widened to
-240 um to lower its Vdsat. OP1dB is 16.0 dBm or more at every corner (signoff
+240 um to lower its Vdsat. OP1dB is 16.3 dBm or more at every corner (signoff
 run, extracted core). The mechanism of the case is real, however. Read at its
 own trough (V3), the driver drain falls 0.04-0.11 V under the driver's Vdsat
 there (0.10-0.19 V) at every corner but ss_cold, and the driver, not the
@@ -165,7 +166,7 @@ Minor findings
    * - M7
      - AM-AM with an expansion term.
      - model/khumbu_pa.va: an early class-AB dip and a gain expansion under
-       a Rapp knee. OP1dB agrees with the transistors within 0.01 dB at
+       a Rapp knee. OP1dB agrees with the transistors within 0.03 dB at
        every corner (model.op1db_error_db, signoff run); the fit recovers a
        constructed table's coefficients in tests/test_model.py.
    * - M8
@@ -205,10 +206,10 @@ A second reading of the plan for the drawn core added the cases D and d.
      - compress prints am_pm_deg, am_pm_max_deg and table_evm_db at every
        corner (signoff run); khumbu/linearity.py with
        tests/test_linearity.py. The targets are missed and listed:
-       am_pm_max_deg 5.1-27.8 deg and table_evm_db -30.4 to -34.9 dB at the
-       five corners, with the attempts in doc/notes/am-pm-interstage.rst and
-       doc/notes/envelope-memory.rst. The model's evm row holds at every
-       corner, -30.29 dB at worst (ss_hot_lowrc), within 0.07 dB of the
+       am_pm_max_deg 5.1-27.6 deg and table_evm_db -30.35 to -35.69 dB at
+       the five corners, with the attempts in doc/notes/am-pm-interstage.rst
+       and doc/notes/envelope-memory.rst. The model's evm row holds at every
+       corner, -30.29 dB at worst (ss_hot_lowrc), within 0.16 dB of the
        table EVM, and the planted fault varactor_tap, a wrong tap of the
        varactor bias, fails it (signoff run).
    * - L2
@@ -244,8 +245,8 @@ A second reading of the plan for the drawn core added the cases D and d.
      - moderate
      - The row keeps the 8 ns bench. The 32 ns run is recorded.
      - compress_32ns at the five corners (make crossings). Since the loop
-       no longer sees the rail's droop (V1), OP1dB agrees within 0.05 dB and
-       the table EVM within 0.22 dB between 32 ns and 8 ns steps.
+       no longer sees the rail's droop (V1), OP1dB agrees within 0.02 dB and
+       the table EVM within 0.28 dB between 32 ns and 8 ns steps.
    * - L6
      - Both supplies ramping together with en tied high: rail overshoot and
        a vdd_pa current six times quiescent.
@@ -295,8 +296,8 @@ A second reading of the plan for the drawn core added the cases D and d.
      - serious
      - compress fails when a device peak passes its rating. A series LC at
        5 GHz on each drain shorts the common-mode second harmonic.
-     - compress at every corner (signoff run): cascode drain to gate at most 4.93 V
-       (ff_cold), LVT gate at most 1.30 V, LVT drain at most 1.12 V, each on either side.
+     - compress at every corner (signoff run): cascode drain to gate at most 4.91 V
+       (ff_cold), LVT gate at most 1.24 V, LVT drain at most 1.15 V, each on either side.
 
 .. list-table::
    :header-rows: 1
@@ -361,14 +362,14 @@ a run. Figures in the last column are from this revision unless marked.
        to the core ground, whose 2f0 bounce it used to rectify. The attempts
        are in doc/notes/envelope-memory.rst.
      - The model bench runs the burst on the transistors at every corner
-       (signoff run): burst EVM -32.4 dB (ss_hot_lowrc) to -37.6 dB, within
-       0.5-0.6 dB of the table and the model at ss_hot and ss_cold, 1.2 dB at
-       ss_hot_lowrc, and 2.5 and 7.4 dB at tt and ff_cold, where the
+       (signoff run): burst EVM -32.4 dB (ss_hot_lowrc) to -37.8 dB, within
+       0.7-0.9 dB of the table and the model at ss_hot and ss_cold, 1.3 dB at
+       ss_hot_lowrc, and 2.6 and 7.1 dB at tt and ff_cold, where the
        burst's linear floor (burst_floor, make crossings) lies near the
-       table. Rail ripple 8.5-22 mV and vcas ripple under 1.2 mV (13-23 mV
-       before). The loop bench prints the rail impedance, 57-98 ohm and
-       1.25-1.71 dB from its largest to its least value between 0.1 and
-       40 MHz (27.9 dB before), and vcas 39-58 ohm. The burst target
+       table. Rail ripple 8.5-23 mV and vcas ripple under 1.3 mV (13-23 mV
+       before). The loop bench prints the rail impedance, 58-97 ohm and
+       1.05-1.45 dB from its largest to its least value between 0.1 and
+       40 MHz (27.9 dB before), and vcas 40-57 ohm. The burst target
        (within 1 dB) and a flat rail stay listed.
    * - V2
      - The AM-PM varactors take their channel DC from a divider of the
@@ -377,7 +378,7 @@ a run. Figures in the last column are from this revision unless marked.
      - moderate
      - Not changed in this revision. A replica of their own at a fixed
        current density stays the candidate.
-     - compress am_pm_max_deg at every corner (signoff run): 5.1-27.8 deg,
+     - compress am_pm_max_deg at every corner (signoff run): 5.1-27.6 deg,
        listed as am_pm.
    * - V3
      - The driver's Vdsat was read at the quiescent point, where it is
@@ -387,7 +388,7 @@ a run. Figures in the last column are from this revision unless marked.
        it at each side's own drain trough in the OP1dB step.
      - compress prints driver_vdsat_trough_v and driver_headroom_v at every
        corner (signoff run): the trough sits 0.11 V under Vdsat at
-       ss_hot_lowrc and 0.005 V over it at ss_cold, listed as
+       ss_hot_lowrc and 0.009 V over it at ss_cold, listed as
        driver_headroom; tests/test_post.py.
    * - V4
      - vdd first, vdd_pa 5 us late, en tied high: with no vcas there is no
@@ -400,7 +401,7 @@ a run. Figures in the last column are from this revision unless marked.
        supplies.
      - sequence bench at every corner and crossing (make crossings,
        doc/crossings.rst), the three targets judged in every order: rail at
-       most 47 mV over final, vdd_pa current at most 1.76 times final
+       most 50 mV over final, vdd_pa current at most 1.82 times final
        (ff_hot_high), and every order's final within 0.6 % of the first
        order's. The peak of 2.51 times at ff_cold came from the driver gate
        line starting at vss after a power-up; khumbu_hold now holds it at its
@@ -413,7 +414,7 @@ a run. Figures in the last column are from this revision unless marked.
        The output network is not the cause. Retuning the interstage
        inductors to 1.01 nH met 14 dBm at both edges at ss_hot in a
        diagnostic, but is not yet proven at every corner.
-     - make crossings (band table): 13.46 dBm at 2.69 GHz and ss_hot, 14.84
+     - make crossings (band table): 13.95 dBm at 2.69 GHz and ss_hot, 15.24
        dBm or more elsewhere; the datasheet curve of OP1dB against frequency;
        listed as band_op1db with three attempts in doc/notes/band-edge.rst.
    * - V6
@@ -421,15 +422,15 @@ a run. Figures in the last column are from this revision unless marked.
        ratings could bind at the band edge.
      - minor
      - Ratings judged in every band run by the compress post script.
-     - make crossings band table: cascode drain to gate 4.88 V at most
-       (ff_cold, 2.496 GHz), LVT gate 1.28 V, LVT drain 1.17 V.
+     - make crossings band table: cascode drain to gate 4.91 V at most
+       (ff_cold, 2.496 GHz), LVT gate 1.25 V, LVT drain 1.21 V.
    * - V7
      - The small-signal S21 tilts across the occupied band, a linear EVM
        floor near -36 dB.
      - minor
      - The burst estimator removes one complex gain and one delay only, so
        the tilt counts as error. It prints the tilt it sees.
-     - model bench burst_tilt_db at every corner (signoff run), 0.18-0.37 dB;
+     - model bench burst_tilt_db at every corner (signoff run), 0.20-0.37 dB;
        burst_floor in make crossings; khumbu/burst.py with
        tests/test_burst.py.
    * - V8
@@ -440,6 +441,12 @@ a run. Figures in the last column are from this revision unless marked.
        no breakpoints. A run that stops, or whose record ends early, fails.
      - The burst at every corner (signoff run) and at 20 dB lower (make
        crossings); tests/test_burst.py.
+   * - V9
+     - Core as its fingers, stiff supplies, -40 C: the cascode bypass
+       resonates with the ground return, K -87 at 8.4 GHz.
+     - serious
+     - 16 ohm poly resistor in series with the bypass.
+     - sparam at every corner and crossing, both supply conditions.
 
 Review of the memory cure
 -------------------------
@@ -471,8 +478,8 @@ use.
        (doc/notes/bias-accuracy.rst). The fault slow_stage_left_out leaves
        the slow stage out and fails settle.
      - op1db_mismatch and pae_mismatch (signoff run, 20 samples at tt):
-       met, OP1dB 17.53-18.54 dBm and PAE 30.2-33.1 %; make mismatch at the five corners (doc/mismatch.rst): every sample meets OP1dB and PAE at tt, ss_hot, ss_hot_lowrc and ff_cold; 16 of 20 at ss_cold, where four samples find their 1-dB point in the early gain dip (6.4-8.6 dBm), listed as mismatch_ss_cold;
-       idle shift_step_pct and drift_5ms_pct at every corner: step -0.16 to -0.02 % and drift -0.55 to +0.06 % at the corners; drift -12.6 to +8.1 % under mismatch, listed as gear_drift_mismatch.
+       met, OP1dB 17.72-18.61 dBm and PAE 31.2-33.6 %; make mismatch at the five corners (doc/mismatch.rst): every sample meets OP1dB and PAE at tt, ss_hot, ss_hot_lowrc and ff_cold; 18 of 20 at ss_cold, where two samples find their 1-dB point in the early gain dip (7.2-7.7 dBm), listed as mismatch_ss_cold;
+       idle shift_step_pct and drift_5ms_pct at every corner: step -0.16 to -0.04 % and drift -0.56 to +0.61 % at the corners; drift -12.6 to +9.2 % under mismatch, listed as gear_drift_mismatch.
    * - M2
      - On a 2 us burst window that the project does not use, the memory was
        0.46-1.03 dB, but the absolute EVM read -26.3 dB at ff_cold, because
@@ -483,7 +490,7 @@ use.
        the figure of the model row. AM-PM at ff_cold sets the peaky-window
        figure, which the am_pm target covers.
      - compress table_evm_db and am_pm_max_deg at every corner, and the burst
-       on the project's window (model bench, signoff run): burst -32.9 to -37.8 dB, table EVM -30.94 to -35.62 dB, AM-PM 5.2-27.3 deg.
+       on the project's window (model bench, signoff run): burst -32.4 to -37.8 dB, table EVM -30.35 to -35.69 dB, AM-PM 5.1-27.6 deg.
    * - M3
      - Supply ramp under the slow gear: with en tied high and both supplies
        ramped over 100 us, the enable comes while they still rise and the

@@ -31,7 +31,7 @@ LAYER = {
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
     "met5": (72, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "hvi": (75, 20),
-    "capm": (89, 44),
+    "capm": (89, 44), "polyres": (66, 13),
 }
 CUT = {"licon": (0.17, 0.17), "mcon": (0.17, 0.19), "via1": (0.15, 0.17), "via2": (0.2, 0.2),
        "via3": (0.2, 0.2), "via4": (0.8, 0.8)}
@@ -53,6 +53,7 @@ SP_BAR = (5.8, 10.0)
 DP_BAR = (23.5, 30.0)
 REP_LINE, GSENSE_LINE, BOTTOM = (-12.2, -11.2), (-13.8, -12.8), -14.0
 MIM = (-20.0, -9.4, 20.0, 30.6)   # capm, 40 x 40 um
+DAMPING = (-3.0, -13.0, 3.0, -11.0)  # the bypass's series poly resistor, 6 um wide and 2 um long, under the vss bar
 REP_TRUNK, GSENSE_TRUNK, TAP_COLUMN = (21.0, 21.8), (22.6, 23.4), (23.5, 24.1)
 
 layout = db.Layout()
@@ -407,13 +408,38 @@ tap_row(core, -edge + 0.2, VSS_BAR[1] - 0.8, edge - 0.2, VSS_BAR[1] - 0.2)
 rect(core, "met4", -REP_TRUNK[1], REP_LINE[0], REP_TRUNK[1], REP_LINE[1])
 rect(core, "met4", -GSENSE_TRUNK[1], GSENSE_LINE[0], GSENSE_TRUNK[1], GSENSE_LINE[1])
 
-# vcas bypass: capm over a met3 bottom plate on vss, met4 top plate on vcas
+# vcas bypass: capm over a met3 bottom plate, met4 top plate on vcas
 left, bottom, right, top = MIM
 rect(core, "capm", left, bottom, right, top)
-rect(core, "met3", left - 0.14, VSS_BAR[0] + 0.1, right + 0.14, top + 0.14)
-cuts(core, "via2", left + 0.1, VSS_BAR[0] + 0.2, right - 0.1, bottom - 0.2)
+rect(core, "met3", left - 0.14, bottom - 0.14, right + 0.14, top + 0.14)
 rect(core, "met4", left, bottom, right, top)
 cuts(core, "via3", left + 0.14, bottom + 0.14, right - 0.14, top - 0.14, pitch=1.0)
+
+
+# BYPASS DAMPING
+# The bottom plate reaches vss through a poly resistor, which takes the Q out of the bypass's series
+# resonance with the core's ground return. A met3 tab of the plate crosses the vss bar to the resistor's
+# lower head, and the upper head contacts the bar from below.
+def poly_head(cell, x1, x2, y1, y2):
+    """Poly head of the resistor with two rows of contacts up to li and mcon; returns its contacts."""
+    rect(cell, "poly", x1, y1, x2, y2)
+    rect(cell, "npc", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
+    middle, count = (y1 + y2) / 2, 0
+    for row in (middle - 0.19, middle + 0.19):
+        count += cuts(cell, "licon", x1 + 0.08, row - 0.085, x2 - 0.08, row + 0.085)
+        cuts(cell, "mcon", x1 + 0.08, row - 0.085, x2 - 0.08, row + 0.085)
+    rect(cell, "li", x1, middle - 0.36, x2, middle + 0.36)
+    return count
+
+
+low_x, low_y, high_x, high_y = DAMPING
+rect(core, "polyres", low_x, low_y, high_x, high_y)
+rect(core, "poly", low_x, low_y, high_x, high_y)
+head_contacts = poly_head(core, low_x, high_x, low_y - 0.85, low_y)
+poly_head(core, low_x, high_x, high_y, high_y + 0.85)
+stack(core, low_x, low_y - 0.85, high_x, low_y, "met1", "met3")
+rect(core, "met3", low_x, low_y - 0.85, high_x, bottom - 0.14)
+rect(core, "met1", low_x, high_y, high_x, VSS_BAR[0] + 0.3)
 
 # PORT AND PROBE LABELS
 texts = {"met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
@@ -451,6 +477,8 @@ rvcas_bars = RM3 * (cascode_span[1] - cascode_span[0] + 4.0) / (2 * 1.8) / 3
 print(f"gp bar and trunk {rgate_bar:.2f} ohm, power gate {rgate_lvt / fingers + rgate_bar:.2f} ohm a side "
       f"({len(risers)} risers); vcas bars {rvcas_bars:.2f} ohm a side")
 print(f"via1 a strap: LVT {lvt_vias // len(strips)}, cascode {cascode_vias // len(cascode_strips)}")
+print(f"bypass damping: body {RP1 * (high_y - low_y) / (high_x - low_x):.1f} ohm, "
+      f"each head {RCP1 / head_contacts:.1f} ohm ({head_contacts} contacts)")
 
 gds = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/khumbu_pa_core.gds")
 gds.parent.mkdir(parents=True, exist_ok=True)

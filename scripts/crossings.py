@@ -67,7 +67,8 @@ GROUPS = {"idle": ["idle"], "loop": ["loop"], "compress": ["compress"], "sparam"
 
 
 def simulate(benches, corners, jobs, out):
-    command = ["signoff", "sim", CONFIG, *benches, "-j", str(jobs), "--out", out]
+    # Mismatch samples are left out: with --corner they would run at every corner
+    command = ["signoff", "sim", CONFIG, *benches, "--samples", "0", "-j", str(jobs), "--out", out]
     if corners:
         command += ["--corner", ",".join(corners)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)

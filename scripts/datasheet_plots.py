@@ -108,8 +108,8 @@ def stability(spec, corners, path):
             band(axes[row, column], *curve.band)
     gigahertz(axes[0, 0])
     axes[0, 0].legend(loc="lower left", ncol=2)
-    fig.suptitle("Stability, common mode the lesser of the rf_out and drain-port two-ports",
-                 fontsize=7)
+    fig.suptitle("Stability, the lesser of supply leads and stiff supplies; common mode also\n"
+                 "the lesser of the rf_out and drain-port two-ports", fontsize=7)
     for column in range(2):
         axes[1, column].set_xlabel("frequency (GHz)")
     return finish(fig, note, path)

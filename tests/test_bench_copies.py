@@ -68,7 +68,8 @@ def test_hold_cell_is_the_last_instance():
     assert names[-1] == "xhold", names
 
 
-OP_BENCHES = ["bench/compress.inc", "bench/burst.inc", "bench/twotone.inc", "bench/idle.spice"]
+OP_BENCHES = ["bench/compress.inc", "bench/burst.inc", "bench/twotone.inc", "bench/idle.spice",
+              "bench/sparam.spice"]
 
 
 @pytest.mark.parametrize("path", OP_BENCHES)
@@ -80,5 +81,5 @@ def test_fallback_runs_past_the_hold(path):
     optran = [line for line in lines if line.startswith("optran")]
     assert optran == ["optran 1 1 1 100n 1m 0"]
     first_analysis = next(i for i, line in enumerate(lines)
-                          if line.split()[:1] in (["op"], ["tran"], ["ac"]))
+                          if line.split()[:1] in (["op"], ["tran"], ["ac"], ["sp"]))
     assert control < lines.index(optran[0]) < first_analysis

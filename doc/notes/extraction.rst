@@ -3,9 +3,11 @@ What extraction moved
 
 Every whole-amplifier bench simulates the drawn core from its extraction
 (capacitance only, Magic). The models configuration uses the project's merged
-netlist (layout/merge_fingers.py), which keeps all of Magic's 1899 fF of
-wiring and merges the 720 parallel fingers into six devices. The core's own
-configuration simulates Magic's netlist finger by finger.
+netlist (layout/merge_fingers.py), which keeps all of Magic's wiring
+capacitance and merges the 720 parallel fingers into six devices, each one
+finger repeated by m. The core's own configuration simulates Magic's netlist
+finger by finger, and `-D core=extracted` runs any bench of the models
+configuration on it.
 
 Same circuit, schematic against extracted
 -----------------------------------------
@@ -54,43 +56,36 @@ gate capacitance.
 
 Final circuit
 -------------
-doc/extraction.csv (make compare) runs the final circuit both ways at the five
+doc/extraction.csv (make compare) runs the final circuit with the schematic
+core, the merged extraction and the finger-by-finger extraction at the five
 corners. Because the driver is now tuned for the extracted gates, the
 schematic core leaves the interstage above the band and the AM-PM varactors
-overcompensating: its gain compresses softly by 1 dB near -12 dBm available
-and expands again toward saturation, so its OP1dB reads 5-8 dBm. Those
+overcompensating: its gain compresses softly by 1 dB between -18 and
+-12 dBm available and expands again toward saturation, so its OP1dB reads
+3.6-5.2 dBm. Those
 schematic figures describe a detuned circuit and serve only to show the
 size of the move. The loop moves little with extraction: phase margin falls
-by 1.7-2.5 deg and crossover by under 0.5 %.
+by 1.5-1.7 deg and crossover by under 2 %.
 
 Merged against finger by finger
 -------------------------------
-The core bench of signoff/khumbu_pa_core.toml runs the compress stimulus on
-Magic's finger-by-finger netlist. Against the merged netlist of the models
-configuration, at the same circuit state:
+The kit's BSIM4 models set their body resistances per instance
+(rbodymod = 1) and do not scale them with nf, so a device of 250 fingers by
+nf keeps one finger's substrate network for all of them. The merger
+therefore writes each group of parallel fingers as one finger repeated by m,
+with mult at the same count so that the kit's mismatch sees the whole area.
+tests/test_merge_fingers.py simulates sixteen fingers against their merged
+netlist in ngspice. Written by nf, the same fingers read some 7 % more drain
+loss at 10 GHz.
 
-.. list-table::
-   :header-rows: 1
+doc/extraction.csv (make compare) also runs every figure on the
+finger-by-finger netlist. At the five corners the merged netlist reads
+OP1dB, PAE, gain, AM-PM and the table EVM within 0.05 dB, 0.01 points and
+0.01 deg of it, K and B1 in both modes within 0.3 %, and loop phase margin
+within 0.07 deg. Before the merger repeated its fingers, the merged core
+read a differential K of 361.8 at ss_cold through the supply leads, where
+the fingers gave 266, and -89 with stiff supplies (note on the cascode
+bypass resonance).
 
-   * - Corner
-     - OP1dB merged
-     - OP1dB finger by finger
-     - Table EVM merged
-     - Table EVM finger by finger
-   * - tt
-     - 17.24 dBm
-     - 17.38 dBm
-     - -30.6 dB
-     - -29.8 dB
-   * - ss_hot
-     - 14.57 dBm
-     - 14.92 dBm
-     - -31.8 dB
-     - -30.5 dB
-
-The two netlists hold the same devices and wiring, but BSIM4 sees one device
-of 250 fingers in the merged netlist and 250 single-finger devices in
-Magic's, with their diffusion areas split differently. The merged netlist
-reads OP1dB 0.1-0.35 dB lower and the table EVM 0.8-1.3 dB better. A merged
-compress takes about 25 s a corner against about 4.5 minutes finger by
-finger, so the whole sign-off stays inside its CPU budget.
+A merged compress takes about 25 s a corner against about 4.5 minutes finger
+by finger, so the whole sign-off stays inside its CPU budget.

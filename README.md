@@ -53,43 +53,48 @@ limits: tt (1.8 V, 27 C, vdd_pa 3.3 V), ss_hot (1.62 V, 85 C, 3.0 V, poly and
 MIM high), ss_cold (1.62 V, -40 C, 3.0 V, high), ss_hot_lowrc (1.62 V, 85 C,
 3.0 V, low) and ff_cold (1.98 V, -40 C, 3.6 V, low), with 20 fixed-seed
 mismatch samples at tt for the mismatch rows. In that run the power core is
-the merged extraction of the drawn layout (capacitance only) and the other
-blocks are schematics with estimated route loads. The tables call this
+the merged extraction of the drawn layout (capacitance only, each group of
+parallel fingers written as one finger repeated by m, so that every finger
+keeps its own substrate network) and the other blocks are schematics with
+estimated route loads. The tables call this
 "extracted core". CI reruns the same command on every landing.
 
 | Row | Limit | Worst | Corner | Range over corners | Source |
 |---|---|---|---|---|---|
-| Whole amplifier from enable, gain at -20 dBm (chain) | >= 16 dB | 19.66 dB | ss_hot_lowrc | 19.66-24.54 dB (21.99 dB at tt) | extracted core, signoff run |
-| OP1dB at 2.5 GHz (compress) | >= 14 dBm | 15.99 dBm | ss_hot | 15.99-19.68 dBm | extracted core, signoff run |
-| OP1dB, 20 mismatch samples at tt (compress) | >= 14 dBm | 17.53 dBm | tt, sample 3 | 17.53-18.54 dBm | extracted core, signoff run |
-| PAE at OP1dB (compress) | >= 12 % | 25.9 % | ss_hot | 25.9-35.8 % | extracted core, signoff run |
-| PAE, 20 mismatch samples at tt (compress) | >= 12 % | 30.2 % | tt, sample 3 | 30.2-33.1 % | extracted core, signoff run |
-| Psat, stretch, tt only (compress) | >= 17 dBm | 18.65 dBm | tt | | extracted core, signoff run |
-| S21, 2.496-2.69 GHz (sparam) | >= 16 dB | 19.61 dB | ss_hot_lowrc | 19.61-24.87 dB | extracted core, signoff run |
-| Differential K, 0.1-10 GHz (sparam) | > 1 | 227 | ff_cold | 227-807 | extracted core, signoff run |
-| Differential B1 (sparam) | > 0 | 0.067 | ss_hot_lowrc | 0.067-0.104 | extracted core, signoff run |
-| Common-mode K, rf_out and drain ports (sparam) | > 1 | 3.69 | ff_cold | 3.69-12.8 | extracted core, signoff run |
-| Common-mode B1 (sparam) | > 0 | 0.067 | ss_hot_lowrc | 0.067-0.105 | extracted core, signoff run |
+| Whole amplifier from enable, gain at -20 dBm (chain) | >= 16 dB | 19.64 dB | ss_hot_lowrc | 19.64-24.52 dB (22.01 dB at tt) | extracted core, signoff run |
+| OP1dB at 2.5 GHz (compress) | >= 14 dBm | 16.33 dBm | ss_hot | 16.33-19.69 dBm | extracted core, signoff run |
+| OP1dB, 20 mismatch samples at tt (compress) | >= 14 dBm | 17.72 dBm | tt, sample 3 | 17.72-18.61 dBm | extracted core, signoff run |
+| PAE at OP1dB (compress) | >= 12 % | 27.5 % | ss_hot | 27.5-36.0 % | extracted core, signoff run |
+| PAE, 20 mismatch samples at tt (compress) | >= 12 % | 31.2 % | tt, sample 3 | 31.2-33.6 % | extracted core, signoff run |
+| Psat, stretch, tt only (compress) | >= 17 dBm | 18.71 dBm | tt | | extracted core, signoff run |
+| S21, 2.496-2.69 GHz, supply leads and stiff supplies (sparam) | >= 16 dB | 19.59 dB | ss_hot_lowrc | 19.59-24.80 dB | extracted core, signoff run |
+| Differential K, 0.1-10 GHz, the lesser of supply leads and stiff supplies (sparam) | > 1 | 240 | ff_cold | 240-847 | extracted core, signoff run |
+| Differential B1 (sparam) | > 0 | 0.066 | ss_hot_lowrc | 0.066-0.102 | extracted core, signoff run |
+| Common-mode K, rf_out and drain ports (sparam) | > 1 | 7.98 | ff_cold | 7.98-25.1 | extracted core, signoff run |
+| Common-mode B1 (sparam) | > 0 | 0.066 | ss_hot_lowrc | 0.066-0.103 | extracted core, signoff run |
 | Bias-loop phase margin, lower of the two gears (loop) | >= 45 deg | 53.3 deg | ss_hot_lowrc | 53.3-59.1 deg fast gear, 88.6-89.0 deg slow gear | extracted core, signoff run |
 | Settling from en to 5 % (idle) | <= 1 us | 0.73 us | ss_cold | 0.30-0.73 us | extracted core, signoff run |
+| Settling from en to 5 %, 20 mismatch samples at tt (idle) | <= 1 us | 3.00 us, missed | tt, sample 2 | 0.37-3.00 us, 9 samples over 1 us | extracted core, signoff run |
 | Quiescent power, tt (idle) | <= 170 mW | 58.7 mW | tt | | extracted core, signoff run |
 | Quiescent power, 20 mismatch samples (idle) | <= 170 mW | 62.3 mW | tt, sample 1 | 56.4-62.3 mW | extracted core, signoff run |
 | Replica ratio error, 3 sigma, stretch (idle) | none | -12.5 to +12.1 % | tt | | extracted core, signoff run |
-| Drawn core alone, OP1dB (core) | >= 14 dBm | 16.20 dBm | ss_hot | 16.20-19.68 dBm | core finger by finger, signoff run of signoff/khumbu_pa_core.toml |
+| Drawn core alone, OP1dB (core) | >= 14 dBm | 16.33 dBm | ss_hot | 16.33-19.69 dBm | core finger by finger, signoff run of signoff/khumbu_pa_core.toml |
 | Drawn core, DRC (KLayout deck and Magic), LVS | clean | 0 errors, LVS match | | | layout, signoff run of signoff/khumbu_pa_core.toml |
-| Model against transistors, OP1dB difference (model) | <= 0.5 dB | 0.028 dB | ff_cold | 0.002-0.028 dB | model fitted to the extracted core's compress run, signoff run |
-| Model EVM, 64-QAM OFDM at +5 dBm average (model) | <= -28 dB | -30.87 dB | ss_hot_lowrc | -35.58 to -30.87 dB | model, signoff run |
+| Model against transistors, OP1dB difference (model) | <= 0.5 dB | 0.028 dB | ff_cold | 0.000-0.028 dB | model fitted to the extracted core's compress run, signoff run |
+| Model EVM, 64-QAM OFDM at +5 dBm average (model) | <= -28 dB | -30.29 dB | ss_hot_lowrc | -35.64 to -30.29 dB | model, signoff run |
 | Two-tone IMD3 at +4 dBm a tone, stretch (twotone) | <= -40 dBc | -31.40 dBc | ss_hot_lowrc | -43.97 to -31.40 dBc at 10 MHz spacing on the previous revision (rail copy), not rerun | extracted core, make imd3 (doc/imd3.rst) |
 
-The sign-offs of signoff/khumbu.toml and signoff/khumbu_pa_core.toml both end
-in SIGNOFF PASS. The last line of a sign-off run is its verdict, and only
-SIGNOFF PASS is signed off. signoff/pending still lists the design targets
-below and the stretch row imd3, which are printed but gate nothing; CI prints
-that list.
+The sign-off of signoff/khumbu_pa_core.toml ends in SIGNOFF PASS. That of
+signoff/khumbu.toml ends in SIGNOFF OPEN, because the locked row
+settle_mismatch is missed in 9 of its 20 samples and is listed in
+signoff/pending; every other row is met. The last line of a sign-off run is
+its verdict, and only SIGNOFF PASS is signed off. signoff/pending also lists
+the design targets below, the stretch row imd3 and the drawn driver, which is
+not built yet; CI prints that list.
 
 The behavioural model (model/khumbu_pa.va, compiled by OpenVAF) is fitted at
 each corner to that corner's compress run on the transistors. Its EVM agrees
-with the table EVM of compress within 0.12 dB at every corner and its OP1dB
+with the table EVM of compress within 0.16 dB at every corner and its OP1dB
 with the transistors' within 0.03 dB. The model bench also drives a 2.6 us
 burst of the same seeded OFDM record through the transistors at +5 dBm
 average output and compares them with the table and the model on the same
@@ -98,11 +103,11 @@ removed.
 
 | Corner | Burst, transistors | Table on the burst | Model on the burst | Model EVM row | Rail ripple | vcas ripple |
 |---|---|---|---|---|---|---|
-| tt | -37.22 dB | -39.83 dB | -39.95 dB | -34.59 dB | 12.7 mV | 0.59 mV |
-| ss_hot | -34.23 dB | -34.97 dB | -34.92 dB | -33.10 dB | 23.0 mV | 0.77 mV |
-| ss_cold | -33.91 dB | -34.39 dB | -34.41 dB | -33.52 dB | 12.9 mV | 0.51 mV |
-| ss_hot_lowrc | -32.85 dB | -34.19 dB | -34.21 dB | -30.87 dB | 17.1 mV | 1.14 mV |
-| ff_cold | -37.77 dB | -44.57 dB | -44.63 dB | -35.58 dB | 8.5 mV | 0.78 mV |
+| tt | -36.75 dB | -39.39 dB | -39.48 dB | -33.88 dB | 12.7 mV | 0.41 mV |
+| ss_hot | -33.58 dB | -34.45 dB | -34.42 dB | -32.17 dB | 22.6 mV | 1.23 mV |
+| ss_cold | -34.21 dB | -34.92 dB | -34.92 dB | -33.47 dB | 13.0 mV | 0.64 mV |
+| ss_hot_lowrc | -32.35 dB | -33.67 dB | -33.68 dB | -30.29 dB | 17.2 mV | 0.76 mV |
+| ff_cold | -37.81 dB | -44.87 dB | -44.87 dB | -35.64 dB | 8.5 mV | 0.42 mV |
 
 All from the model bench of the signoff run, extracted core (the table and
 model columns play compress's table and the fitted model on the burst's own
@@ -110,7 +115,7 @@ source envelope). The burst starts from the settled slow gear, so these are
 the figures of a burst sent after the gear shift. The loop that regulated the
 rail itself gave -31.7 dB at tt and -27.7 dB at ss_hot_lowrc on the same
 burst; the rail copy that followed gave -37.2 and -32.4 dB. The same burst
-20 dB lower, where the transistors are linear, gives -43.0, -49.3, -42.1, -43.0 and -39.0 dB at tt,
+20 dB lower, where the transistors are linear, gives -42.9, -48.6, -42.1, -42.7 and -39.0 dB at tt,
 ss_hot, ss_cold, ss_hot_lowrc and ff_cold (burst_floor, make crossings), the
 floor set by the gain's tilt across the occupied band. At tt and ff_cold the
 table lies near or below that floor. The datasheet (doc/datasheet.rst) gives
@@ -122,28 +127,28 @@ marked:
 
 | Figure | Target | This revision | Source |
 |---|---|---|---|
-| OP1dB and PAE rows in every mismatch sample, five corners (compress) | met | every sample at tt, ss_hot, ss_hot_lowrc and ff_cold (14.46 dBm and 21.3 % at worst, ss_hot); 16 of 20 at ss_cold, where samples 1, 3, 16 and 18 find their 1-dB point in the early gain dip (6.4-8.6 dBm) | extracted core, make mismatch (doc/mismatch.rst) |
+| OP1dB and PAE rows in every mismatch sample, five corners (compress) | met | every sample at tt, ss_hot, ss_hot_lowrc and ff_cold (15.27 dBm and 24.2 % at worst, ss_hot); 18 of 20 at ss_cold, where samples 3 and 16 find their 1-dB point in the early gain dip (7.2-7.7 dBm) | extracted core, make mismatch (doc/mismatch.rst) |
 | Replica ratio error, 3 sigma over 20 samples at tt (idle) | <= 15 % | 12.5 % (53 % with the rail copy) | extracted core, signoff run |
-| Quiescent current moved by the gear shift (idle shift_step_pct) | small | -0.16 to -0.02 % | extracted core, signoff run |
-| Quiescent current moved over 5 ms after the shift at 85 C (idle drift_5ms_pct) | <= 5 % | -0.55 to +0.06 % at the five corners; -11.4 to +8.1 % under mismatch at tt, -12.6 to +8.1 % over the five corners | extracted core, signoff run; make mismatch |
+| Quiescent current moved by the gear shift (idle shift_step_pct) | small | -0.16 to -0.04 % | extracted core, signoff run |
+| Quiescent current moved over 5 ms after the shift at 85 C (idle drift_5ms_pct) | <= 5 % | -0.56 to +0.61 % at the five corners; -11.4 to +8.1 % under mismatch at tt, -12.6 to +9.2 % over the five corners | extracted core, signoff run; make mismatch |
 | Slow-gear crossover (loop slow_crossover_khz) | < 10 kHz | 0.34-0.83 kHz, phase margin 88.6 deg or more | extracted core, signoff run |
-| Burst EVM on the transistors (model burst_evm_db) | <= -31 dB | -32.9 dB (ss_hot_lowrc) to -37.8 dB | extracted core, signoff run |
-| Burst against the table on the same window (model burst_memory_db) | <= 1 dB | 0.47-0.74 dB at ss_cold and ss_hot; 1.34 dB at ss_hot_lowrc; 2.6 and 6.8 dB at tt and ff_cold | extracted core, signoff run |
-| Table EVM, 32 ns against 8 ns steps (compress_32ns, compress) | within 0.5 dB | table EVM within 0.39 dB (ss_cold) and OP1dB within 0.03 dB at every corner | extracted core, make crossings |
+| Burst EVM on the transistors (model burst_evm_db) | <= -31 dB | -32.4 dB (ss_hot_lowrc) to -37.8 dB | extracted core, signoff run |
+| Burst against the table on the same window (model burst_memory_db) | <= 1 dB | 0.71-0.87 dB at ss_cold and ss_hot; 1.32 dB at ss_hot_lowrc; 2.6 and 7.1 dB at tt and ff_cold | extracted core, signoff run |
+| Table EVM, 32 ns against 8 ns steps (compress_32ns, compress) | within 0.5 dB | table EVM within 0.28 dB (ss_cold) and OP1dB within 0.02 dB at every corner | extracted core, make crossings |
 | Rail impedance, 0.1-40 MHz, slow gear (loop rail_z_flatness_db) | flat | 1.05-1.45 dB from largest to least, 58-97 ohm | extracted core, signoff run |
-| vcas impedance, 0.1-40 MHz (loop vcas_z_max_ohm) | low | 39-58 ohm | extracted core, signoff run |
+| vcas impedance, 0.1-40 MHz (loop vcas_z_max_ohm) | low | 40-57 ohm | extracted core, signoff run |
 | IM3 asymmetry, 5, 10 and 20 MHz spacing (twotone) | <= 1 dB | 0.08-2.63 dB at 10 MHz on the rail-copy revision, not rerun | extracted core, make imd3 |
-| OP1dB across 2.496-2.69 GHz (compress_2496, _2600, _2690) | >= 14 dBm | 13.54 dBm at 2.69 GHz and ss_hot; 14.74 dBm or more at the other corners and frequencies | extracted core, make crossings |
-| Supply sequences: rail peak over final, vdd_pa current over final | <= 0.1 V, <= 2 times | met in every order at every corner and crossing: rail within 47 mV, current at most 1.76 times (ff_hot_high) | extracted core, make crossings |
+| OP1dB across 2.496-2.69 GHz (compress_2496, _2600, _2690) | >= 14 dBm | 13.95 dBm at 2.69 GHz and ss_hot; 15.24 dBm or more at the other corners and frequencies | extracted core, make crossings |
+| Supply sequences: rail peak over final, vdd_pa current over final | <= 0.1 V, <= 2 times | met in every order at every corner and crossing: rail within 50 mV, current at most 1.82 times (ff_hot_high) | extracted core, make crossings |
 | Supply sequences: each order's final vdd_pa current against the first order's | within 5 % | within 0.6 % at every corner and crossing; the 100 us ramp runs past the gear shift, which the supply hold keeps until 0.2-0.8 ms after the supplies stop | extracted core, make crossings |
 | Supply hold node after a power-up (khumbu_hold) | within the 1.8 V devices' rating | 2.04-2.06 V, 0.42-0.44 V over a 1.62 V vdd, for 0.2-0.8 ms | extracted core, scratch runs of the sequence bench recorded in doc/notes/supply-sequencing.rst |
-| Quiescent current after a 50 mV step of vdd in the slow gear (supply_step) | within 5 % (burst budget) | +12.3 to +17.9 % 10 us after it, +1.0 to +4.4 % after 0.5 ms | extracted core, make crossings |
-| AM-PM, largest up to OP1dB (compress am_pm_max_deg) | <= 8 deg | 5.2-27.3 deg (worst ff_cold) | extracted core, signoff run |
-| Table EVM at +5 dBm average (compress table_evm_db) | <= -31 dB | -30.94 dB (ss_hot_lowrc) to -35.62 dB (ff_cold) | extracted core, signoff run |
+| Quiescent current after a 50 mV step of vdd in the slow gear (supply_step) | within 5 % (burst budget) | +12.3 to +18.1 % 10 us after it, +1.0 to +4.5 % after 0.5 ms | extracted core, make crossings |
+| AM-PM, largest up to OP1dB (compress am_pm_max_deg) | <= 8 deg | 5.1-27.6 deg (worst ff_cold) | extracted core, signoff run |
+| Table EVM at +5 dBm average (compress table_evm_db) | <= -31 dB | -30.35 dB (ss_hot_lowrc) to -35.69 dB (ff_cold) | extracted core, signoff run |
 | Rail droop by the OP1dB step (compress rail_drift_mv) | 5 mV | 31-67 mV, deliberate and flat | extracted core, signoff run |
-| Fast-gear crossover (loop crossover_mhz) | 2.5-5 MHz | 2.32 MHz (ss_hot) to 3.25 MHz | extracted core, signoff run |
-| Cascode drain to gate peak (compress) | < 5.5 V rating | 4.87 V at ff_cold | extracted core, signoff run |
-| Driver drain trough less its Vdsat at that instant (compress driver_headroom_v) | above 0 | -0.11 V (ss_hot_lowrc) to +0.008 V (ss_cold) | extracted core, signoff run |
+| Fast-gear crossover (loop crossover_mhz) | 2.5-5 MHz | 2.31 MHz (ss_hot) to 3.24 MHz | extracted core, signoff run |
+| Cascode drain to gate peak (compress) | < 5.5 V rating | 4.91 V at ff_cold | extracted core, signoff run |
+| Driver drain trough less its Vdsat at that instant (compress driver_headroom_v) | above 0 | -0.11 V (ss_hot_lowrc) to +0.009 V (ss_cold) | extracted core, signoff run |
 
 doc/notes/bias-accuracy.rst records the loop's slow gear, the track and hold
 it was weighed against, and the attempts. With the replica on the power gates
@@ -159,16 +164,18 @@ The crossings (slow and cold at either supply, fast and hot at low and high
 supply, fast and cold with high RC, typical and hot at low supply, and slow
 and cold at low vdd with high vdd_pa), the four supply sequences, the 32 ns
 step run of compress, the band and the burst's linear floor are in
-doc/crossings.rst (`make crossings`, extracted core). Every locked row that
-those benches judge holds at every crossing: OP1dB is 15.99 dBm or more
-(ss_hot), settling 0.77 us or less (ss_cold_split), common-mode K 2.73 or
-more (ff_cold_high) and loop phase margin 49.6 deg or more (ss_cold_low).
-With en tied high the supplies may ramp in any order: the rail rises at most
-47 mV over its final value and the vdd_pa current peaks at most 1.76 times its
-final value (ff_hot_high), and a 100 us ramp ends within 0.6 % of a 2 us one,
+doc/crossings.rst (`make crossings`, extracted core). sparam also runs at
+two more cold crossings at high supply, ss_cold_high_highrc (poly and MIM
+high) and tt_cold_high. Every locked row that those benches judge holds at
+every crossing: OP1dB is 16.23 dBm or more (ff_hot_low), settling 0.78 us or
+less (ss_cold_split), common-mode K 6.32 or more (ss_cold_high), B1 0.066
+or more and loop phase margin 49.6 deg or more (ss_cold_low). With en tied
+high the supplies may ramp in any order: the rail rises at most 50 mV over
+its final value and the vdd_pa current peaks at most 1.82 times its final
+value (ff_hot_high), and a 100 us ramp ends within 0.6 % of a 2 us one,
 because khumbu_hold keeps the loop in its fast gear until the supplies have
 stopped rising. A 50 mV step of vdd in the slow gear still moves the
-quiescent current by 12.3-17.9 % (supply_step, listed as slow_gear_supply).
+quiescent current by 12.3-18.1 % (supply_step, listed as slow_gear_supply).
 With en low the IP draws 40-43 uA from vdd and 74-83 uA from vdd_pa at the
 five corners, and up to 337 uA from vdd at fast devices and 85 C (idle, make
 crossings).
@@ -182,14 +189,17 @@ layers: two mirrored halves, each an LVT array of 250 fingers of 4 um under
 a cascode array of 100 fingers of 10 um in its thick-oxide region, the
 replica's ten fingers spread through both LVT arrays in common centroid with
 dummies, the vcas bypass on the centre line, gates in at the bottom edge and
-drains out at the top on wide upper metal. The core measures 295.9 x 44.7 um
-(13,237 um2, signoff run of signoff/khumbu_pa_core.toml). Both gate ends are
+drains out at the top on wide upper metal. The bypass reaches vss through a
+16 ohm poly resistor under the vss bar, which damps its resonance with the
+core's ground return near 8.5 GHz (doc/notes/core-stability.rst). The core
+measures 295.9 x 44.7 um (13,237 um2, signoff run of
+signoff/khumbu_pa_core.toml). Both gate ends are
 contacted, which leaves 0.95 ohm a side of gate resistance at typical poly;
 the extraction and the models hold none, so the top cell carries it as series
 resistors. doc/notes/extraction.rst gives what extraction moved, and
 doc/ratio_mismatch.rst splits the replica ratio's spread by its causes
-(`make mismatch`, this revision). There, of a 3 sigma of 12.3 %, 5.0 %
-follows the replica drain offset that the OTA sets and 11.6 % the replica's own
+(`make mismatch`, this revision). There, of a 3 sigma of 12.3 %, 5.3 %
+follows the replica drain offset that the OTA sets and 11.4 % the replica's own
 mismatch. doc/mismatch.rst records compress and idle under 20 samples at each
 of the five corners.
 
@@ -241,12 +251,12 @@ targets from requirements.txt. Only a last line of SIGNOFF PASS from
 | `make` | installs the Python packages, draws and extracts the core, then simulates the whole amplifier at tt (chain and compress benches) |
 | `make test` | installs the Python packages, runs the known-answer tests, then `signoff run` on every configuration in signoff/, side by side (27.8 minutes on 8 cores in a clean-clone run of .ci/run on an otherwise idle machine, within the 30-minute aim; the planted fault varactor_tap reruns the model bench with its OFDM burst at the five corners, two at a time, and is the last 14 minutes of that run) |
 | `make layout` | draws khumbu_pa_core into build/gds (`make layout-picture` remakes doc/khumbu_pa_core.png) |
-| `make extract` | extracts the core with `signoff extract` and merges its fingers into build/merged |
-| `make crossings` | runs idle, loop, compress, sparam and the four supply sequences at the five corners and seven crossings, and at the five corners compress with 32 ns steps, compress at 2.496, 2.6 and 2.69 GHz, the OFDM burst 20 dB lower and the 50 mV vdd step in the slow gear, into doc/crossings.rst (about 140 CPU minutes; this revision's run took 17 minutes on 8 jobs on an otherwise idle machine) |
+| `make extract` | extracts the core with `signoff extract` and merges its fingers into build/merged (`signoff sim signoff/khumbu.toml BENCH -D core=extracted` runs a bench on the finger-by-finger netlist instead) |
+| `make crossings` | runs idle, loop, compress, sparam and the four supply sequences at the five corners and seven crossings, sparam at two more cold crossings at high supply, and at the five corners compress with 32 ns steps, compress at 2.496, 2.6 and 2.69 GHz, the OFDM burst 20 dB lower and the 50 mV vdd step in the slow gear, into doc/crossings.rst (about 90 CPU minutes; this revision's run took 23 minutes on 5 jobs beside make compare) |
 | `make loadpull` | reruns the load-pull of the power stage at tt, ss_hot and ss_hot_lowrc into doc/loadpull (about 4 minutes on 3 cores) |
-| `make mismatch` | runs compress and idle under 20 mismatch samples at each of the five corners into doc/mismatch.rst, and splits the replica ratio's spread at tt by its causes into doc/ratio_mismatch.rst (about four CPU hours, on MISMATCH_JOBS cores, all of them by default; this revision's run took 25 minutes on 8 jobs on an otherwise idle machine) |
-| `make compare` | runs compress, sparam and loop with the schematic and the extracted core into doc/extraction.csv |
-| `make touchstone` | runs sparam at the five corners into build/touchstone/run and writes Touchstone files into build/touchstone, one set for each corner: the whole amplifier (rf_inp, rf_inn, rf_out) and the drain-port instance (inp, inn, dp, dn), single-ended and mixed mode (about 15 s on 3 cores) |
+| `make mismatch` | runs compress and idle under 20 mismatch samples at each of the five corners into doc/mismatch.rst, and splits the replica ratio's spread at tt by its causes into doc/ratio_mismatch.rst (about two CPU hours, on MISMATCH_JOBS cores, all of them by default; this revision's run took 27 minutes on 4 jobs beside other runs) |
+| `make compare` | runs compress, sparam and loop with the schematic core, the merged extraction and the finger-by-finger extraction into doc/extraction.csv (this revision's run took 31 minutes on 5 jobs beside make crossings) |
+| `make touchstone` | runs sparam at the five corners into build/touchstone/run and writes Touchstone files into build/touchstone, one set for each corner and each supply condition of the bench (khumbu_leads_tt.s3p, khumbu_stiff_tt.s3p and so on): the whole amplifier (rf_inp, rf_inn, rf_out) and the drain-port instance (inp, inn, dp, dn), single-ended and mixed mode (about 15 s on 3 cores) |
 | `make model` | compiles model/khumbu_pa.va with OpenVAF into build/model (make test does this first) |
 | `make imd3` | runs the two-tone bench at 5, 10 and 20 MHz spacing at the five corners with +4 dBm a tone at rf_out into doc/imd3.rst (about 250 CPU minutes; its last run, on the rail-copy revision, took 73 minutes on 4 jobs beside other runs, and its 5 MHz run at ss_hot passed signoff's time-out) |
 | `make datasheet` | after `make test` and `make crossings`, draws the datasheet curves into doc/datasheet from the run folders of the last sign-off run and of make crossings (`make datasheet-plots` alone) and writes the results table doc/datasheet/results.rst from the values tables of both sign-off runs |
