@@ -452,6 +452,9 @@ Open items
 - After a power-up the supply hold's node peaks at 2.04-2.06 V, 0.42-0.44 V
   over a 1.62 V vdd, over the 1.8 V devices' rating for the hold's
   0.2-0.8 ms (scratch runs, note on supply sequencing).
+- At each enable the regulator's preset node vcs rises above vdd for a few
+  nanoseconds before its sink conducts, so xmc and xmsr stand over the 1.8 V
+  devices' rating at ff_cold and ss_cold.
 - In the slow gear the rail follows vdd through the pass device's output
   conductance: a 50 mV step of vdd moves the vdd_pa current by 12.3-18.1 %
   10 us after it and still 1.0-4.5 % after 0.5 ms (supply_step bench, make

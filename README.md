@@ -141,7 +141,7 @@ marked:
 | OP1dB across 2.496-2.69 GHz (compress_2496, _2600, _2690) | >= 14 dBm | 13.95 dBm at 2.69 GHz and ss_hot; 15.24 dBm or more at the other corners and frequencies | extracted core, make crossings |
 | Supply sequences: rail peak over final, vdd_pa current over final | <= 0.1 V, <= 2 times | met in every order at every corner and crossing: rail within 50 mV, current at most 1.82 times (ff_hot_high) | extracted core, make crossings |
 | Supply sequences: each order's final vdd_pa current against the first order's | within 5 % | within 0.6 % at every corner and crossing; the 100 us ramp runs past the gear shift, which the supply hold keeps until 0.2-0.8 ms after the supplies stop | extracted core, make crossings |
-| Supply hold node after a power-up (khumbu_hold) | within the 1.8 V devices' rating | 2.04-2.06 V, 0.42-0.44 V over a 1.62 V vdd, for 0.2-0.8 ms | extracted core, scratch runs of the sequence bench recorded in doc/notes/supply-sequencing.rst |
+| Supply hold node after a power-up (khumbu_hold), and the regulator's preset node at each enable (khumbu_regulator) | within the 1.8 V devices' rating | hold node 2.04-2.06 V, 0.42-0.44 V over a 1.62 V vdd, for 0.2-0.8 ms; At each enable the regulator's preset node vcs rises above vdd for a few nanoseconds before its sink conducts, so xmc and xmsr stand over the 1.8 V devices' rating at ff_cold and ss_cold. | extracted core, scratch runs of the sequence bench recorded in doc/notes/supply-sequencing.rst (hold node) |
 | Quiescent current after a 50 mV step of vdd in the slow gear (supply_step) | within 5 % (burst budget) | +12.3 to +18.1 % 10 us after it, +1.0 to +4.5 % after 0.5 ms | extracted core, make crossings |
 | AM-PM, largest up to OP1dB (compress am_pm_max_deg) | <= 8 deg | 5.1-27.6 deg (worst ff_cold) | extracted core, signoff run |
 | Table EVM at +5 dBm average (compress table_evm_db) | <= -31 dB | -30.35 dB (ss_hot_lowrc) to -35.69 dB (ff_cold) | extracted core, signoff run |
