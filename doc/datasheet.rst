@@ -169,8 +169,10 @@ differential and 7.98 common mode (ff_cold), and the least B1 0.066
 16 ohm poly resistor, which damps its resonance with the core's ground return
 near 8.5 GHz; without it K fell below 1 at the cold corners (note on the
 cascode bypass resonance). The drain ports alone, with the balun removed, are
-not unconditionally stable above 9 GHz (differential |S22| up to 1.06 there),
-so the core is specified with its own output network only.
+not unconditionally stable: their differential |S22| passes 1 from 7.1-7.9 GHz
+upward and reaches 1.04-1.06 near 8.9-9.4 GHz (the sparam bench's drain-port
+instance, signoff run), so the core is specified with its own output network
+only.
 
 .. image:: datasheet/bias_loop.png
 

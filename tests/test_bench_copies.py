@@ -83,3 +83,25 @@ def test_fallback_runs_past_the_hold(path):
     first_analysis = next(i for i, line in enumerate(lines)
                           if line.split()[:1] in (["op"], ["tran"], ["ac"], ["sp"]))
     assert control < lines.index(optran[0]) < first_analysis
+
+
+# SPARAM STIFF PASS
+
+def test_stiff_pass_shorts_every_supply_pin():
+    """Each supply pin of both instances carries a capacitor that is open for the
+    leads' sweep and a short for the stiff one, so the DC circuit never changes."""
+    text = (ROOT / "bench/sparam.spice").read_text()
+    table = elements(text)
+    # vdd and vdd_pa by the pin order of khumbu and of khumbu_amp
+    pins = {*table["xdut"][6:8], *table["xamp2"][7:9]}
+    assert pins == {"vdd", "vdd_pa", "vdd2", "vdd_pa2"}
+
+    shorts = {words[1]: name for name, words in table.items() if name.startswith("c")
+              and words[2] == "0" and re.fullmatch(r"1e-21", words[3])}
+    assert pins <= set(shorts), f"supply pins without an open short: {pins - set(shorts)}"
+
+    loop = text[text.index("foreach supply leads stiff"):text.index("\nend\n")]
+    altered = set(re.findall(r"^\s*alter (\w+) = 1u$", loop, re.M))
+    assert altered == {shorts[pin] for pin in pins}
+    assert loop.index("wrdata sparam_cm_") < min(loop.index(f"alter {name}") for name in altered)
+    assert not re.search(r"alter [rl]", loop), "the stiff pass must not change the DC circuit"
