@@ -249,7 +249,7 @@ targets from requirements.txt. Only a last line of SIGNOFF PASS from
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages, draws and extracts the core, then simulates the whole amplifier at tt (chain and compress benches) |
-| `make test` | installs the Python packages, runs the known-answer tests, then `signoff run` on every configuration in signoff/, side by side (.ci/run on a clean clone with an empty HOME took 32.8 minutes on 8 cores of an otherwise idle machine, past the 30-minute aim; the planted faults, led by varactor_tap, which reruns the model bench with its OFDM burst at the five corners two at a time, take the last 16 minutes of that run) |
+| `make test` | installs the Python packages, runs the known-answer tests, then `signoff run` on every configuration in signoff/, side by side (.ci/run on a clean clone with an empty HOME took 32.8 and 37.6 minutes on 8 cores of an otherwise idle machine in two runs of this revision's circuit, past the 30-minute aim; the planted faults, led by varactor_tap, which reruns the model bench with its OFDM burst at the five corners two at a time, take the last 16-20 minutes) |
 | `make layout` | draws khumbu_pa_core into build/gds (`make layout-picture` remakes doc/khumbu_pa_core.png) |
 | `make extract` | extracts the core with `signoff extract` and merges its fingers into build/merged (`signoff sim signoff/khumbu.toml BENCH -D core=extracted` runs a bench on the finger-by-finger netlist instead) |
 | `make crossings` | runs idle, loop, compress, sparam and the four supply sequences at the five corners and seven crossings, sparam at two more cold crossings at high supply, and at the five corners compress with 32 ns steps, compress at 2.496, 2.6 and 2.69 GHz, the OFDM burst 20 dB lower and the 50 mV vdd step in the slow gear, into doc/crossings.rst (about 90 CPU minutes; this revision's run took 23 minutes on 5 jobs beside make compare) |
